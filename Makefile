@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile : relay netlist, layout and abstract
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic leaves with status 0 after a script error, so every run is judged
+# by the file it should have written.
+magic_run = rm -f $(2); $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(1) </dev/null >$(3) 2>&1; \
+	test -s $(2) || { grep -i -B2 error $(3) | tail -20; exit 1; }
+
+.PHONY: netlist layout lef
+
+netlist:
+	$(PYTHON) -c "from errtrip import netlist; netlist.write('data/size/relay.json','cells/relay.spice')"
+
+layout: build/relay/relay.gds
+
+build/relay/relay.gds: layout/relay.tcl data/size/relay.json errtrip/netlist.py errtrip/sizing.py
+	@mkdir -p $(@D)
+	$(call magic_run,layout/relay.tcl,$@,build/relay/layout.log)
+
+lef: build/lef/relay.lef
+
+build/lef/relay.lef: layout/lef.tcl build/relay/relay.gds
+	@mkdir -p $(@D)
+	$(call magic_run,layout/lef.tcl,$@,build/lef/lef.log)
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+.PHONY: signoff test check-netlist
+
+# The committed netlist must be the one the sizing writes.
+check-netlist:
+	$(PYTHON) -c "from errtrip import netlist, sizing; import sys; \
+	sys.exit(netlist.text(sizing.load('data/size/relay.json'), 'data/size/relay.json') != open('cells/relay.spice').read())" \
+	|| { echo "cells/relay.spice is stale: run make netlist"; exit 1; }
+
+signoff: check-netlist layout lef
+	signoff run signoff/relay.toml
+
+test: check-netlist layout lef
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/relay.toml

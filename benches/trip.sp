@@ -1,0 +1,23 @@
+* trip : relay trip and release over a temperature sweep
+
+* The relay's VSS is the deck's ground, so the substrate has one potential
+XDUT VDD 0 OUT relay
+VSUP VDD 0 {vdd}
+
+* load gate on OUT
+VLOAD VDDL 0 {vdd}
+XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+
+* The up sweep starts from the cool state and the down sweep from the tripped
+* one. The step is 0.1 C throughout, which keeps the jump between two points.
+* Note that under the hs compatibility mode ngspice restarts the operating
+* point at many steps of a temperature sweep, and a restart inside the
+* bistable band may land on either branch.
+.control
+dc temp -40 200 0.1
+wrdata trip_up.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch
+dc temp 200 -40 -0.1
+wrdata trip_down.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch
+.endc
+.end

@@ -1,0 +1,114 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings of the relay plan and their cover
+.. ---------------------------------------------------------------------------
+
+==========================
+Relay design review record
+==========================
+
+1. Plan review
+==============
+
+The relay plan was read against the kit's model cards and hand calculations in one round, before any of it was built. The table below gives each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. A finding whose part is not built yet names the part that will carry it, and the part stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The planning resistance table was twice the kit's values, because its script took 1/I as the resistance with 0.5 V applied.
+     - high
+     - Table halved. Resistor values are held against the model card by hand.
+     - tests/test_simulation.py, test_r1_value_against_card: R1's segment at 27 C against 2000 ohm/sq, its heads and tc1 from the card, within 2 %. The fit stage's per-family checks come with the fit stage.
+   * - 2
+     - The loop-gain crossing could be neither measured nor predicted, and equations 13 to 15 give a negative R_o4 with M4 saturated.
+     - high
+     - Loop bench with fold_c, gain_fold and gain_middle. Saturation laws above M4's overdrive.
+     - Not built yet: the loop bench and the tool's DC model (listed in signoff/pending).
+   * - 3
+     - The kit ties part of the diffusion and well resistors' spread to the capacitor corner, so the CI corners see a third of R2's range.
+     - high
+     - Mixed resistor files in the sizing objective and in the crossings.
+     - Not built yet: the crossing runs (listed in signoff/pending).
+   * - 4
+     - Under the combined library R1 is flat, so the trip can leave the 200 C sweep and void every figure of bench trip.
+     - medium
+     - Cool-state figures never depend on the trip. Candidates near the sweep end are rejected.
+     - benches/trip.sp with errtrip/figures.py: every cool figure is printed without a jump (tests/test_figures.py, test_jump_just_below_threshold_is_no_trip). Bench trip under signoff at tt, ss and ff. The rejection rule comes with the sizing tool.
+   * - 5
+     - OUT's levels were never held against the gate they drive, so every row could pass while the interface gate never switches.
+     - high
+     - Rows interface_cool and interface_hot, an output leg, the load inverter on OUT in every bench.
+     - The output leg M5 and M6 in cells/relay.spice. Rows interface_* and kit_interface_* at tt, ss and ff, with the figure taken as the worst over the whole branch.
+   * - 6
+     - The tripped current exceeds 30 uA at ff, 3.6 V, low resistors, at the release end, for the core alone.
+     - high
+     - R1 and R2 raised together, W/L lowered, a budget per part.
+     - Rows idd_high and kit_idd_high at ff. The first sizing draws 22.4 uA there under the kit models (signoff run of this slice).
+   * - 7
+     - The crossings use more than the whole spread budget, because resistor and threshold terms add there.
+     - high
+     - Crossings in the sizing objective from the start.
+     - Not built yet: the sizing tool and the crossing runs.
+   * - 8
+     - The hysteresis grows with supply and under the combined library, reaching about 41 C at ss and 3.6 V.
+     - medium
+     - The tool predicts the release at three supplies under both libraries and targets 22 C or less at tt.
+     - Rows hysteresis and kit_hysteresis. The prediction comes with the tool. Bench trip cannot yet measure the hysteresis (section 2, case B).
+   * - 9
+     - The DC model had no body effect, although M2's source sits 1.0 V to 1.8 V above its bulk.
+     - medium
+     - Body-effect law fitted for M2 and used in the DC model.
+     - Not built yet: the fit stage and the DC model test against the trip bench.
+   * - 10
+     - A start-up row on supply current cannot tell a dead core from a live start-up branch.
+     - medium
+     - Start-up rows read the voltage across R1 after a fast and a slow ramp.
+     - benches/startup.sp prints the voltage on S, which is the top of R1, 200 us after a 20 us ramp and 1 ms after a 10 ms ramp. Rows startup_fast and startup_slow at tt, ss and ff.
+   * - 11
+     - The views stage read the sign-off report and wrote the LEF that sign-off's rebuilt check needs, so a clean CI run had neither.
+     - medium
+     - A lef step writes build/lef/relay.lef from the layout before sign-off.
+     - `make lef` runs ahead of `signoff run` in `make test`, and the rebuilt check compares lef/relay.lef with it in every CI run.
+   * - 12
+     - The R1 width that tracks a well R2 in the fixed-width cards is the width at which the two libraries disagree most.
+     - high
+     - The sizing scores each width on crossing spread and combined sweep margin together.
+     - Not built yet: the sizing tool. The first sizing compared 0.69 um, 1.41 um and 2.85 um at tt, ss and ff under the kit models (doc/reports/first_sizing.txt).
+
+2. Cases from the second review
+===============================
+
+The cases below were found by reading the plan and the specification, and each was run in the shortest simulation that would show it.
+
+Case 1 held for the plan. The plan did not say at which temperatures the cool-state and tripped-state figures are taken, so a bench that reads a fixed point well below the trip would pass while the load gate switches early. The figures of bench trip are now the worst over each whole branch inside the rated range, together with the points on either side of the jump wherever they lie. The cool branch is the up sweep up to the last point before the step on S and the down sweep from the first point after the release, and the tripped branch is the rest. tests/test_figures.py holds the case (OUT reaching 1.8 V at 113 C with the jump at 115 C must fail interface_cool) and the sagging case before release. In the kit-model sweep of the first sizing at tt, OUT stays below 0.4 V up to the jump, so the design itself does not show the case.
+
+3. Findings while building the first slice
+==========================================
+
+The cases below were found while the first slice was built. Each names what was seen and what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - A
+     - Under signoff's combined library, a 2.65 x 52 um sky130_fd_pr__res_iso_pw with its deep n-well at 3.3 V evaluates to 65.5 kOhm at every temperature from -40 C to 160 C, where the kit library gives 65 kOhm to 131 kOhm, so a well R2 cannot be simulated there.
+     - R2 is res_generic_nd__hv, which gives the same value and a coefficient of +1.37e-3 /K under both libraries (11.73 kOhm against 11.69 kOhm for 1 x 100 um at 60 C).
+   * - B
+     - Under the hs compatibility mode that signoff sets, ngspice restarts the operating point at about one step in ten of a temperature sweep of the relay, and a restart inside the bistable band may land on either branch. Both sweeps then report one jump temperature and the hysteresis reads 0. Operating points seeded by nodesets at tt show both states from 124 C to at least 127 C, so the band exists.
+     - Rows hysteresis and kit_hysteresis are listed as misses. errtrip/figures.py refuses a sweep with a point outside the rails, which a restart produced once (226 kV on S at 80.5 C).
+   * - C
+     - A restart can drive a node of res_xhigh_po's body expression far enough that ngspice prints "out of range for ^". signoff voids such a run, and under the combined library this happened at tt, ss and ff.
+     - The rows of bench trip are listed with that reason. Bench trip_kit fails the same way in a few mismatch samples.
+   * - D
+     - Without a start-up device the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp (0 V across R1).
+     - The MS stack from X to VSS. A PMOS start-up into Y stopped the operating point at 200 C from converging and was dropped.

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# test_simulation.py : bench figures against separate ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from errtrip import bench, figures, kit
+
+ROOT = Path(__file__).parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+COMBINED = Path(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.is_file(),
+                                 reason="needs ngspice and the sky130A kit")
+
+
+@pytest.fixture(scope="module")
+def spiceinit(tmp_path_factory):
+    return bench.kit_behaviour(tmp_path_factory.mktemp("spiceinit"))
+
+
+def kit_header(temp=27, vdd=3.3):
+    return "\n".join(kit.model_lines("tt")) + f"\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def values(log):
+    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w()#.]+)\s*=\s*(\S+)", log)}
+
+
+# ----------------------------------------------------------------------------
+# R1 against temperature under both libraries
+# ----------------------------------------------------------------------------
+
+RESISTOR = """
+V1 A 0 0.5
+XR1 A 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=70
+.control
+foreach t -40 27 150
+  option temp=$t
+  op
+  print -0.5/v1#branch
+end
+.endc
+"""
+
+
+def resistances(header, folder):
+    log = bench.simulate(f"* r1 against temperature\n{header}{RESISTOR}\n.end\n", folder, "r1")
+    found = [float(value) for value in re.findall(r"(?m)^-0\.5/v1#branch\s*=\s*(\S+)", log)]
+    assert len(found) == 3, log[-2000:]
+    return dict(zip((-40, 27, 150), found))
+
+
+def test_r1_value_against_card(spiceinit, tmp_path):
+    # 2000 ohm/sq body over the drawn width, two heads of 232 ohm, tc1 -1.47e-3 from 25 C
+    by_card = (2000 * 70 / 1.41 + 2 * (-46.62 / 1.41**2 + 331.73 / 1.41 + 20.576)) * (1 - 1.47e-3 * 2)
+    found = resistances(kit_header(), tmp_path)[27]
+    assert found == pytest.approx(by_card, rel=0.02)
+
+
+def test_r1_coefficient_kit_against_combined(spiceinit, tmp_path):
+    own = resistances(kit_header(), tmp_path / "kit")
+    combined = resistances(f'.lib "{COMBINED}" tt\n.option seed=1\n.temp 27\n', tmp_path / "combined")
+    slope = lambda r: (r[150] - r[-40]) / (190 * r[27])
+    assert -1.6e-3 < slope(own) < -1.1e-3
+    assert abs(slope(combined)) < 0.05e-3
+
+
+# ----------------------------------------------------------------------------
+# Trip figures against operating points
+# ----------------------------------------------------------------------------
+
+POINT = """
+.include "{netlist}"
+XDUT VDD 0 OUT relay
+VSUP VDD 0 {{vdd}}
+VLOAD VDDL 0 {{vdd}}
+XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+.control
+op
+let idd = -vsup#branch*1e6
+let iload = -vload#branch*1e6
+print v(xdut.s) v(out) v(load) idd iload
+.endc
+"""
+
+
+def test_sweep_figures_against_operating_points(spiceinit, tmp_path):
+    netlist = ROOT / "cells/relay.spice"
+    bench.simulate(bench.compose(kit_header(), netlist, ROOT / "benches/trip.sp"), tmp_path, "trip")
+    up = figures.read(tmp_path / "trip_up.txt")
+    found = figures.compute(up, figures.read(tmp_path / "trip_down.txt"), 3.3)
+
+    # cool point at 60 C
+    log = bench.simulate(f"* point\n{kit_header(60)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "cool", "op")
+    point = values(log)
+    k = min(range(len(up.temp)), key=lambda k: abs(up.temp[k] - 60))
+    assert -up.supply[k] * 1e6 == pytest.approx(point["idd"], rel=0.01)
+    assert up.load[k] == pytest.approx(point["v(load)"], abs=0.01)
+    assert found["idd_low_ua"] >= point["idd"] * 0.99
+
+    # either side of the trip
+    below = values(bench.simulate(f"* point\n{kit_header(found['trip_c'] - 1)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "below", "op"))
+    above = values(bench.simulate(f"* point\n{kit_header(found['trip_c'] + 1)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "above", "op"))
+    assert below["v(xdut.s)"] + figures.JUMP_S < above["v(xdut.s)"]
+    assert below["v(load)"] > 0.9 * 3.3 and above["v(load)"] < 0.1 * 3.3
+    assert above["idd"] <= found["idd_high_ua"] * 1.01
+    assert above["v(out)"] - below["v(out)"] == pytest.approx(found["jump_v"], abs=0.2)
+    assert max(point["iload"], below["iload"], above["iload"]) <= found["iload_ua"] * 1.01
