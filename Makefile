@@ -4,8 +4,11 @@
 
 PYTHON   ?= python3
 MAGIC    ?= magic
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 
 # Magic leaves with status 0 after a script error, so every run is judged
 # by the file it should have written.

@@ -10,10 +10,10 @@ XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 
 * The up sweep starts from the cool state and the down sweep from the tripped
-* one. The step is 0.1 C throughout, which keeps the jump between two points.
-* Note that under the hs compatibility mode ngspice restarts the operating
-* point at many steps of a temperature sweep, and a restart inside the
-* bistable band may land on either branch.
+* one, so each keeps its own branch through the bistable band. The step is
+* 0.1 C throughout, which keeps the jump between two points. Note that ngspice
+* must run without its hs compatibility mode here, because that mode restarts
+* the operating point at many steps of a temperature sweep.
 .control
 dc temp -40 200 0.1
 wrdata trip_up.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch

@@ -23,7 +23,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
    * - 1
      - The planning resistance table was twice the kit's values, because its script took 1/I as the resistance with 0.5 V applied.
      - high
-     - Table halved. Resistor values are held against the model card by hand.
+     - Table halved. Resistor values are compared with a value worked out from the model card.
      - tests/test_simulation.py, test_r1_value_against_card: R1's segment at 27 C against 2000 ohm/sq, its heads and tc1 from the card, within 2 %. The fit stage's per-family checks come with the fit stage.
    * - 2
      - The loop-gain crossing could be neither measured nor predicted, and equations 13 to 15 give a negative R_o4 with M4 saturated.
@@ -59,7 +59,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The hysteresis grows with supply and under the combined library, reaching about 41 C at ss and 3.6 V.
      - medium
      - The tool predicts the release at three supplies under both libraries and targets 22 C or less at tt.
-     - Rows hysteresis and kit_hysteresis. The prediction comes with the tool. Bench trip cannot yet measure the hysteresis (section 2, case B).
+     - Rows hysteresis and kit_hysteresis. The prediction comes with the tool.
    * - 9
      - The DC model had no body effect, although M2's source sits 1.0 V to 1.8 V above its bulk.
      - medium
@@ -79,7 +79,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The R1 width that tracks a well R2 in the fixed-width cards is the width at which the two libraries disagree most.
      - high
      - The sizing scores each width on crossing spread and combined sweep margin together.
-     - Not built yet: the sizing tool. The first sizing compared 0.69 um, 1.41 um and 2.85 um at tt, ss and ff under the kit models (doc/reports/first_sizing.txt).
+     - Not built yet: the sizing tool. The first sizing compared 0.69 um, 1.41 um and 2.85 um at tt, ss and ff under the kit models (the sweep of benches/first_sizing.py, whose output is committed under doc/reports).
 
 2. Cases from the second review
 ===============================
@@ -104,11 +104,11 @@ The cases below were found while the first slice was built. Each names what was 
      - Under signoff's combined library, a 2.65 x 52 um sky130_fd_pr__res_iso_pw with its deep n-well at 3.3 V evaluates to 65.5 kOhm at every temperature from -40 C to 160 C, where the kit library gives 65 kOhm to 131 kOhm, so a well R2 cannot be simulated there.
      - R2 is res_generic_nd__hv, which gives the same value and a coefficient of +1.37e-3 /K under both libraries (11.73 kOhm against 11.69 kOhm for 1 x 100 um at 60 C).
    * - B
-     - Under the hs compatibility mode that signoff sets, ngspice restarts the operating point at about one step in ten of a temperature sweep of the relay, and a restart inside the bistable band may land on either branch. Both sweeps then report one jump temperature and the hysteresis reads 0. Operating points seeded by nodesets at tt show both states from 124 C to at least 127 C, so the band exists.
-     - Rows hysteresis and kit_hysteresis are listed as misses. errtrip/figures.py refuses a sweep with a point outside the rails, which a restart produced once (226 kV on S at 80.5 C).
+     - Under the hs compatibility mode that signoff sets, ngspice restarts the operating point at about one step in ten of a temperature sweep of the relay, and a restart inside the bistable band may land on either branch. Both sweeps then reported one jump temperature and the hysteresis read 0, although operating points seeded by nodesets at tt showed both states from 124 C to 127 C.
+     - Both trip benches run benches/trip.sp as command benches with ngspice outside the hs mode, which follows each branch ("Relay plan, first changes", section 1). tests/test_simulation.py holds the operating points equal in both modes at -40 C, 60 C and 150 C. errtrip/figures.py refuses a sweep with a node outside the rails, which a restart produced once (226 kV on S at 80.5 C).
    * - C
-     - A restart can drive a node of res_xhigh_po's body expression far enough that ngspice prints "out of range for ^". signoff voids such a run, and under the combined library this happened at tt, ss and ff.
-     - The rows of bench trip are listed with that reason. Bench trip_kit fails the same way in a few mismatch samples.
+     - A restart can drive res_xhigh_po's body expression far enough that ngspice prints "out of range for ^", which voids a signoff run. Under the hs mode this happened at tt, ss and ff under the combined library.
+     - Outside the hs mode the 86 trip runs of the last sign-off needed at most two gmin-stepped operating points each, against about 480 a run before, and none printed the message.
    * - D
      - Without a start-up device the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp (0 V across R1).
      - The MS stack from X to VSS. A PMOS start-up into Y stopped the operating point at 200 C from converging and was dropped.

@@ -52,17 +52,20 @@ def simulate(text, folder, name="run", minutes=30):
     return log
 
 
-def kit_behaviour(folder):
-    """Point ngspice at a start-up file with the settings that signoff uses for sky130."""
-    folder = Path(folder)
+def kit_behaviour(folder, hs=True):
+    """Point ngspice at a start-up file with signoff's sky130 settings, with or without its hs mode."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + ["set ngbehavior=hsa"] * hs
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     return folder
 
 
-def trip_kit(environment=os.environ, deck_path="benches/trip.sp"):
-    """Bench trip under the kit's ngspice library, at the point that signoff gives."""
+def trip(models, environment=os.environ, deck_path="benches/trip.sp"):
+    """Bench trip at the point that signoff gives, under its models or the kit's ngspice library."""
+    if models not in ("signoff", "kit"):
+        raise BenchError(f"unknown model set {models!r}; use signoff or kit")
     try:
         folder = Path(environment["SIGNOFF_DIR"])
         header = Path(environment["SIGNOFF_HEADER"]).read_text()
@@ -71,17 +74,24 @@ def trip_kit(environment=os.environ, deck_path="benches/trip.sp"):
         res, cap = environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ")
     except KeyError as missing:
         raise BenchError(f"signoff did not set {missing}") from None
-    mismatch = bool(environment.get("SIGNOFF_SEED", ""))
-    text = compose(kit.header(header, process, res, cap, mismatch), netlist_path.resolve(), Path(deck_path).resolve())
-    simulate(text, folder, "trip_kit")
+    if models == "kit":
+        header = kit.header(header, process, res, cap, bool(environment.get("SIGNOFF_SEED", "")))
+
+    # Under the hs mode a temperature sweep restarts the operating point at
+    # many steps and loses its branch, so the sweep runs without it. The
+    # operating points agree with the hs mode (tests/test_simulation.py).
+    kit_behaviour(folder / "spiceinit", hs=False)
+    text = compose(header, netlist_path.resolve(), Path(deck_path).resolve(), title=f"trip under {models} models")
+    simulate(text, folder, "trip")
     return figures.report(folder, vdd)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        sys.stdout.write(trip_kit())
+        sys.stdout.write(trip(argv[0] if argv else "kit"))
     except (BenchError, kit.KitError, figures.FigureError, OSError) as error:
-        sys.stderr.write(f"error: trip_kit: {error}\n")
+        sys.stderr.write(f"error: bench trip: {error}\n")
         return 1
     return 0
 

@@ -23,7 +23,8 @@ def main(argv=None):
     figure.add_argument("folder")
     figure.add_argument("vdd", type=float)
 
-    commands.add_parser("trip-kit", help="bench trip under the kit library, as signoff's command bench")
+    run = commands.add_parser("trip", help="bench trip at signoff's point, as its command bench")
+    run.add_argument("models", choices=("signoff", "kit"))
 
     arguments = parser.parse_args(argv)
     try:
@@ -32,7 +33,7 @@ def main(argv=None):
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:
-            sys.stdout.write(bench.trip_kit())
+            sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1

@@ -12,8 +12,8 @@ from errtrip.kit import KitError
 SIGNOFF_HEADER = """.param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /pdk-root/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /pdk-root/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
 .option seed=7 reltol=1e-4
 .temp -40
 .param vdd=3.0
@@ -73,9 +73,14 @@ def test_header_without_temperature(root):
         kit.header(".option seed=1\n", "tt", root=root)
 
 
-def test_trip_kit_needs_signoff_settings():
+def test_trip_needs_signoff_settings():
     with pytest.raises(bench.BenchError, match="did not set"):
-        bench.trip_kit(environment={"SIGNOFF_DIR": "."})
+        bench.trip("kit", environment={"SIGNOFF_DIR": "."})
+
+
+def test_trip_unknown_model_set():
+    with pytest.raises(bench.BenchError, match="unknown model set"):
+        bench.trip("nokit", environment={})
 
 
 def test_deck_without_title(tmp_path):

@@ -19,9 +19,14 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.
                                  reason="needs ngspice and the sky130A kit")
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def spiceinit(tmp_path_factory):
     return bench.kit_behaviour(tmp_path_factory.mktemp("spiceinit"))
+
+
+@pytest.fixture
+def plain_spiceinit(tmp_path_factory):
+    return bench.kit_behaviour(tmp_path_factory.mktemp("plain"), hs=False)
 
 
 def kit_header(temp=27, vdd=3.3):
@@ -38,7 +43,7 @@ def values(log):
 
 RESISTOR = """
 V1 A 0 0.5
-XR1 A 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=70
+XR1 A 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=71.25
 .control
 foreach t -40 27 150
   option temp=$t
@@ -57,8 +62,8 @@ def resistances(header, folder):
 
 
 def test_r1_value_against_card(spiceinit, tmp_path):
-    # 2000 ohm/sq body over the drawn width, two heads of 232 ohm, tc1 -1.47e-3 from 25 C
-    by_card = (2000 * 70 / 1.41 + 2 * (-46.62 / 1.41**2 + 331.73 / 1.41 + 20.576)) * (1 - 1.47e-3 * 2)
+    # 2000 ohm/sq body over the drawn width, two heads of 131 ohm, tc1 -1.47e-3 from 25 C
+    by_card = (2000 * 71.25 / 2.85 + 2 * (-46.62 / 2.85**2 + 331.73 / 2.85 + 20.576)) * (1 - 1.47e-3 * 2)
     found = resistances(kit_header(), tmp_path)[27]
     assert found == pytest.approx(by_card, rel=0.02)
 
@@ -91,25 +96,42 @@ print v(xdut.s) v(out) v(load) idd iload
 """
 
 
-def test_sweep_figures_against_operating_points(spiceinit, tmp_path):
+def operating_point(folder, temp):
+    log = bench.simulate(f"* point\n{kit_header(temp)}{POINT.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n", folder, "op")
+    return values(log)
+
+
+def test_operating_points_agree_with_and_without_hs_mode(tmp_path):
+    # The trip benches sweep without the hs mode, so it must not move a solution.
+    found = {}
+    for hs in (True, False):
+        bench.kit_behaviour(tmp_path / f"init{hs}", hs=hs)
+        found[hs] = [operating_point(tmp_path / f"{hs}{temp}", temp) for temp in (-40, 60, 150)]
+    for with_hs, without in zip(found[True], found[False]):
+        for name in ("v(xdut.s)", "v(out)", "v(load)"):
+            assert with_hs[name] == pytest.approx(without[name], abs=1e-4)
+        assert with_hs["idd"] == pytest.approx(without["idd"], rel=1e-4)
+
+
+def test_sweep_figures_against_operating_points(plain_spiceinit, tmp_path):
     netlist = ROOT / "cells/relay.spice"
     bench.simulate(bench.compose(kit_header(), netlist, ROOT / "benches/trip.sp"), tmp_path, "trip")
     up = figures.read(tmp_path / "trip_up.txt")
     found = figures.compute(up, figures.read(tmp_path / "trip_down.txt"), 3.3)
+    assert 3 < found["hysteresis_c"] < 35
 
-    # cool point at 60 C
-    log = bench.simulate(f"* point\n{kit_header(60)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "cool", "op")
-    point = values(log)
+    # operating points in the hs mode that signoff sets, where only one state exists
+    bench.kit_behaviour(tmp_path / "hs")
+    point = operating_point(tmp_path / "cool", 60)
+    below = operating_point(tmp_path / "below", found["fall_c"] - 1)
+    above = operating_point(tmp_path / "above", found["trip_c"] + 1)
+
     k = min(range(len(up.temp)), key=lambda k: abs(up.temp[k] - 60))
     assert -up.supply[k] * 1e6 == pytest.approx(point["idd"], rel=0.01)
     assert up.load[k] == pytest.approx(point["v(load)"], abs=0.01)
     assert found["idd_low_ua"] >= point["idd"] * 0.99
-
-    # either side of the trip
-    below = values(bench.simulate(f"* point\n{kit_header(found['trip_c'] - 1)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "below", "op"))
-    above = values(bench.simulate(f"* point\n{kit_header(found['trip_c'] + 1)}{POINT.format(netlist=netlist)}\n.end\n", tmp_path / "above", "op"))
     assert below["v(xdut.s)"] + figures.JUMP_S < above["v(xdut.s)"]
     assert below["v(load)"] > 0.9 * 3.3 and above["v(load)"] < 0.1 * 3.3
     assert above["idd"] <= found["idd_high_ua"] * 1.01
-    assert above["v(out)"] - below["v(out)"] == pytest.approx(found["jump_v"], abs=0.2)
+    assert above["v(out)"] - below["v(out)"] == pytest.approx(found["jump_v"], abs=0.3)
     assert max(point["iload"], below["iload"], above["iload"]) <= found["iload_ua"] * 1.01

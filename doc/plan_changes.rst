@@ -1,0 +1,33 @@
+.. ---------------------------------------------------------------------------
+.. plan_changes.rst : changes to the relay plan made by the first slice
+.. ---------------------------------------------------------------------------
+
+=========================
+Relay plan, first changes
+=========================
+
+The first slice of the relay changed the plan in the four places below. Each is stated as the plan now reads, with the evidence that led to it.
+
+1. Trip benches run outside the hs mode
+=======================================
+
+Bench trip and bench trip_kit both run the deck benches/trip.sp on the netlist that signoff gives (schematic or extracted), as signoff command benches (``python3 -m errtrip.bench signoff`` and ``benches/trip_kit``). The first includes signoff's own model header unchanged, and the second replaces its model lines with the kit's libs.tech/ngspice library at the same process, resistor and capacitor corner and mismatch switch. Both run ngspice with num_threads=1 and ng_nomodcheck but without ``ngbehavior=hsa``, which signoff sets for its own decks.
+
+The reason is that under the hs compatibility mode ngspice restarts the operating point at about one step in ten of a DC temperature sweep of the relay (its log shows "Starting dynamic gmin stepping" about 480 times in 4800 points), and a restart inside the bistable band lands on either branch. Both sweeps then report one jump temperature, which is the release, and the hysteresis reads 0. A restart also printed "out of range for ^" from res_xhigh_po's body expression, which voids a signoff run, and once gave S = 226 kV. Without the hs mode the same deck follows each branch, and each sweep needs at most two gmin-stepped operating points.
+
+A test compares operating points of the relay with and without the hs mode at -40 C, 60 C and 150 C under the kit models at tt (S, OUT and the load gate within 0.1 mV, supply current within 0.01 %). With a 795 um R2 at tt, the single jump of the hs-mode sweep (114.45 C on the extracted netlist) lay 0.3 C from the release of the plain sweep (114.15 C on the schematic).
+
+2. R2 is a diffusion resistor
+=============================
+
+R2 is sky130_fd_pr__res_generic_nd__hv (1 um wide, 845 um in eight series segments, body on VSS) instead of a well resistor. Under signoff's combined library a 2.65 x 52 um res_iso_pw evaluates to 65.5 kOhm at every temperature from -40 C to 160 C, so the well resistor cannot be simulated there. The n-diffusion resistor gives the same value and +1.37e-3 /K under both libraries.
+
+3. Figures over whole branches
+==============================
+
+Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst over the whole cool branch inside -40 C to 150 C, and every tripped-state figure (idd_high_ua, load_hot_margin) the worst over the whole tripped branch. The points on either side of the jump and of the release always count, wherever they lie. The jump is the largest single-step rise of S on the up sweep, and it counts only when it is 0.1 V or more. trip_c and fall_c are the middle of the steps on S, and jump_v is OUT after the step less OUT before it. A sweep with any node more than 0.5 V outside the rails is refused and gives no figure.
+
+4. Output leg and start-up
+==========================
+
+OUT is driven by M5, a pfet_g5v0d10v5 5.5/1 on X, against M6, an nfet_g5v0d10v5 0.5/20 with its gate on VDD. The start-up device is a stack of three nfet_g5v0d10v5 0.5/17 from X to VSS with their gates on VDD, which is always on and pulls a small current from X. Without it the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp. A PMOS start-up into Y was tried first and stopped the operating point at 200 C from converging.

@@ -18,14 +18,16 @@ M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mi
 
 ## 3. Trip temperature
 
-The table below gives the rising trip at tt, 3.3 V, on the extracted netlist, under both model sets. The trip under the kit's libs.tech/ngspice models is the figure that carries the specification, because the models that signoff loads drop the temperature coefficient of res_xhigh_po, so R1 is flat there.
+The table below gives the rising trip at tt, 3.3 V, on the extracted netlist, under both model sets, from one `signoff run signoff/relay.toml` on the committed sizing (figures spec.kit_trip_tt and spec.trip_tt of build/signoff/relay/report.json). The trip under the kit's libs.tech/ngspice models carries the specification, because the models that signoff loads drop the temperature coefficient of res_xhigh_po, so R1 is flat there.
 
-| Model set | trip_c at tt | Run |
+| Model set | Bench | trip_c at tt |
 |---|---|---|
-| libs.tech/ngspice (bench trip_kit) | 114.45 C | `signoff run signoff/relay.toml` on the committed sizing, figure spec.kit_trip_tt |
-| libs.tech/combined (bench trip) | no value | the same run: ngspice printed "out of range for ^" from res_xhigh_po's body, which voids the run |
+| libs.tech/ngspice | trip_kit | 118.45 C |
+| libs.tech/combined, as signoff loads it | trip | 162.75 C |
 
-Under the kit models the same run gives 127.55 C at ss and 104.45 C at ff, so the spread of 23.1 C misses its 20 C limit. The hysteresis is not measured yet, because ngspice restarts the operating point inside the bistable band during a temperature sweep under the hs compatibility mode that signoff sets. Every open item is listed in signoff/pending.
+The same run gives, under the kit models, 120.85 C at ss and 111.65 C at ff (a spread of 9.2 C), a hysteresis of 10.7 C to 26.7 C and an output step of 2.2 V or more. Every open item is listed in signoff/pending.
+
+Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
 ## 4. Set-up
 
@@ -50,7 +52,7 @@ The folders below hold the flow from sizing to views.
 | cells/ | relay.spice, written by `errtrip netlist` |
 | benches/ | trip and start-up decks, the trip_kit command, the first sizing sweep |
 | layout/ | Magic Tcl layout and abstract generators |
-| lef/ | committed abstract, held equal to the built one by signoff |
+| lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
 | doc/ | design review and reports |
 | tests/ | tests, tests/cases (inputs the project writes) |
