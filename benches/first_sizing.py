@@ -13,13 +13,14 @@ from pathlib import Path
 from errtrip import bench, figures, kit, netlist, sizing
 
 ROOT = Path(__file__).parents[1]
-CORNERS = {"tt": ("typ", 3.3), "ss": ("high", 3.0), "ff": ("low", 3.6)}
+CORNERS = {"tt": ("tt", "typ", 3.3), "ss": ("ss", "high", 3.0), "ff": ("ff", "low", 3.6),
+           "tt_3v0": ("tt", "typ", 3.0), "tt_3v6": ("tt", "typ", 3.6)}
 
 # candidates around the committed sizing
 CANDIDATES = {
-    "r2_795":     {"R2": {"l": 795.0}},
-    "r2_845":     {},
-    "r2_895":     {"R2": {"l": 895.0}},
+    "r2_840":     {"R2": {"l": 840.0}},
+    "r2_870":     {},
+    "r2_900":     {"R2": {"l": 900.0}},
     "r1_1p41":    {"R1": {"model": "sky130_fd_pr__res_xhigh_po_1p41", "l": 140.0, "segments": 2}},
     "r1_0p69":    {"R1": {"model": "sky130_fd_pr__res_xhigh_po_0p69", "l": 68.0, "segments": 2}},
 }
@@ -34,18 +35,18 @@ def candidate(changes):
 
 def run(job, folder):
     name, corner = job
-    res, vdd = CORNERS[corner]
+    process, res, vdd = CORNERS[corner]
     place = Path(folder, f"{name}_{corner}")
     place.mkdir(parents=True, exist_ok=True)
     cell = place / "relay.spice"
     cell.write_text(netlist.text(candidate(CANDIDATES[name]), name))
-    header = "\n".join(kit.model_lines(corner, res, res)) + f"\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
+    header = "\n".join(kit.model_lines(process, res, res)) + f"\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
     try:
         bench.simulate(bench.compose(header, cell.resolve(), ROOT / "benches/trip.sp"), place, "trip")
         found = figures.compute(figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt"), vdd)
     except (bench.BenchError, figures.FigureError) as error:
-        return f"{name:10s} {corner}  failed: {error}"
-    return f"{name:10s} {corner}  " + "  ".join(f"{key} {value:.2f}" for key, value in found.items())
+        return f"{name:10s} {corner:7s} failed: {error}"
+    return f"{name:10s} {corner:7s} " + "  ".join(f"{key} {value:.2f}" for key, value in found.items())
 
 
 def main():

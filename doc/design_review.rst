@@ -49,7 +49,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The tripped current exceeds 30 uA at ff, 3.6 V, low resistors, at the release end, for the core alone.
      - high
      - R1 and R2 raised together, W/L lowered, a budget per part.
-     - Rows idd_high and kit_idd_high at ff. The first sizing draws 22.4 uA there under the kit models (signoff run of this slice).
+     - Rows idd_high and kit_idd_high at ff. The first sizing draws 22.6 uA there under the kit models (kit_idd_high in the sign-off run of this slice).
    * - 7
      - The crossings use more than the whole spread budget, because resistor and threshold terms add there.
      - high
@@ -112,3 +112,53 @@ The cases below were found while the first slice was built. Each names what was 
    * - D
      - Without a start-up device the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp (0 V across R1).
      - The MS stack from X to VSS. A PMOS start-up into Y stopped the operating point at 200 C from converging and was dropped.
+
+4. Review of the first plan changes
+===================================
+
+The changes of the first slice ("Relay plan, first changes") were reviewed before they stood, against the specification alone, by working failing cases through them. Some cases were run in ngspice on single devices and resistors, and the rest were worked by hand. The table below gives each finding with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 7 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Without the hs mode ngspice picks another model bin for a device exactly on a bin edge of the combined library (M5 at L = 1 um moved by -2 % at ss), and the same seed draws another mismatch sample.
+     - high
+     - Every length and width kept off a bin edge (M1 1.05/20, M2 10/2.1, M3 2/2.1, M4 and M5 at L = 1.05 um). The seeds are the plain mode's own samples.
+     - test_operating_points_agree_with_and_without_hs_mode, at tt, ss and ff under both libraries. It failed at ss and ff under the combined library until M1 moved off W = 1 um. The load gate of the plan (1/0.5 and 0.5/0.5) still sits on bin edges.
+   * - R2
+     - The evidence checked only the release, mixed two netlists and an older R2, and nothing refused a sweep that restarted inside the band and landed on the wrong branch.
+     - medium
+     - Sweeps with more than four fresh operating points, or with more than one step of 0.1 V on S, are refused. Seeded operating points check both edges on one netlist.
+     - tests/test_kit.py (restart limit just at and past four), tests/test_figures.py (second jump), test_sweep_figures_against_operating_points at tt.
+   * - R3
+     - R2 and R1 do not track across resistor corners (R2 +10 % and -10 % under the combined library, R1 about 15 %), which by hand is worth about 13 C of trip at hh and ll.
+     - medium
+     - None yet. The kit's mixed and same-sense resistor files go into the crossing runs and the sizing objective.
+     - Not built yet: the crossing runs (listed in signoff/pending).
+   * - R4
+     - A part that never releases could get a fall from a millivolt slope step, and a sample without a value might be dropped.
+     - medium
+     - The 0.1 V threshold holds for the fall as for the rise, and a sweep with two jumps is refused. A sample without a value makes its row fail in signoff.
+     - tests/test_figures.py: test_latched_part_without_release_has_no_fall, test_release_just_below_threshold_is_no_fall.
+   * - R5
+     - The cool and tripped figures are read one step from the fold, and might read better than the fold itself.
+     - medium
+     - None needed at tt: a 0.02 C step moves no figure past its tolerance.
+     - test_figures_hold_at_a_finer_step (tt, kit models). The other corners are not run at the finer step.
+   * - R6
+     - The start-up stack draws 1.1 uA to 4.5 uA and M6 2.8 uA to 11.8 uA, above the parts of the current budget (1 uA and 4 uA), and the trip moves with supply.
+     - medium
+     - None yet. The supply rows still pass (22.6 uA at worst), and the trip at tt moves from 127 C at 3.0 V to 94 C at 3.6 V (first sizing sweep).
+     - Not built yet: the supply crossings and the sizing tool's budget (listed in signoff/pending).
+   * - R7
+     - The PMOS start-up was dropped for a failure at 200 C, outside the rated range.
+     - low
+     - The reason is restated: the trip benches sweep to 200 C, so every point up to 200 C must converge.
+     - Bench trip at every corner.

@@ -15,12 +15,14 @@ Bench trip and bench trip_kit both run the deck benches/trip.sp on the netlist t
 
 The reason is that under the hs compatibility mode ngspice restarts the operating point at about one step in ten of a DC temperature sweep of the relay (its log shows "Starting dynamic gmin stepping" about 480 times in 4800 points), and a restart inside the bistable band lands on either branch. Both sweeps then report one jump temperature, which is the release, and the hysteresis reads 0. A restart also printed "out of range for ^" from res_xhigh_po's body expression, which voids a signoff run, and once gave S = 226 kV. Without the hs mode the same deck follows each branch, and each sweep needs at most two gmin-stepped operating points.
 
-A test compares operating points of the relay with and without the hs mode at -40 C, 60 C and 150 C under the kit models at tt (S, OUT and the load gate within 0.1 mV, supply current within 0.01 %). With a 795 um R2 at tt, the single jump of the hs-mode sweep (114.45 C on the extracted netlist) lay 0.3 C from the release of the plain sweep (114.15 C on the schematic).
+The two modes choose different model bins for a device whose length or width sits exactly on a bin edge of the combined library, which moved drain currents by up to 2 % at ss in the review's single-device runs. Every length and width of the relay is therefore kept off a bin edge (1.05 um and 2.1 um in place of 1 um and 2 um). A test compares operating points of the relay with and without the hs mode at -40 C, 60 C and 150 C under both libraries at tt, ss and ff (S, X, OUT and the supply current within 0.01 %). The mismatch draw of a seed still differs between the modes, so the 40 fixed seeds are the plain mode's own samples.
+
+A sweep that solves its operating point afresh more than four times (once at the start of each sweep and once at each jump) is refused, and so is a sweep on which S rises or falls by 0.1 V or more at more than one step. A test holds the edges the right way round at tt with seeded operating points on the same schematic: the cool state holds 1 C below the trip and the tripped state 1 C above the release, while only the tripped state exists 1 C above the trip and only the cool one 1 C below the release.
 
 2. R2 is a diffusion resistor
 =============================
 
-R2 is sky130_fd_pr__res_generic_nd__hv (1 um wide, 845 um in eight series segments, body on VSS) instead of a well resistor. Under signoff's combined library a 2.65 x 52 um res_iso_pw evaluates to 65.5 kOhm at every temperature from -40 C to 160 C, so the well resistor cannot be simulated there. The n-diffusion resistor gives the same value and +1.37e-3 /K under both libraries.
+R2 is sky130_fd_pr__res_generic_nd__hv (1 um wide, 870 um in eight series segments, body on VSS) instead of a well resistor. Under signoff's combined library a 2.65 x 52 um res_iso_pw evaluates to 65.5 kOhm at every temperature from -40 C to 160 C, so the well resistor cannot be simulated there. The n-diffusion resistor gives the same value and +1.37e-3 /K under both libraries at typical passives. In the review's resistor runs its corner files move it by +10 % and -10 % under the combined library and by +13 % and -12 % under the kit's, against about 15 % for R1, so the ratio R2/R1 does not track across resistor corners.
 
 3. Figures over whole branches
 ==============================
@@ -30,4 +32,4 @@ Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst 
 4. Output leg and start-up
 ==========================
 
-OUT is driven by M5, a pfet_g5v0d10v5 5.5/1 on X, against M6, an nfet_g5v0d10v5 0.5/20 with its gate on VDD. The start-up device is a stack of three nfet_g5v0d10v5 0.5/17 from X to VSS with their gates on VDD, which is always on and pulls a small current from X. Without it the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp. A PMOS start-up into Y was tried first and stopped the operating point at 200 C from converging.
+OUT is driven by M5, a pfet_g5v0d10v5 5.5/1.05 on X, against M6, an nfet_g5v0d10v5 0.5/20 with its gate on VDD. The start-up device is a stack of three nfet_g5v0d10v5 0.5/17 from X to VSS with their gates on VDD, which is always on and pulls 1.1 uA to 4.5 uA from X over the corners (review runs with X held 1 V below VDD). Without it the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp. A PMOS start-up into Y was tried first. The trip benches sweep to 200 C, where the operating point with that device did not converge, so it was dropped.

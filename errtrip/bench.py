@@ -10,6 +10,10 @@ from pathlib import Path
 
 from . import figures, kit
 
+# operating points solved afresh: one at the start of each sweep and one at each jump
+RESTARTS = 4
+RESTART = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname", re.M)
 
 
@@ -82,8 +86,17 @@ def trip(models, environment=os.environ, deck_path="benches/trip.sp"):
     # operating points agree with the hs mode (tests/test_simulation.py).
     kit_behaviour(folder / "spiceinit", hs=False)
     text = compose(header, netlist_path.resolve(), Path(deck_path).resolve(), title=f"trip under {models} models")
-    simulate(text, folder, "trip")
+    log = simulate(text, folder, "trip")
+    check_restarts(log)
     return figures.report(folder, vdd)
+
+
+def check_restarts(log):
+    """A sweep that solved its operating point afresh more often may have left its branch."""
+    count = len(RESTART.findall(log))
+    if count > RESTARTS:
+        raise BenchError(f"ngspice solved the operating point afresh {count} times in the sweeps, more than {RESTARTS}")
+    return count
 
 
 def main(argv=None):

@@ -65,8 +65,11 @@ def read(path):
 def jump(temp, s, rising):
     """Index of the point just before the core's jump, or None when S never jumps."""
     steps = [(s[k + 1] - s[k]) * (1 if rising else -1) for k in range(len(s) - 1)]
-    best = max(range(len(steps)), key=lambda k: steps[k])
-    return best if steps[best] >= JUMP_S else None
+    found = [k for k, step in enumerate(steps) if step >= JUMP_S]
+    if len(found) > 1:
+        where = ", ".join(f"{temp[k]:g} C" for k in found[:4])
+        raise FigureError(f"S {'rises' if rising else 'falls'} by {JUMP_S} V or more more than once ({where}), so the sweep left its branch")
+    return found[0] if found else None
 
 
 def _counted(sweep, indices, edge):

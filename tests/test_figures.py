@@ -76,6 +76,33 @@ def test_jump_just_below_threshold_is_no_trip():
     assert "idd_low_ua" in result and "load_cool_frac" in result
 
 
+def test_second_jump_on_a_sweep_is_refused():
+    up, down = sweeps()
+    for k, temp in enumerate(up.temp):
+        if 60 <= temp < 61:
+            up.s[k] += 0.2
+    with pytest.raises(FigureError, match="more than once"):
+        figures.compute(up, down, VDD)
+
+
+def test_latched_part_without_release_has_no_fall():
+    # the tripped state holds down to -40 C, and S only drifts by millivolts
+    up, down = sweeps(release=-100.0)
+    for k, temp in enumerate(down.temp):
+        down.s[k] += 1e-4 * temp
+    result = figures.compute(up, down, VDD)
+    assert "fall_c" not in result and "hysteresis_c" not in result
+    assert result["idd_high_ua"] == pytest.approx(17.0)
+
+
+def test_release_just_below_threshold_is_no_fall():
+    up, down = sweeps()
+    for k, temp in enumerate(down.temp):
+        if temp < 105:
+            down.s[k] = 1.1 + 0.5 - (figures.JUMP_S - 0.01)
+    assert "fall_c" not in figures.compute(up, down, VDD)
+
+
 def test_hot_current_past_rated_range_is_not_counted():
     up, down = sweeps()
     for sweep in (up, down):

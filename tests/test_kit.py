@@ -83,6 +83,17 @@ def test_trip_unknown_model_set():
         bench.trip("nokit", environment={})
 
 
+def test_restarts_at_limit_pass():
+    log = "Note: Starting dynamic gmin stepping\n" * bench.RESTARTS
+    assert bench.check_restarts(log) == bench.RESTARTS
+
+
+def test_restarts_past_limit_fail():
+    log = "Note: Starting dynamic gmin stepping\n" * bench.RESTARTS + "Note: Starting source stepping\n"
+    with pytest.raises(bench.BenchError, match="afresh"):
+        bench.check_restarts(log)
+
+
 def test_deck_without_title(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(".tran 1u 1m\n.end\n")

@@ -96,21 +96,53 @@ print v(xdut.s) v(out) v(load) idd iload
 """
 
 
-def operating_point(folder, temp):
-    log = bench.simulate(f"* point\n{kit_header(temp)}{POINT.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n", folder, "op")
-    return values(log)
+SEEDS = {
+    "cool": ".nodeset v(xdut.s)=1.15 v(xdut.x)=2.35 v(out)=0.2\n",
+    "hot": ".nodeset v(xdut.s)=1.7 v(xdut.x)=2.05 v(out)=3.2\n",
+}
 
 
-def test_operating_points_agree_with_and_without_hs_mode(tmp_path):
+def operating_point(folder, temp, seed=""):
+    deck = f"* point\n{kit_header(temp)}{SEEDS.get(seed, '')}{POINT.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n"
+    return values(bench.simulate(deck, folder, "op"))
+
+
+LOOP = """
+.include "{netlist}"
+XDUT VDD 0 OUT relay
+VSUP VDD 0 {{vdd}}
+VLOAD VDDL 0 {{vdd}}
+XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+.control
+foreach t -40 60 150
+  option temp=$t
+  op
+  let idd = -vsup#branch*1e6
+  print v(xdut.s) v(xdut.x) v(out) idd
+end
+.endc
+"""
+
+
+def points(header, folder):
+    log = bench.simulate(f"* points\n{header}{LOOP.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n", folder, "points")
+    found = [float(value) for value in re.findall(r"(?m)^(?:v\(\S+\)|idd)\s*=\s*(\S+)", log)]
+    assert len(found) == 12, log[-2000:]
+    return found
+
+
+@pytest.mark.parametrize("library", ["kit", "combined"])
+@pytest.mark.parametrize("corner, vdd", [("tt", 3.3), ("ss", 3.0), ("ff", 3.6)])
+def test_operating_points_agree_with_and_without_hs_mode(tmp_path, library, corner, vdd):
     # The trip benches sweep without the hs mode, so it must not move a solution.
+    models = "\n".join(kit.model_lines(corner)) if library == "kit" else f'.lib "{COMBINED}" {corner}'
+    header = f"{models}\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
     found = {}
     for hs in (True, False):
         bench.kit_behaviour(tmp_path / f"init{hs}", hs=hs)
-        found[hs] = [operating_point(tmp_path / f"{hs}{temp}", temp) for temp in (-40, 60, 150)]
-    for with_hs, without in zip(found[True], found[False]):
-        for name in ("v(xdut.s)", "v(out)", "v(load)"):
-            assert with_hs[name] == pytest.approx(without[name], abs=1e-4)
-        assert with_hs["idd"] == pytest.approx(without["idd"], rel=1e-4)
+        found[hs] = points(header, tmp_path / f"run{hs}")
+    assert found[True] == pytest.approx(found[False], rel=1e-4, abs=1e-4)
 
 
 def test_sweep_figures_against_operating_points(plain_spiceinit, tmp_path):
@@ -135,3 +167,27 @@ def test_sweep_figures_against_operating_points(plain_spiceinit, tmp_path):
     assert above["idd"] <= found["idd_high_ua"] * 1.01
     assert above["v(out)"] - below["v(out)"] == pytest.approx(found["jump_v"], abs=0.3)
     assert max(point["iload"], below["iload"], above["iload"]) <= found["iload_ua"] * 1.01
+
+    # inside the band both states hold when seeded, so the edges are the right way round
+    cool = operating_point(tmp_path / "cool_seeded", found["trip_c"] - 1, "cool")
+    hot = operating_point(tmp_path / "hot_seeded", found["fall_c"] + 1, "hot")
+    assert cool["v(load)"] > 0.9 * 3.3 and hot["v(load)"] < 0.1 * 3.3
+
+
+def test_figures_hold_at_a_finer_step(plain_spiceinit, tmp_path):
+    # The points beside each jump are one step from the fold, so a finer step must not move them.
+    found = {}
+    for step in ("0.1", "0.02"):
+        deck = tmp_path / f"trip{step}.sp"
+        deck.write_text((ROOT / "benches/trip.sp").read_text().replace(" 0.1\n", f" {step}\n").replace(" -0.1\n", f" -{step}\n"))
+        folder = tmp_path / step
+        bench.simulate(bench.compose(kit_header(), ROOT / "cells/relay.spice", deck), folder, "trip")
+        found[step] = figures.compute(figures.read(folder / "trip_up.txt"), figures.read(folder / "trip_down.txt"), 3.3)
+    coarse, fine = found["0.1"], found["0.02"]
+    assert coarse["trip_c"] == pytest.approx(fine["trip_c"], abs=0.1)
+    assert coarse["fall_c"] == pytest.approx(fine["fall_c"], abs=0.1)
+    for name in ("idd_low_ua", "idd_high_ua", "iload_ua"):
+        assert coarse[name] == pytest.approx(fine[name], rel=0.02, abs=0.05)
+    for name in ("load_cool_frac", "load_hot_margin"):
+        assert coarse[name] == pytest.approx(fine[name], abs=0.01)
+    assert coarse["jump_v"] == pytest.approx(fine["jump_v"], abs=0.05)

@@ -104,3 +104,22 @@ def test_missing_file_writes_nothing(tmp_path):
     with pytest.raises(SizingError, match="no such sizing"):
         netlist.write(tmp_path / "absent.json", out)
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_cli_writes_netlist(tmp_path):
+    from errtrip import cli
+    out = tmp_path / "relay.spice"
+    assert cli.main(["netlist", "--sizing", str(ROOT / "data/size/relay.json"), "--out", str(out)]) == 0
+    devices = lambda text: [line for line in text.splitlines() if not line.startswith("*")]
+    assert devices(out.read_text()) == devices((ROOT / "cells/relay.spice").read_text())
+
+
+def test_cli_refuses_bad_sizing(tmp_path, capsys):
+    from errtrip import cli
+    out = tmp_path / "relay.spice"
+    assert cli.main(["netlist", "--sizing", str(tmp_path / "absent.json"), "--out", str(out)]) == 1
+    assert "no such sizing" in capsys.readouterr().err and not out.exists()

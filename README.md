@@ -22,10 +22,10 @@ The table below gives the rising trip at tt, 3.3 V, on the extracted netlist, un
 
 | Model set | Bench | trip_c at tt |
 |---|---|---|
-| libs.tech/ngspice | trip_kit | 118.45 C |
-| libs.tech/combined, as signoff loads it | trip | 162.75 C |
+| libs.tech/ngspice | trip_kit | 114.75 C |
+| libs.tech/combined, as signoff loads it | trip | 159.95 C |
 
-The same run gives, under the kit models, 120.85 C at ss and 111.65 C at ff (a spread of 9.2 C), a hysteresis of 10.7 C to 26.7 C and an output step of 2.2 V or more. Every open item is listed in signoff/pending.
+The same run gives, under the kit models, 117.45 C at ss and 107.15 C at ff (a spread of 10.3 C), a hysteresis of 10.7 C to 25.2 C, an output step of 2.25 V or more and a trip sigma of 2.46 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
