@@ -116,7 +116,7 @@ The cases below were found while the first slice was built. Each names what was 
 4. Review of the first plan changes
 ===================================
 
-The changes of the first slice ("Relay plan, first changes") were reviewed before they stood, against the specification alone, by working failing cases through them. Some cases were run in ngspice on single devices and resistors, and the rest were worked by hand. The table below gives each finding with what was done.
+The changes of the first slice ("Relay plan, first changes") were reviewed before they stood, against the specification alone, by working failing cases through them. Some cases were run in ngspice on single devices and resistors, and the rest were estimated from the device equations without simulation. The table below gives each finding with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The changes of the first slice ("Relay plan, first changes") were reviewed befor
      - Sweeps with more than four fresh operating points, or with more than one step of 0.1 V on S, are refused. Seeded operating points check both edges on one netlist.
      - tests/test_kit.py (restart limit just at and past four), tests/test_figures.py (second jump), test_sweep_figures_against_operating_points at tt.
    * - R3
-     - R2 and R1 do not track across resistor corners (R2 +10 % and -10 % under the combined library, R1 about 15 %), which by hand is worth about 13 C of trip at hh and ll.
+     - R2 and R1 do not track across resistor corners (R2 +10 % and -10 % under the combined library, R1 about 15 %), which a first-order estimate puts at about 13 C of trip at hh and ll.
      - medium
      - None yet. The kit's mixed and same-sense resistor files go into the crossing runs and the sizing objective.
      - Not built yet: the crossing runs (listed in signoff/pending).

@@ -45,20 +45,21 @@ RESISTOR = """
 V1 A 0 0.5
 XR1 A 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=71.25
 .control
-foreach t -40 27 150
-  option temp=$t
-  op
-  print -0.5/v1#branch
-end
-.endc
 """
 
 
+def at_temperatures(header, circuit, names, temps, folder):
+    """Each printed name at each temperature, from fresh operating points."""
+    loop = f"foreach t {' '.join(map(str, temps))}\n  option temp=$t\n  op\n{circuit[1]}  print {' '.join(names)}\nend\n.endc\n"
+    log = bench.simulate(f"* points\n{header}{circuit[0]}{loop}.end\n", folder, "points")
+    found = [float(value) for name, value in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)", log) if name in names]
+    assert len(found) == len(names) * len(temps), log[-2000:]
+    return [dict(zip(names, found[k:k + len(names)])) for k in range(0, len(found), len(names))]
+
+
 def resistances(header, folder):
-    log = bench.simulate(f"* r1 against temperature\n{header}{RESISTOR}\n.end\n", folder, "r1")
-    found = [float(value) for value in re.findall(r"(?m)^-0\.5/v1#branch\s*=\s*(\S+)", log)]
-    assert len(found) == 3, log[-2000:]
-    return dict(zip((-40, 27, 150), found))
+    rows = at_temperatures(header, (RESISTOR, "  let r = -0.5/v1#branch\n"), ["r"], (-40, 27, 150), folder)
+    return dict(zip((-40, 27, 150), (row["r"] for row in rows)))
 
 
 def test_r1_value_against_card(spiceinit, tmp_path):
@@ -80,13 +81,16 @@ def test_r1_coefficient_kit_against_combined(spiceinit, tmp_path):
 # Trip figures against operating points
 # ----------------------------------------------------------------------------
 
-POINT = """
+RELAY = """
 .include "{netlist}"
 XDUT VDD 0 OUT relay
 VSUP VDD 0 {{vdd}}
 VLOAD VDDL 0 {{vdd}}
 XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
+"""
+
+POINT = RELAY + """
 .control
 op
 let idd = -vsup#branch*1e6
@@ -107,29 +111,10 @@ def operating_point(folder, temp, seed=""):
     return values(bench.simulate(deck, folder, "op"))
 
 
-LOOP = """
-.include "{netlist}"
-XDUT VDD 0 OUT relay
-VSUP VDD 0 {{vdd}}
-VLOAD VDDL 0 {{vdd}}
-XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-.control
-foreach t -40 60 150
-  option temp=$t
-  op
-  let idd = -vsup#branch*1e6
-  print v(xdut.s) v(xdut.x) v(out) idd
-end
-.endc
-"""
-
-
 def points(header, folder):
-    log = bench.simulate(f"* points\n{header}{LOOP.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n", folder, "points")
-    found = [float(value) for value in re.findall(r"(?m)^(?:v\(\S+\)|idd)\s*=\s*(\S+)", log)]
-    assert len(found) == 12, log[-2000:]
-    return found
+    circuit = (RELAY.format(netlist=ROOT / "cells/relay.spice") + ".control\n", "  let idd = -vsup#branch*1e6\n")
+    names = ["v(xdut.s)", "v(xdut.x)", "v(out)", "idd"]
+    return [row[name] for row in at_temperatures(header, circuit, names, (-40, 60, 150), folder) for name in names]
 
 
 @pytest.mark.parametrize("library", ["kit", "combined"])
