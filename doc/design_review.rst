@@ -108,7 +108,7 @@ The cases below were found while the first slice was built. Each names what was 
      - Both trip benches run benches/trip.sp as command benches with ngspice outside the hs mode, which follows each branch ("Relay plan, first changes", section 1). tests/test_simulation.py holds the operating points equal in both modes at -40 C, 60 C and 150 C. errtrip/figures.py refuses a sweep with a node outside the rails, which a restart produced once (226 kV on S at 80.5 C).
    * - C
      - A restart can drive res_xhigh_po's body expression far enough that ngspice prints "out of range for ^", which voids a signoff run. Under the hs mode this happened at tt, ss and ff under the combined library.
-     - Outside the hs mode the 86 trip runs of the last sign-off needed at most two gmin-stepped operating points each, against about 480 a run before, and none printed the message.
+     - Outside the hs mode the 86 trip runs of the sign-off on the committed sizing needed at most three gmin-stepped operating points each, against about 480 a run in the hs mode, and none printed the message.
    * - D
      - Without a start-up device the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp (0 V across R1).
      - The MS stack from X to VSS. A PMOS start-up into Y stopped the operating point at 200 C from converging and was dropped.

@@ -13,7 +13,7 @@ The first slice of the relay changed the plan in the four places below. Each is 
 
 Bench trip and bench trip_kit both run the deck benches/trip.sp on the netlist that signoff gives (schematic or extracted), as signoff command benches (``python3 -m errtrip.bench signoff`` and ``benches/trip_kit``). The first includes signoff's own model header unchanged, and the second replaces its model lines with the kit's libs.tech/ngspice library at the same process, resistor and capacitor corner and mismatch switch. Both run ngspice with num_threads=1 and ng_nomodcheck but without ``ngbehavior=hsa``, which signoff sets for its own decks.
 
-The reason is that under the hs compatibility mode ngspice restarts the operating point at about one step in ten of a DC temperature sweep of the relay (its log shows "Starting dynamic gmin stepping" about 480 times in 4800 points), and a restart inside the bistable band lands on either branch. Both sweeps then report one jump temperature, which is the release, and the hysteresis reads 0. A restart also printed "out of range for ^" from res_xhigh_po's body expression, which voids a signoff run, and once gave S = 226 kV. Without the hs mode the same deck follows each branch, and each sweep needs at most two gmin-stepped operating points.
+The reason is that under the hs compatibility mode ngspice restarts the operating point at about one step in ten of a DC temperature sweep of the relay (its log shows "Starting dynamic gmin stepping" about 480 times in 4800 points), and a restart inside the bistable band lands on either branch. Both sweeps then report one jump temperature, which is the release, and the hysteresis reads 0. A restart also printed "out of range for ^" from res_xhigh_po's body expression, which voids a signoff run, and once gave S = 226 kV. Without the hs mode the same deck follows each branch, and each of the 86 trip runs of the sign-off on the committed sizing needed at most three gmin-stepped operating points.
 
 The two modes choose different model bins for a device whose length or width sits exactly on a bin edge of the combined library, which moved drain currents by up to 2 % at ss in the review's single-device runs. Every length and width of the relay is therefore kept off a bin edge (1.05 um and 2.1 um in place of 1 um and 2 um). A test compares operating points of the relay with and without the hs mode at -40 C, 60 C and 150 C under both libraries at tt, ss and ff (S, X, OUT and the supply current within 0.01 %). The mismatch draw of a seed still differs between the modes, so the 40 fixed seeds are the plain mode's own samples.
 
@@ -27,7 +27,7 @@ R2 is sky130_fd_pr__res_generic_nd__hv (1 um wide, 870 um in eight series segmen
 3. Figures over whole branches
 ==============================
 
-Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst over the whole cool branch inside -40 C to 150 C, and every tripped-state figure (idd_high_ua, load_hot_margin) the worst over the whole tripped branch. The points on either side of the jump and of the release always count, wherever they lie. The jump is the largest single-step rise of S on the up sweep, and it counts only when it is 0.1 V or more. trip_c and fall_c are the middle of the steps on S, and jump_v is OUT after the step less OUT before it. A sweep with any node more than 0.5 V outside the rails is refused and gives no figure.
+Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst over the whole cool branch inside -40 C to 150 C, and every tripped-state figure (idd_high_ua, load_hot_margin) the worst over the whole tripped branch. The points on either side of the jump and of the release always count, wherever they lie. The jump is the one step of the up sweep on which S rises by 0.1 V or more, and the release the one step of the down sweep on which it falls by as much. trip_c and fall_c are the middle of the steps on S, and jump_v is OUT after the step less OUT before it. A sweep with any node more than 0.5 V outside the rails is refused and gives no figure.
 
 4. Output leg and start-up
 ==========================
