@@ -5,10 +5,11 @@
 import argparse
 import sys
 
-from . import bench, figures, kit, netlist, sizing
+from . import bench, figures, fit, kit, model, netlist, predict, resistors, sizing
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
+PREDICTION = "data/predict/relay.json"
 
 
 def main(argv=None):
@@ -26,15 +27,34 @@ def main(argv=None):
     run = commands.add_parser("trip", help="bench trip at signoff's point, as its command bench")
     run.add_argument("models", choices=("signoff", "kit"))
 
+    fitting = commands.add_parser("fit", help="fit the transistor and resistor laws from ngspice sweeps")
+    fitting.add_argument("--library", choices=("kit", "combined", "both"), default="both")
+    fitting.add_argument("--out", default="data/fit")
+    fitting.add_argument("--report", default="doc/reports/fits.txt")
+    fitting.add_argument("--folder", help="run folder (default: a new temporary one)")
+    fitting.add_argument("--workers", type=int)
+
+    forecast = commands.add_parser("predict", help="predict fold, release and hysteresis of a sizing")
+    forecast.add_argument("--sizing", default=SIZING)
+    forecast.add_argument("--fits", default="data/fit")
+    forecast.add_argument("--out", default=PREDICTION)
+    forecast.add_argument("--workers", type=int)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
             print(netlist.write(arguments.sizing, arguments.out))
+        elif arguments.command == "fit":
+            libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
+            fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report)
+        elif arguments.command == "predict":
+            sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers))
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:
             sys.stdout.write(bench.trip(arguments.models))
-    except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, OSError) as error:
+    except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
+            model.ModelError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -49,6 +49,54 @@ def model_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", roo
     ]
 
 
+def combined_library(root=None):
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    folder = Path(root, "sky130A", "libs.tech", "combined")
+    if not (folder / "sky130.lib.spice").is_file():
+        raise KitError(f"{folder}: no combined library of sky130A")
+    return folder
+
+
+def combined_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", root=None):
+    """The lines that load the combined library at a corner, as signoff writes its header."""
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner {process!r}")
+    if res not in PASSIVES or cap not in PASSIVES:
+        raise KitError(f"unknown passive corner res={res!r} cap={cap!r}")
+    if (res == "typ") != (cap == "typ"):
+        raise KitError("the kit has no file with one passive typical and the other not")
+    folder = combined_library(root)
+    nominal = {"typ": "nom", "low": "low", "high": "high"}
+    passives = f"res_{PASSIVES[res]}__cap_{PASSIVES[cap]}"
+    continuous = [f"parameters_fet_{process}", f"parameters_res_{nominal[res]}", f"parameters_cap_{nominal[cap]}",
+                  "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    return [
+        f".param MC_MM_SWITCH={int(mismatch)}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        *(f".include {folder}/continuous/{name}.spice" for name in continuous),
+        f".include {folder}/corners/{process}.spice",
+        f".include {folder}/corners/{process}/specialized_cells.spice",
+        f".include {folder}/rescap/{passives}.spice",
+        f".include {folder}/rescap/{passives}__lin.spice",
+    ]
+
+
+def models(library, process, res="typ", cap="typ", mismatch=False, kit="sky130", root=None):
+    """Model lines of either library: 'kit' (libs.tech/ngspice) or 'combined' (as signoff loads it)."""
+    if library == "kit":
+        return model_lines(process, res, cap, mismatch, kit, root)
+    if library == "combined":
+        return combined_lines(process, res, cap, mismatch, kit, root)
+    raise KitError(f"unknown model set {library!r}; use kit or combined")
+
+
 def _is_model_line(line):
     words = line.split()
     if not words:

@@ -1,0 +1,321 @@
+# ----------------------------------------------------------------------------
+# model.py : relay DC points, loop gain, fold and release
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import fit, laws, resistors, sizing
+
+KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet"}
+PASSIVE_FILES = {("typ", "typ"): "typ", ("high", "high"): "hh", ("low", "low"): "ll",
+                 ("high", "low"): "hl", ("low", "high"): "lh"}
+
+# sweep of the trip benches, in C
+SWEEP = (-40.0, 200.0)
+COARSE_STEP = 2.0
+RESOLUTION = 0.01
+
+# grid of the voltage across R1, in V
+S_STEP = 0.002
+S_LOW = 0.3
+
+BISECTIONS = 40
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _bisect(function, low, high, count=BISECTIONS):
+    """Root of an increasing function between arrays low and high, elementwise."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        above = function(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+@dataclass
+class Device:
+    law: dict
+    w: float
+    l: float
+    copies: int = 1
+    stack: int = 1
+
+    def current(self, vgs, vds, vsb, temp):
+        return self.copies * laws.current(self.law, self.w, self.l, vgs, vds, vsb, temp)
+
+    def conductances(self, vgs, vds, vsb, temp):
+        gm, gds = laws.conductances(self.law, self.w, self.l, vgs, vds, vsb, temp)
+        return self.copies * gm, self.copies * gds
+
+
+@dataclass
+class Resistor:
+    entry: dict
+    length: float
+    segments: int
+
+    def value(self, temp):
+        return self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
+
+
+def resistor_entry(data, model, size, passive):
+    table = data["resistors"].get(model)
+    if table is None:
+        raise ModelError(f"the fit holds no {model}")
+    if "w" in size:
+        width = fit.key(size["w"])
+    else:
+        width = model.rsplit("_", 1)[-1].replace("p", ".")
+    if width not in table and width.rstrip("0").rstrip(".") in table:
+        width = width.rstrip("0").rstrip(".")
+    if width not in table:
+        raise ModelError(f"the fit holds no {model} of width {width} um")
+    if passive not in table[width]:
+        raise ModelError(f"the fit holds no {model} {width} um in passive file {passive}")
+    return table[width][passive]
+
+
+@dataclass
+class Relay:
+    """The relay at one process corner, passive file and supply, under one fit."""
+    sizes: dict
+    data: dict
+    process: str = "tt"
+    res: str = "typ"
+    cap: str = "typ"
+    vdd: float = 3.3
+    startup: bool = True
+    devices: dict = field(init=False)
+
+    def __post_init__(self):
+        self._stack_temp, self._stack = None, None
+        if (self.res, self.cap) not in PASSIVE_FILES:
+            raise ModelError(f"no passive file res={self.res} cap={self.cap}")
+        passive = PASSIVE_FILES[(self.res, self.cap)]
+        self.devices = {}
+        for name, model in sizing.DEVICES.items():
+            size = self.sizes[name]
+            try:
+                law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"])
+            except fit.FitError as error:
+                raise ModelError(f"{name}: {error}") from None
+            self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"])
+        self.r1 = Resistor(resistor_entry(self.data, self.sizes["R1"]["model"], self.sizes["R1"], passive),
+                           self.sizes["R1"]["l"], self.sizes["R1"]["segments"])
+        self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive),
+                           self.sizes["R2"]["l"], self.sizes["R2"]["segments"])
+
+    # ------------------------------------------------------------------------
+    # Branch currents at their nodes
+    # ------------------------------------------------------------------------
+
+    def startup_current(self, vx, temp):
+        """Current that the start-up stack draws from X, gates on VDD."""
+        if not self.startup:
+            return np.zeros_like(np.asarray(vx, dtype=float))
+        if self._stack_temp != temp:
+            device = self.devices["MS"]
+            levels = np.logspace(-13, -4, 400)
+            node = np.zeros_like(levels)
+            for _ in range(device.stack):
+                source = node
+                node = _bisect(lambda v: device.current(self.vdd - source, v - source, source, temp) - levels,
+                               source, source + self.vdd + 1.0)
+            self._stack_temp, self._stack = temp, (node, levels)
+        node, levels = self._stack
+        return np.interp(vx, node, levels, left=0.0, right=levels[-1])
+
+    def output(self, vx, temp):
+        """OUT where M5 on X meets M6."""
+        m5, m6 = self.devices["M5"], self.devices["M6"]
+        vx = np.asarray(vx, dtype=float)
+        vout = _bisect(lambda v: m6.current(self.vdd, v, 0.0, temp) - m5.current(self.vdd - vx, self.vdd - v, 0.0, temp),
+                       np.zeros_like(vx), np.full_like(vx, self.vdd))
+        return vout, m6.current(self.vdd, vout, 0.0, temp)
+
+    # ------------------------------------------------------------------------
+    # Open loop, parametrised by the voltage across R1
+    # ------------------------------------------------------------------------
+
+    def open_loop(self, temp, s=None):
+        """Node voltages along the loop cut at M3's gate, one point a value of S.
+
+        For each S the right branch carries S/R1 through M2, M4 and R2 set X,
+        M2 sets Y, M1 sets the left-branch current, and M3 needs gate voltage g
+        to carry it. Closed-loop points are those with g equal to X."""
+        if s is None:
+            s = np.arange(S_LOW, self.vdd - 0.2, S_STEP)
+        s = np.asarray(s, dtype=float)
+        m1, m2, m3, m4 = (self.devices[name] for name in ("M1", "M2", "M3", "M4"))
+        r1, r2 = self.r1.value(temp), self.r2.value(temp)
+        i2 = s / r1
+
+        def m4_surplus(vx):
+            through = i2 + self.startup_current(vx, temp)
+            vsd = np.maximum(self.vdd - vx - through * r2, 0.0)
+            return m4.current(self.vdd - vx, vsd, 0.0, temp) - through
+
+        # M4's current grows as X falls, so the surplus falls with X
+        top = self.vdd - i2 * r2
+        x = _bisect(lambda v: -m4_surplus(v), s, np.maximum(top, s))
+        feasible = (top > s) & (m4_surplus(s) >= 0)
+        through = i2 + self.startup_current(x, temp)
+        d = x + through * r2
+
+        y = _bisect(lambda v: m2.current(v - s, x - s, s, temp) - i2, s, s + self.vdd + 1.0)
+        feasible &= m2.current(s + self.vdd + 1.0, x - s, s, temp) > i2
+        i1 = m1.current(s, y, 0.0, temp)
+        feasible &= y < self.vdd
+
+        vsd3 = np.maximum(self.vdd - y, 0.0)
+        g = _bisect(lambda v: i1 - m3.current(self.vdd - v, vsd3, 0.0, temp), np.full_like(s, -1.0), np.full_like(s, self.vdd))
+        feasible &= m3.current(self.vdd + 1.0, vsd3, 0.0, temp) > i1
+        return {"s": s, "x": x, "y": y, "d": d, "g": g, "i1": i1, "i2": i2, "ir2": through, "feasible": feasible,
+                "r1": r1, "r2": r2}
+
+    def gain(self, curve):
+        """Open-loop gain dX/dg along a curve."""
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.gradient(curve["x"], curve["s"]) / np.gradient(curve["g"], curve["s"])
+
+    def roots(self, temp):
+        """Closed-loop points at one temperature, each with its gain, from low S to high."""
+        curve = self.open_loop(temp)
+        gain = self.gain(curve)
+        error = curve["x"] - curve["g"]
+        ok = curve["feasible"]
+        found = []
+        for k in range(len(error) - 1):
+            if not (ok[k] and ok[k + 1]) or np.sign(error[k]) == np.sign(error[k + 1]):
+                continue
+            share = error[k] / (error[k] - error[k + 1])
+            point = {name: curve[name][k] + share * (curve[name][k + 1] - curve[name][k])
+                     for name in ("s", "x", "y", "d", "g", "i1", "i2", "ir2")}
+            point["gain"] = gain[k] + share * (gain[k + 1] - gain[k])
+            found.append(point)
+        return found
+
+    def states(self, temp):
+        """Stable points at one temperature: (cool, tripped), either None where absent."""
+        stable = [point for point in self.roots(temp) if point["gain"] < 1]
+        if not stable:
+            return None, None
+        if len(stable) == 1:
+            return (stable[0], None) if self._saturated(stable[0], temp) else (None, stable[0])
+        return stable[0], stable[-1]
+
+    def _saturated(self, point, temp):
+        m4 = self.devices["M4"]
+        vsd = self.vdd - point["d"]
+        return vsd > laws.saturation_edge(m4.law, self.vdd - point["x"], 0.0, temp)
+
+    def bistable(self, temp):
+        stable = [point for point in self.roots(temp) if point["gain"] < 1]
+        return len(stable) >= 2
+
+    # ------------------------------------------------------------------------
+    # Fold and release
+    # ------------------------------------------------------------------------
+
+    def band(self):
+        """(release, fold) of the bistable band in C, each None where it lies outside the sweep."""
+        temps = np.arange(SWEEP[0], SWEEP[1] + COARSE_STEP / 2, COARSE_STEP)
+        inside = [self.bistable(t) for t in temps]
+        if not any(inside):
+            return self._single_state(temps)
+        first = inside.index(True)
+        last = len(inside) - 1 - inside[::-1].index(True)
+        release = None if first == 0 else self._edge(temps[first - 1], temps[first])
+        fold = None if last == len(temps) - 1 else self._edge(temps[last + 1], temps[last])
+        return release, fold
+
+    def _single_state(self, temps):
+        raise ModelError(f"the relay has no bistable band between {SWEEP[0]:g} C and {SWEEP[1]:g} C")
+
+    def _edge(self, outside, inside):
+        while abs(inside - outside) > RESOLUTION:
+            middle = 0.5 * (inside + outside)
+            if self.bistable(middle):
+                inside = middle
+            else:
+                outside = middle
+        return 0.5 * (inside + outside)
+
+    # ------------------------------------------------------------------------
+    # Small-signal and output figures
+    # ------------------------------------------------------------------------
+
+    def equation9(self, point, temp):
+        """The paper's toggle quantity gm3/gm1 (rds4 + R2)/R1 / (1 + gm4 rds4) at a point."""
+        m1, m3, m4 = self.devices["M1"], self.devices["M3"], self.devices["M4"]
+        gm1, _ = m1.conductances(point["s"], point["y"], 0.0, temp)
+        gm3, _ = m3.conductances(self.vdd - point["g"], self.vdd - point["y"], 0.0, temp)
+        gm4, gds4 = m4.conductances(self.vdd - point["x"], self.vdd - point["d"], 0.0, temp)
+        rds4 = 1 / gds4
+        return float(gm3 / gm1 * (rds4 + self.r2.value(temp)) / self.r1.value(temp) / (1 + gm4 * rds4))
+
+    def point_at_gate(self, temp, g):
+        """The open-loop point whose M3 gate voltage is g."""
+        curve = self.open_loop(temp)
+        ok = curve["feasible"]
+        order = np.argsort(curve["g"][ok])
+        s = np.interp(g, curve["g"][ok][order], curve["s"][ok][order])
+        point = self.open_loop(temp, np.array([s - S_STEP / 2, s, s + S_STEP / 2]))
+        gain = (point["x"][2] - point["x"][0]) / (point["g"][2] - point["g"][0])
+        values = {name: float(point[name][1]) for name in ("s", "x", "y", "d", "g", "i1", "i2", "ir2")}
+        values["gain"] = float(gain)
+        return values
+
+    def supply(self, point, temp):
+        _, out_current = self.output(point["x"], temp)
+        return float(point["i1"] + point["ir2"] + out_current)
+
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+
+def predict(relay):
+    """Fold, release, hysteresis and the points at the fold, as a dict."""
+    release, fold = relay.band()
+    found = {"fold_c": fold, "release_c": release,
+             "hysteresis_c": None if fold is None or release is None else fold - release}
+    if fold is not None:
+        temp = fold - RESOLUTION
+        cool, hot = relay.states(temp)
+        if cool is not None and hot is not None:
+            middle = relay.point_at_gate(temp, 0.5 * (cool["g"] + hot["g"]))
+            cool_out, _ = relay.output(cool["x"], temp)
+            hot_out, _ = relay.output(hot["x"], fold + RESOLUTION)
+            after = relay.states(fold + RESOLUTION)[1] or hot
+            hot_out, _ = relay.output(after["x"], fold + RESOLUTION)
+            found.update({
+                "gain_fold": float(cool["gain"]),
+                "gain_middle": middle["gain"],
+                "equation9_middle": relay.equation9(middle, temp),
+                "jump_v": float(hot_out - cool_out),
+                "idd_cool_ua": relay.supply(cool, temp) * 1e6,
+                "idd_tripped_ua": relay.supply(after, fold + RESOLUTION) * 1e6,
+                "cool": {name: float(cool[name]) for name in ("s", "y", "x", "d")},
+                "tripped": {name: float(after[name]) for name in ("s", "y", "x", "d")},
+                "middle": {name: middle[name] for name in ("s", "y", "x", "d", "g")},
+            })
+    return found
+
+
+def node_voltages(relay, temp, state):
+    """S, Y, X, D and OUT of one state at one temperature, or None."""
+    cool, hot = relay.states(temp)
+    point = cool if state == "cool" else hot
+    if point is None:
+        return None
+    out, _ = relay.output(point["x"], temp)
+    return {"s": float(point["s"]), "y": float(point["y"]), "x": float(point["x"]), "d": float(point["d"]),
+            "out": float(out)}
