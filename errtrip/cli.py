@@ -33,6 +33,7 @@ def main(argv=None):
     fitting.add_argument("--report", default="doc/reports/fits.txt")
     fitting.add_argument("--folder", help="run folder (default: a new temporary one)")
     fitting.add_argument("--workers", type=int)
+    fitting.add_argument("--kit", default="sky130")
 
     forecast = commands.add_parser("predict", help="predict fold, release and hysteresis of a sizing")
     forecast.add_argument("--sizing", default=SIZING)
@@ -46,7 +47,7 @@ def main(argv=None):
             print(netlist.write(arguments.sizing, arguments.out))
         elif arguments.command == "fit":
             libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
-            fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report)
+            fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
         elif arguments.command == "predict":
             sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers))
         elif arguments.command == "figures":

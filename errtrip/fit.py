@@ -32,7 +32,9 @@ WIDTHS = (0.5, 1.05, 2.0, 5.5, 10.0, 27.5)
 FIT_VG_EVERY = 2
 FIT_VD = (0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.6, 3.4)
 
+# Gate voltages of the analog law and of the switch law (devices gated by VDD), in V
 WINDOW = 2.1
+SWITCH = 2.4
 
 # Currents below this many amps a square carry relative weight no more
 FLOOR = 1e-9
@@ -147,11 +149,13 @@ CORE = ("k", "vt0", "n", "m", "a", "lam", "theta", "k_mu", "k_mumu", "k_vt", "k_
 BODY_TERMS = ("gamma", "phi", "gamma2")
 
 
-def fit_points(points, kind):
+def fit_points(points, kind, switch=False):
     """The subset of sweep points that the fit weighs."""
     vgs, vds, vsb, temp = points.T
     on_grid = np.isclose(np.round(vgs / VG_STEP) % FIT_VG_EVERY, 0)
     drain = np.any([np.isclose(vds, value) for value in FIT_VD], axis=0) | (vsb > 0)
+    if switch:
+        return on_grid & drain & (vgs > SWITCH)
     return on_grid & drain & (vgs > 0.2) & (vgs < WINDOW)
 
 
@@ -182,10 +186,7 @@ def least_squares(w, l, points, measured, law, names):
     return unpack(found.x), math.sqrt(float(error @ error) / error.size)
 
 
-def fit_device(job):
-    """Core coefficients from the points at zero body bias, then the nfet body terms from the rest."""
-    kind, width, length, points, measured = job
-    chosen = fit_points(points, kind)
+def _fit_window(kind, width, length, points, measured, chosen):
     plain = chosen & (points[:, 2] == 0)
     law, rms = least_squares(width, length, points[plain], measured[plain], dict(START[kind]), CORE)
     law = {name: float(value) for name, value in law.items()}
@@ -195,6 +196,25 @@ def fit_device(job):
         law_body, rms_body = least_squares(width, length, points[biased], measured[biased], law, BODY_TERMS)
         law.update({name: float(law_body[name]) for name in BODY_TERMS})
         law["rms_body"] = rms_body
+    law["slope_mv_dec"] = weak_slope(law, width, length)
+    return law
+
+
+def weak_slope(law, width, length, temp=27.0, below=0.15):
+    """Weak-inversion slope of a law, in mV a decade, 0.15 V below threshold at 27 C."""
+    gate = float(laws.threshold(law, temp)) - below
+    low, high = (laws.current(law, width, length, gate + step, 2.0, 0.0, temp) for step in (-0.005, 0.005))
+    return float(10.0 / np.log10(high / low))
+
+
+def fit_device(job):
+    """Core coefficients from the points at zero body bias, then the nfet body terms from the rest.
+
+    A second law covers gates near the supply, where M6 and the start-up stack
+    sit, because one law does not hold from weak inversion to 3.6 V of gate."""
+    kind, width, length, points, measured = job
+    law = _fit_window(kind, width, length, points, measured, fit_points(points, kind))
+    law["switch"] = _fit_window(kind, width, length, points, measured, fit_points(points, kind, switch=True))
     return law
 
 
@@ -252,7 +272,7 @@ def load(path):
     return data
 
 
-def device_law(fit, kind, process, length, width):
+def device_law(fit, kind, process, length, width, switch=False):
     """The law of one device, interpolated in 1/W between fitted widths of its length."""
     try:
         by_length = fit["transistors"][kind][process]
@@ -260,7 +280,7 @@ def device_law(fit, kind, process, length, width):
         raise FitError(f"the fit holds no {kind} at {process}") from None
     if key(length) not in by_length:
         raise FitError(f"the fit holds no {kind} of length {length:g} um (it has {', '.join(sorted(by_length, key=float))})")
-    by_width = {float(name): law for name, law in by_length[key(length)].items()}
+    by_width = {float(name): (law["switch"] if switch else law) for name, law in by_length[key(length)].items()}
     widths = sorted(by_width)
     if width in by_width:
         return by_width[width]
@@ -279,9 +299,14 @@ def write(data, path):
     return path
 
 
-def run(libraries=LIBRARIES, folder=None, out="data/fit", workers=None, report="doc/reports/fits.txt", root=None):
+def run(libraries=LIBRARIES, folder=None, out="data/fit", workers=None, report="doc/reports/fits.txt", root=None,
+        kit_name="sky130"):
     from . import resistors
 
+    if kit_name not in kit.KITS:
+        raise kit.KitError(f"unknown kit {kit_name!r}; this tool knows {', '.join(kit.KITS)}")
+    kit.library(root)
+    kit.combined_library(root)
     for library in libraries:
         if library not in LIBRARIES:
             raise FitError(f"unknown model set {library!r}; use {' or '.join(LIBRARIES)}")

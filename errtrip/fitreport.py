@@ -4,8 +4,8 @@
 
 from . import resistors
 
-COLUMNS = ("k", "vt0", "n", "a", "lam", "k_mu", "k_mumu", "k_vt", "k_vtvt", "gamma", "rms")
-HEADINGS = ("K' uA/V2", "Vt0 V", "n", "a", "lambda", "k_mu /C", "k_mumu /C2", "k_Vt /C", "k_VtVt /C2", "gamma", "rms")
+COLUMNS = ("k", "vt0", "slope_mv_dec", "a", "lam", "k_mu", "k_mumu", "k_vt", "k_vtvt", "gamma", "rms")
+HEADINGS = ("K' uA/V2", "Vt0 V", "S mV/dec", "a", "lambda", "k_mu /C", "k_mumu /C2", "k_Vt /C", "k_VtVt /C2", "gamma", "rms")
 
 
 def _number(name, value):
@@ -36,6 +36,9 @@ def text(fits):
             "",
             "1. Transistor laws",
             "",
-            "rms is the relative error of the law over the fitted points at zero body bias."]
+            "Each law holds for gates up to 2.1 V. S is its weak-inversion slope 0.15 V below threshold at 27 C,",
+            "a its saturation factor (saturation begins at (Vgs - Vt)/a) and rms its relative error over the",
+            "fitted points at zero body bias. Devices gated by the supply (M6 and the start-up stack) use a",
+            "second law fitted to gates from 2.4 V to 3.6 V, which the fit files hold but this table leaves out."]
     resistor_fits = {library: data["resistors"] for library, data in fits.items()}
     return "\n".join(head + transistors(fits) + ["", "2. Resistor laws", "", resistors.report(resistor_fits)]) + "\n"

@@ -12,6 +12,9 @@ KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5":
 PASSIVE_FILES = {("typ", "typ"): "typ", ("high", "high"): "hh", ("low", "low"): "ll",
                  ("high", "low"): "hl", ("low", "high"): "lh"}
 
+# devices whose gate sits on VDD
+SWITCHES = ("M6", "MS")
+
 # sweep of the trip benches, in C
 SWEEP = (-40.0, 200.0)
 COARSE_STEP = 2.0
@@ -103,7 +106,7 @@ class Relay:
         for name, model in sizing.DEVICES.items():
             size = self.sizes[name]
             try:
-                law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"])
+                law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"], name in SWITCHES)
             except fit.FitError as error:
                 raise ModelError(f"{name}: {error}") from None
             self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"])

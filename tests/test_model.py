@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# test_model.py : relay DC model against the trip and loop benches
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from errtrip import bench, figures, fit, kit, loop, model, pool, predict, sizing
+
+ROOT = Path(__file__).parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice").is_file()
+needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
+
+SIZES = sizing.load(ROOT / "data/size/relay.json")
+FITS = {library: fit.load(ROOT / f"data/fit/{library}.json") for library in ("kit", "combined")}
+
+# corners of the comparison: name, models, process, passives, supply
+CORNERS = {
+    "kit_tt": ("kit", "tt", "typ", 3.3),
+    "kit_ss": ("kit", "ss", "high", 3.0),
+    "kit_ff": ("kit", "ff", "low", 3.6),
+    "combined_tt": ("combined", "tt", "typ", 3.3),
+}
+
+# first slice at tt under the kit models, extracted netlist
+FIRST_SLICE_TRIP = 114.8
+FIRST_SLICE_TRIP_WITHOUT_STACK = 184.0
+
+TRIP_TOLERANCE = 5.0
+NODE_TOLERANCE = 0.03
+GAIN_TOLERANCE = 0.2
+
+NODES = ("s", "y", "x", "d", "out")
+
+
+def relay(name, startup=True):
+    models, process, passives, vdd = CORNERS[name]
+    return model.Relay(SIZES, FITS[models], process, passives, passives, vdd, startup=startup)
+
+
+def node_deck(folder):
+    """benches/trip.sp with every core node written beside its own columns."""
+    text = (ROOT / "benches/trip.sp").read_text()
+    vectors = " ".join(f"v(xdut.{name})" for name in NODES[:4]) + " v(out)"
+    for edge in ("up", "down"):
+        line = next(line for line in text.splitlines() if line.startswith(f"wrdata trip_{edge}.txt"))
+        text = text.replace(line, f"{line}\nwrdata nodes_{edge}.txt {vectors}")
+    path = Path(folder) / "trip_nodes.sp"
+    path.write_text(text)
+    return path
+
+
+def without_stack(folder):
+    text = "".join(line for line in (ROOT / "cells/relay.spice").read_text().splitlines(True) if not line.startswith("XMS"))
+    path = Path(folder) / "relay_without_stack.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    """Bench trip on the schematic at each corner and once without the start-up stack, two at a time."""
+    folder = tmp_path_factory.mktemp("trip")
+    deck = node_deck(folder)
+    jobs = []
+    for name, (models, process, passives, vdd) in CORNERS.items():
+        header = "\n".join(kit.models(models, process, passives, passives)) + f"\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
+        jobs.append((name, bench.compose(header, ROOT / "cells/relay.spice", deck)))
+        if name == "kit_tt":
+            jobs.append(("kit_tt_without_stack", bench.compose(header, without_stack(folder), deck)))
+    places = pool.run(jobs, folder, count=2, progress=None)
+    found = {}
+    for name, place in places.items():
+        vdd = CORNERS[name.replace("_without_stack", "")][3]
+        up, down = figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt")
+        found[name] = {"figures": figures.compute(up, down, vdd),
+                       "up": np.loadtxt(place / "nodes_up.txt", skiprows=1),
+                       "down": np.loadtxt(place / "nodes_down.txt", skiprows=1)}
+    return found
+
+
+@pytest.fixture(scope="module")
+def predictions():
+    found = {name: model.predict(relay(name)) for name in CORNERS}
+    found["kit_tt_without_stack"] = model.predict(relay("kit_tt", startup=False))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# DC points against the trip bench
+# ----------------------------------------------------------------------------
+
+def bench_nodes(rows, temp):
+    k = int(np.argmin(np.abs(rows[:, 0] - temp)))
+    return float(rows[k, 0]), {name: float(rows[k, 2 * number + 1]) for number, name in enumerate(NODES)}
+
+
+@needs_kit
+@pytest.mark.parametrize("state, temp", [("cool", 27.0), ("cool", 80.0), ("tripped", 150.0), ("tripped", 199.9)])
+def test_nodes_against_trip_bench_at_tt(benches, state, temp):
+    rows = benches["kit_tt"]["up" if state == "cool" else "down"]
+    at, simulated = bench_nodes(rows, temp)
+    found = model.node_voltages(relay("kit_tt"), at, state)
+    assert found is not None, f"the model has no {state} point at {at:g} C"
+    for name in NODES:
+        assert found[name] == pytest.approx(simulated[name], abs=NODE_TOLERANCE), name
+
+
+# ----------------------------------------------------------------------------
+# Trip and release against the trip bench
+# ----------------------------------------------------------------------------
+
+RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the combined release is predicted 6.8 C late "
+                                                     "(135.3 C against 128.55 C on the schematic)")
+
+
+@needs_kit
+@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff", "combined_tt"])
+def test_trip_against_trip_bench(benches, predictions, name):
+    assert predictions[name]["fold_c"] == pytest.approx(benches[name]["figures"]["trip_c"], abs=TRIP_TOLERANCE)
+
+
+@needs_kit
+@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff", pytest.param("combined_tt", marks=RELEASE_MISS)])
+def test_release_against_trip_bench(benches, predictions, name):
+    assert predictions[name]["release_c"] == pytest.approx(benches[name]["figures"]["fall_c"], abs=TRIP_TOLERANCE)
+
+
+@needs_kit
+def test_hysteresis_against_trip_bench(benches, predictions):
+    assert predictions["kit_tt"]["hysteresis_c"] == pytest.approx(benches["kit_tt"]["figures"]["hysteresis_c"], abs=TRIP_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# First slice at tt under the kit models
+# ----------------------------------------------------------------------------
+
+def test_first_slice_trip_with_stack(predictions):
+    assert predictions["kit_tt"]["fold_c"] == pytest.approx(FIRST_SLICE_TRIP, abs=TRIP_TOLERANCE)
+
+
+def test_first_slice_trip_without_stack(predictions):
+    assert predictions["kit_tt_without_stack"]["fold_c"] == pytest.approx(FIRST_SLICE_TRIP_WITHOUT_STACK, abs=TRIP_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model releases at 142 C without the stack, and bench trip_kit "
+                                      "on the stack-less schematic releases at 139.95 C, so neither shows the first "
+                                      "slice's latched core")
+def test_first_slice_no_release_without_stack(predictions):
+    assert predictions["kit_tt_without_stack"]["release_c"] is None
+
+
+@needs_kit
+def test_bench_without_stack_against_model(benches, predictions):
+    simulated, found = benches["kit_tt_without_stack"]["figures"], predictions["kit_tt_without_stack"]
+    assert found["fold_c"] == pytest.approx(simulated["trip_c"], abs=TRIP_TOLERANCE)
+    assert found["release_c"] == pytest.approx(simulated["fall_c"], abs=TRIP_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Equation 9 against the loop bench
+# ----------------------------------------------------------------------------
+
+@needs_kit
+def test_middle_gain_against_equation_9(tmp_path):
+    header = "\n".join(kit.models("kit", "tt")) + "\n.option seed=1\n.temp 27\n.param vdd=3.3\n"
+    cut, _ = loop.cut((ROOT / "cells/relay.spice").read_text())
+    (tmp_path / "cut.spice").write_text(cut)
+    bench.kit_behaviour(tmp_path / "spiceinit", hs=False)
+    found = loop.compute(header, (tmp_path / "cut.spice").resolve(), ROOT / "benches/loop.sp", tmp_path)
+    point = {name: found[f"{name}_middle"] for name in ("s", "y", "x", "d")}
+    point["g"] = found["vg_middle"]
+    assert relay("kit_tt").equation9(point, found["fold_c"]) == pytest.approx(found["gain_middle"], rel=GAIN_TOLERANCE)
+
+
+def test_model_gain_at_fold_is_near_one(predictions):
+    for name in CORNERS:
+        assert 0.9 < predictions[name]["gain_fold"] < 1
+
+
+def test_middle_gain_above_one(predictions):
+    for name in CORNERS:
+        assert predictions[name]["gain_middle"] > 1
+
+
+# ----------------------------------------------------------------------------
+# Committed prediction
+# ----------------------------------------------------------------------------
+
+def test_committed_prediction_is_the_model_of_the_committed_sizing(predictions):
+    data = json.loads((ROOT / "data/predict/relay.json").read_text())
+    assert data["command"] == "errtrip predict" and data["sizing"] == "data/size/relay.json"
+    assert len(data["points"]) == len(predict.grid())
+    point = next(item for item in data["points"] if (item["models"], item["process"], item["res"], item["vdd"]) == ("kit", "tt", "typ", 3.3))
+    assert point["fold_c"] == pytest.approx(predictions["kit_tt"]["fold_c"], abs=0.01)
+    assert point["release_c"] == pytest.approx(predictions["kit_tt"]["release_c"], abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Band edges and state picks on made-up loops
+# ----------------------------------------------------------------------------
+
+class Banded(model.Relay):
+    """A relay whose bistable band is given, for the edge search alone."""
+
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+
+    def bistable(self, temp):
+        return self.low <= temp <= self.high
+
+
+@pytest.mark.parametrize("low, high", [(92.3, 114.7), (61.1, 62.5), (-35.0, 199.0)])
+def test_band_edges(low, high):
+    release, fold = Banded(low, high).band()
+    assert release == pytest.approx(low, abs=model.RESOLUTION)
+    assert fold == pytest.approx(high, abs=model.RESOLUTION)
+
+
+def test_band_past_the_sweep_has_no_edge():
+    assert Banded(-60.0, 120.0).band()[0] is None
+    assert Banded(100.0, 250.0).band()[1] is None
+
+
+def test_no_band_is_an_error():
+    with pytest.raises(model.ModelError, match="no bistable band"):
+        Banded(300.0, 310.0).band()
+
+
+class Rooted(model.Relay):
+    """A relay whose closed-loop points are given."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def roots(self, temp):
+        return self.points
+
+
+def test_states_pick_lowest_and_highest_stable_points():
+    cool, middle, tripped = ({"s": 1.1, "gain": 0.4}, {"s": 1.4, "gain": 2.0}, {"s": 1.7, "gain": 0.7})
+    assert Rooted([cool, middle, tripped]).states(100.0) == (cool, tripped)
+    cool, tripped = ({"s": 1.1, "gain": 0.8}, {"s": 1.7, "gain": 0.3})
+    assert Rooted([cool, middle, tripped]).states(100.0) == (cool, tripped)
+
+
+def test_unstable_points_alone_are_no_state():
+    assert Rooted([{"s": 1.4, "gain": 1.5}]).states(100.0) == (None, None)
+
+
+def test_bisection_finds_a_root_from_either_side():
+    roots = model._bisect(lambda v: v - np.array([0.25, 2.75]), np.zeros(2), np.full(2, 3.0))
+    assert roots == pytest.approx([0.25, 2.75], abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_length_missing_from_fit():
+    sizes = copy.deepcopy(SIZES)
+    sizes["M1"]["l"] = 13.0
+    with pytest.raises(model.ModelError, match="M1: the fit holds no nfet of length 13"):
+        model.Relay(sizes, FITS["kit"])
+
+
+def test_resistor_missing_from_fit():
+    data = copy.deepcopy(FITS["kit"])
+    del data["resistors"][SIZES["R2"]["model"]]
+    with pytest.raises(model.ModelError, match="holds no sky130_fd_pr__res_generic_nd__hv"):
+        model.Relay(SIZES, data)
+
+
+def test_unknown_passive_file():
+    with pytest.raises(model.ModelError, match="no passive file"):
+        model.Relay(SIZES, FITS["kit"], res="high", cap="typ")
