@@ -40,6 +40,7 @@ def main(argv=None):
     forecast.add_argument("--fits", default="data/fit")
     forecast.add_argument("--out", default=PREDICTION)
     forecast.add_argument("--workers", type=int)
+    forecast.add_argument("--report", default="doc/reports/predict.txt")
 
     arguments = parser.parse_args(argv)
     try:
@@ -49,7 +50,7 @@ def main(argv=None):
             libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
             fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
         elif arguments.command == "predict":
-            sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers))
+            sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers, report=arguments.report))
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:

@@ -65,7 +65,9 @@ def transistor_deck(library, process, kind, lengths=None, widths=None, root=None
         raise FitError(f"unknown device {kind!r}; the fit knows {', '.join(TYPES)}")
     models = kit.models(library, process, root=root)
     sign = 1 if kind == "nfet" else -1
-    lines = [f"* {kind} sweeps under the {library} library at {process}", *models, ".temp 27",
+
+    # A tight reltol keeps each device's currents the same whichever devices share the deck.
+    lines = [f"* {kind} sweeps under the {library} library at {process}", *models, ".temp 27", ".option reltol=1e-6",
              "VG G 0 0", "VD D 0 0", "VB B 0 0"]
     names = []
     for number, (length, width) in enumerate(devices(kind, lengths, widths)):
@@ -134,19 +136,20 @@ def read_sweeps(folder, kind, count):
 
 START = {
     "nfet": dict(k=60e-6, vt0=0.8, n=1.3, m=0.1, a=1.3, lam=0.01, theta=0.1, k_mu=-4e-3, k_mumu=1e-5, k_vt=-1.5e-3, k_vtvt=0.0,
-                 k_n=0.0, gamma=0.8, phi=0.8, gamma2=0.0),
+                 k_n=0.0, gamma=0.8, phi=0.8, gamma2=0.0, n_body=0.0, a_body=0.0),
     "pfet": dict(k=20e-6, vt0=0.9, n=1.3, m=0.1, a=1.3, lam=0.01, theta=0.1, k_mu=-4e-3, k_mumu=1e-5, k_vt=-1.5e-3, k_vtvt=0.0,
-                 k_n=0.0, gamma=0.0, phi=0.8, gamma2=0.0),
+                 k_n=0.0, gamma=0.0, phi=0.8, gamma2=0.0, n_body=0.0, a_body=0.0),
 }
 
 # scale and bounds of each coefficient in the solver
 SCALE = dict(k=1e-5, vt0=0.1, n=0.1, m=0.1, a=0.1, lam=0.01, theta=0.05, k_mu=1e-3, k_mumu=1e-6, k_vt=1e-4,
-             k_vtvt=1e-6, k_n=1e-4, gamma=0.1, phi=0.1, gamma2=0.01)
+             k_vtvt=1e-6, k_n=1e-4, gamma=0.1, phi=0.1, gamma2=0.01, n_body=0.01, a_body=0.01)
 BOUNDS = dict(k=(1e-7, 1e-3), vt0=(0.2, 2.0), n=(0.5, 4.0), m=(0.0, 20.0), a=(0.8, 3.0), lam=(-0.05, 0.5),
               theta=(-0.2, 3.0), k_mu=(-0.02, 0.02), k_mumu=(-1e-4, 1e-4), k_vt=(-0.01, 0.01), k_vtvt=(-1e-5, 1e-5),
-              k_n=(-0.01, 0.01), gamma=(0.0, 2.0), phi=(0.2, 2.0), gamma2=(-0.5, 0.5))
+              k_n=(-0.01, 0.01), gamma=(0.0, 2.0), phi=(0.2, 2.0), gamma2=(-0.5, 0.5),
+              n_body=(-0.3, 0.3), a_body=(-0.3, 0.3))
 CORE = ("k", "vt0", "n", "m", "a", "lam", "theta", "k_mu", "k_mumu", "k_vt", "k_vtvt", "k_n")
-BODY_TERMS = ("gamma", "phi", "gamma2")
+BODY_TERMS = ("gamma", "phi", "gamma2", "n_body", "a_body")
 
 
 def fit_points(points, kind, switch=False):
@@ -299,6 +302,14 @@ def write(data, path):
     return path
 
 
+def fit_resistors(folders, library, process):
+    """Resistor laws of one process corner, whose diffusion cards move with it under the combined library."""
+    from . import resistors
+
+    prefix = f"{library}_res_{process}_"
+    return resistors.fit(library, {name[len(prefix):]: place for name, place in folders.items() if name.startswith(prefix)})
+
+
 def run(libraries=LIBRARIES, folder=None, out="data/fit", workers=None, report="doc/reports/fits.txt", root=None,
         kit_name="sky130"):
     from . import resistors
@@ -314,7 +325,9 @@ def run(libraries=LIBRARIES, folder=None, out="data/fit", workers=None, report="
     jobs = []
     for library in libraries:
         jobs += transistor_jobs(library, root=root)
-        jobs += [(f"{library}_res_{name}", deck) for name, deck in resistors.jobs(library, root=root)]
+        for process in kit.PROCESSES:
+            jobs += [(f"{library}_res_{process}_{name}", deck)
+                     for name, deck in resistors.jobs(library, root=root, process=process)]
     sys.stderr.write(f"errtrip: {len(jobs)} ngspice runs in {folder}\n")
     folders = pool.run(jobs, folder, workers)
     written = {}
@@ -325,8 +338,9 @@ def run(libraries=LIBRARIES, folder=None, out="data/fit", workers=None, report="
             "models": "libs.tech/ngspice" if library == "kit" else "libs.tech/combined, as signoff loads it",
             "conditions": conditions(),
             "transistors": fit_transistors(folders, library, workers=workers),
-            "resistors": resistors.fit(library, {name[len(library) + 5:]: place for name, place in folders.items()
-                                                 if name.startswith(f"{library}_res_")}),
+            "resistors": fit_resistors(folders, library, resistors.PROCESS),
+            "resistors_process": {process: fit_resistors(folders, library, process)
+                                  for process in kit.PROCESSES if process != resistors.PROCESS},
         }
         written[library] = data
         write(data, Path(out) / f"{library}.json")

@@ -10,7 +10,7 @@ REFERENCE_C = 0.0
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Fitted coefficients of one device and length, in the order the fitter packs them
-PARAMETERS = ("k", "vt0", "n", "m", "a", "lam", "theta", "k_mu", "k_mumu", "k_vt", "k_vtvt", "k_n", "gamma", "phi", "gamma2")
+PARAMETERS = ("k", "vt0", "n", "m", "a", "lam", "theta", "k_mu", "k_mumu", "k_vt", "k_vtvt", "k_n", "gamma", "phi", "gamma2", "n_body", "a_body")
 
 
 def thermal_voltage(temp_c):
@@ -31,9 +31,13 @@ def transconductance(law, temp_c):
     return law["k"] * (1 + law["k_mu"] * t + law["k_mumu"] * t * t)
 
 
-def slope(law, temp_c):
+def slope(law, temp_c, vsb=0.0):
     t = np.asarray(temp_c, dtype=float) - REFERENCE_C
-    return law["n"] * (1 + law["k_n"] * t)
+    return law["n"] * (1 + law["k_n"] * t) * (1 + law.get("n_body", 0.0) * np.asarray(vsb, dtype=float))
+
+
+def saturation_factor(law, vsb=0.0):
+    return law["a"] * (1 + law.get("a_body", 0.0) * np.asarray(vsb, dtype=float))
 
 
 def _softplus(x):
@@ -58,13 +62,15 @@ def current(law, w, l, vgs, vds, vsb, temp_c):
     weak inversion. The saturation edge is a smooth minimum, so that a solver
     crosses M4's edge without a seam."""
     ut = thermal_voltage(temp_c)
-    effective = _effective(np.asarray(vgs, dtype=float) - threshold(law, temp_c, vsb), slope(law, temp_c), law["m"], ut)
+    overdrive = np.asarray(vgs, dtype=float) - threshold(law, temp_c, vsb)
+    effective = _effective(overdrive, slope(law, temp_c, vsb), law["m"], ut)
     vds = np.asarray(vds, dtype=float)
-    edge = (effective + 2 * ut) / law["a"]
+    factor = saturation_factor(law, vsb)
+    edge = (effective + 2 * ut) / factor
     gap = edge - vds - DELTA
     drain = edge - 0.5 * (gap + np.sqrt(gap * gap + 4 * DELTA * edge))
-    beta = transconductance(law, temp_c) * law["a"] * w / l
-    body = beta * effective * drain * (1 - law["a"] * drain / (2 * (effective + 2 * ut)))
+    beta = transconductance(law, temp_c) * factor * w / l
+    body = beta * effective * drain * (1 - factor * drain / (2 * (effective + 2 * ut)))
     return body * (1 + law["lam"] * vds) / (1 + law["theta"] * effective)
 
 
@@ -80,4 +86,4 @@ def saturation_edge(law, vgs, vsb, temp_c):
     """Vds at which the strong-inversion square law saturates."""
     ut = thermal_voltage(temp_c)
     overdrive = np.asarray(vgs, dtype=float) - threshold(law, temp_c, vsb)
-    return (_effective(overdrive, slope(law, temp_c), law["m"], ut) + 2 * ut) / law["a"]
+    return (_effective(overdrive, slope(law, temp_c, vsb), law["m"], ut) + 2 * ut) / saturation_factor(law, vsb)

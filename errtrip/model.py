@@ -68,8 +68,11 @@ class Resistor:
         return self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
 
 
-def resistor_entry(data, model, size, passive):
-    table = data["resistors"].get(model)
+def resistor_entry(data, model, size, passive, process="tt"):
+    section = data["resistors"] if process == "tt" else data.get("resistors_process", {}).get(process)
+    if section is None:
+        raise ModelError(f"the fit holds no resistors at process {process}")
+    table = section.get(model)
     if table is None:
         raise ModelError(f"the fit holds no {model}")
     if "w" in size:
@@ -110,9 +113,9 @@ class Relay:
             except fit.FitError as error:
                 raise ModelError(f"{name}: {error}") from None
             self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"])
-        self.r1 = Resistor(resistor_entry(self.data, self.sizes["R1"]["model"], self.sizes["R1"], passive),
+        self.r1 = Resistor(resistor_entry(self.data, self.sizes["R1"]["model"], self.sizes["R1"], passive, self.process),
                            self.sizes["R1"]["l"], self.sizes["R1"]["segments"])
-        self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive),
+        self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive, self.process),
                            self.sizes["R2"]["l"], self.sizes["R2"]["segments"])
 
     # ------------------------------------------------------------------------

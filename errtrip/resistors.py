@@ -134,13 +134,13 @@ def _instance(number, model, width, w, body, length):
     return lines, probes
 
 
-def deck(library, passive, rows, root=None):
+def deck(library, passive, rows, root=None, process=PROCESS):
     if library not in LIBRARIES:
         raise FitError(f"unknown library {library!r}; use kit or combined")
     if passive not in PASSIVES:
         raise FitError(f"unknown passive file {passive!r}; use {', '.join(PASSIVES)}")
     res, cap = PASSIVES[passive]
-    header = kit.models(library, PROCESS, res, cap, root=root)
+    header = kit.models(library, process, res, cap, root=root)
     circuit, probes, number = [], [], 0
     for model, width, w, body, _ in rows:
         for length in lengths(width):
@@ -168,7 +168,7 @@ def deck(library, passive, rows, root=None):
                       ".end"]) + "\n"
 
 
-def jobs(library, root=None, models=None, widths=None, passives=None):
+def jobs(library, root=None, models=None, widths=None, passives=None, process=PROCESS):
     """One (name, deck) a passive file, each holding every candidate kept by the filters."""
     if library not in LIBRARIES:
         raise FitError(f"unknown library {library!r}; use kit or combined")
@@ -178,7 +178,8 @@ def jobs(library, root=None, models=None, widths=None, passives=None):
     rows = candidates(models, widths)
     chosen = [key for key in PASSIVES if passives is None or key in passives]
     try:
-        return [(f"resistors_{library}_{passive}", deck(library, passive, rows, root)) for passive in chosen]
+        suffix = "" if process == PROCESS else f"_{process}"
+        return [(f"resistors_{library}_{passive}{suffix}", deck(library, passive, rows, root, process)) for passive in chosen]
     except kit.KitError as error:
         raise FitError(str(error)) from None
 

@@ -117,8 +117,8 @@ def test_nodes_against_trip_bench_at_tt(benches, state, temp):
 # Trip and release against the trip bench
 # ----------------------------------------------------------------------------
 
-RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the combined release is predicted 6.8 C late "
-                                                     "(135.3 C against 128.55 C on the schematic)")
+RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the combined release is predicted 5.6 C late "
+                                                     "(134.1 C against 128.55 C on the schematic)")
 
 
 @needs_kit
@@ -150,7 +150,7 @@ def test_first_slice_trip_without_stack(predictions):
     assert predictions["kit_tt_without_stack"]["fold_c"] == pytest.approx(FIRST_SLICE_TRIP_WITHOUT_STACK, abs=TRIP_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model releases at 142 C without the stack, and bench trip_kit "
+@pytest.mark.xfail(strict=True, reason="listed miss: the model releases at 140.5 C without the stack, and bench trip_kit "
                                       "on the stack-less schematic releases at 139.95 C, so neither shows the first "
                                       "slice's latched core")
 def test_first_slice_no_release_without_stack(predictions):
