@@ -29,7 +29,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The loop-gain crossing could be neither measured nor predicted, and equations 13 to 15 give a negative R_o4 with M4 saturated.
      - high
      - Loop bench with fold_c, gain_fold and gain_middle. Saturation laws above M4's overdrive.
-     - Not built yet: the loop bench and the tool's DC model (listed in signoff/pending).
+     - Benches loop and loop_kit at tt, ss and ff on the extracted netlist, with rows kit_gain_fold and kit_fold_error and the goal kit_fold_against_trip. tests/test_loop.py (fold against bench trip on the schematic) and tests/test_model.py (section 5).
    * - 3
      - The kit ties part of the diffusion and well resistors' spread to the capacitor corner, so the CI corners see a third of R2's range.
      - high
@@ -64,7 +64,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The DC model had no body effect, although M2's source sits 1.0 V to 1.8 V above its bulk.
      - medium
      - Body-effect law fitted for M2 and used in the DC model.
-     - Not built yet: the fit stage and the DC model test against the trip bench.
+     - The nfet fits at source-to-bulk voltages of 0.6 V, 1.2 V and 1.8 V, tests/test_fit.py (M2 at 1.2 V against a fresh ngspice point) and tests/test_model.py (section 5).
    * - 10
      - A start-up row on supply current cannot tell a dead core from a live start-up branch.
      - medium
@@ -162,3 +162,25 @@ The changes of the first slice ("Relay plan, first changes") were reviewed befor
      - low
      - The reason is restated: the trip benches sweep to 200 C, so every point up to 200 C must converge.
      - Bench trip at every corner.
+
+5. Findings covered by the relay model
+======================================
+
+The fit stage, the DC model and the loop-broken bench now carry three findings of the plan reviews. The table names the tests and rows that cover each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Finding
+     - Covered by
+   * - 2
+     - The loop-gain crossing could be neither measured nor predicted.
+     - The model solves the loop cut at M3's gate with one law a device that joins triode and saturation smoothly, so M4's triode forms are never used with M4 saturated. tests/test_model.py: test_trip_against_trip_bench and test_release_against_trip_bench (5 C at tt, ss and ff under the kit models and at tt under the combined library), test_middle_gain_against_equation_9 (equation 9 at the loop bench's middle point against its gain_middle, 20 %), test_model_gain_at_fold_is_near_one. Rows kit_gain_fold (0.9 or more) and kit_fold_error (3 C or less) at every corner, and the goal kit_fold_against_trip (0.1 C at tt).
+   * - 9
+     - The DC model had no body effect on M2.
+     - The nfet law carries a threshold term in the body bias and body terms of its knee and saturation factor, fitted from the sweeps at 0.6 V, 1.2 V and 1.8 V. tests/test_model.py: test_nodes_against_trip_bench_at_tt (S, Y, X, D and OUT in both states, 30 mV). tests/test_fit.py: test_law_against_fresh_point for M2 at 1.2 V of body bias (a listed miss at the 1 % tolerance).
+   * - 14
+     - The change's evidence carried the start-up stack that the change removes.
+     - tests/test_model.py: test_first_slice_trip_with_stack (114.8 C, 5 C), test_first_slice_trip_without_stack (184 C, 5 C), test_bench_without_stack_against_model. The third claim of the finding, that the stack-less core does not release down to -40 C, is held by test_first_slice_no_release_without_stack, which fails and is a listed miss: the model releases at 140.5 C, and bench trip_kit's deck releases the stack-less schematic at 139.95 C and the stack-less extracted netlist at 140.15 C (tt, 3.3 V, typical passives), so the runs of this slice do not show a latched core.

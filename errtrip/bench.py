@@ -66,20 +66,32 @@ def kit_behaviour(folder, hs=True):
     return folder
 
 
+def signoff_point(models, environment, error=BenchError):
+    """What signoff gives a command bench, with the kit library's model lines under 'kit'."""
+    try:
+        point = {
+            "folder": Path(environment["SIGNOFF_DIR"]),
+            "header": Path(environment["SIGNOFF_HEADER"]).read_text(),
+            "netlist": Path(environment["SIGNOFF_NETLIST"]),
+            "process": environment["SIGNOFF_PROCESS"],
+            "vdd": float(environment["SIGNOFF_VDD"]),
+            "res": environment.get("SIGNOFF_RES", "typ"),
+            "cap": environment.get("SIGNOFF_CAP", "typ"),
+        }
+    except KeyError as missing:
+        raise error(f"signoff did not set {missing}") from None
+    if models == "kit":
+        point["header"] = kit.header(point["header"], point["process"], point["res"], point["cap"],
+                                     bool(environment.get("SIGNOFF_SEED", "")))
+    return point
+
+
 def trip(models, environment=os.environ, deck_path="benches/trip.sp"):
     """Bench trip at the point that signoff gives, under its models or the kit's ngspice library."""
     if models not in ("signoff", "kit"):
         raise BenchError(f"unknown model set {models!r}; use signoff or kit")
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header = Path(environment["SIGNOFF_HEADER"]).read_text()
-        netlist_path = Path(environment["SIGNOFF_NETLIST"])
-        process, vdd = environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"])
-        res, cap = environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ")
-    except KeyError as missing:
-        raise BenchError(f"signoff did not set {missing}") from None
-    if models == "kit":
-        header = kit.header(header, process, res, cap, bool(environment.get("SIGNOFF_SEED", "")))
+    point = signoff_point(models, environment)
+    folder, header, netlist_path, vdd = point["folder"], point["header"], point["netlist"], point["vdd"]
 
     # Under the hs mode a temperature sweep restarts the operating point at
     # many steps and loses its branch, so the sweep runs without it. The

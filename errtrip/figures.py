@@ -34,31 +34,37 @@ class Sweep:
     load_supply: list
 
 
-def read(path):
-    """A sweep written by ngspice's wrdata, one scale and value pair a vector."""
+def rows(path, count, scale="temperature", error=FigureError):
+    """Rows of a wrdata file with count vectors, each beside its own copy of the scale."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise FigureError(f"{path}: no sweep data") from None
-    rows = []
+        raise error(f"{path}: no sweep data") from None
+    found = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         try:
             values = [float(word) for word in line.split()]
         except ValueError:
-            raise FigureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 * len(COLUMNS):
-            raise FigureError(f"{path}:{number}: {len(values)} columns, not {2 * len(COLUMNS)}")
+            raise error(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != 2 * count:
+            raise error(f"{path}:{number}: {len(values)} columns, not {2 * count}")
         if any(not math.isfinite(value) for value in values):
-            raise FigureError(f"{path}:{number}: a value is not finite")
-        if any(values[2 * k] != values[0] for k in range(len(COLUMNS))):
-            raise FigureError(f"{path}:{number}: the vectors do not share one temperature")
-        rows.append(values)
-    if len(rows) < 2:
-        raise FigureError(f"{path}: fewer than two points")
-    columns = list(zip(*rows))
+            raise error(f"{path}:{number}: a value is not finite")
+        if any(values[2 * k] != values[0] for k in range(count)):
+            raise error(f"{path}:{number}: the vectors do not share one {scale}")
+        found.append(values)
+    return found
+
+
+def read(path):
+    """A sweep written by ngspice's wrdata, one scale and value pair a vector."""
+    rows_found = rows(path, len(COLUMNS))
+    if len(rows_found) < 2:
+        raise FigureError(f"{Path(path)}: fewer than two points")
+    columns = list(zip(*rows_found))
     return Sweep(list(columns[0]), *(list(columns[2 * k + 1]) for k in range(len(COLUMNS))))
 
 

@@ -28,8 +28,7 @@ def library(root=None):
     return folder
 
 
-def model_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", root=None):
-    """The lines that load the kit's ngspice library at a corner, as its own sections do."""
+def _check_corner(process, res, cap, kit):
     if kit not in KITS:
         raise KitError(f"unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
     if process not in PROCESSES:
@@ -38,6 +37,11 @@ def model_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", roo
         raise KitError(f"unknown passive corner res={res!r} cap={cap!r}")
     if (res == "typ") != (cap == "typ"):
         raise KitError("the kit has no file with one passive typical and the other not")
+
+
+def model_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", root=None):
+    """The lines that load the kit's ngspice library at a corner, as its own sections do."""
+    _check_corner(process, res, cap, kit)
     folder = library(root)
     passives = f"res_{PASSIVES[res]}__cap_{PASSIVES[cap]}"
     return [
@@ -61,14 +65,7 @@ def combined_library(root=None):
 
 def combined_lines(process, res="typ", cap="typ", mismatch=False, kit="sky130", root=None):
     """The lines that load the combined library at a corner, as signoff writes its header."""
-    if kit not in KITS:
-        raise KitError(f"unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
-    if process not in PROCESSES:
-        raise KitError(f"unknown process corner {process!r}")
-    if res not in PASSIVES or cap not in PASSIVES:
-        raise KitError(f"unknown passive corner res={res!r} cap={cap!r}")
-    if (res == "typ") != (cap == "typ"):
-        raise KitError("the kit has no file with one passive typical and the other not")
+    _check_corner(process, res, cap, kit)
     folder = combined_library(root)
     nominal = {"typ": "nom", "low": "low", "high": "high"}
     passives = f"res_{PASSIVES[res]}__cap_{PASSIVES[cap]}"

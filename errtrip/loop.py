@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, kit
+from . import bench, figures, kit
 
 CELL = "relay"
 GATE = "LOOP_GATE"
@@ -212,25 +212,7 @@ class Slice:
 def read(path):
     """Slices of one temperature each, from the wrdata file of a nested sweep."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LoopError(f"{path}: no sweep data") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 * len(COLUMNS):
-            raise LoopError(f"{path}:{number}: {len(values)} columns, not {2 * len(COLUMNS)}")
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}:{number}: a value is not finite")
-        if any(values[2 * k] != values[0] for k in range(len(COLUMNS))):
-            raise LoopError(f"{path}:{number}: the vectors do not share one gate voltage")
-        rows.append(values)
+    rows = figures.rows(path, len(COLUMNS), scale="gate voltage", error=LoopError)
     if not rows:
         raise LoopError(f"{path}: no points")
 
@@ -511,16 +493,9 @@ def loop(models, environment=None, deck_path="benches/loop.sp"):
     environment = os.environ if environment is None else environment
     if models not in LIBRARIES:
         raise LoopError(f"unknown model set {models!r}; use signoff or kit")
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header = Path(environment["SIGNOFF_HEADER"]).read_text()
-        netlist_path = Path(environment["SIGNOFF_NETLIST"])
-        process, vdd = environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"])
-        res, cap = environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ")
-    except KeyError as missing:
-        raise LoopError(f"signoff did not set {missing}") from None
-    if models == "kit":
-        header = kit.header(header, process, res, cap, bool(environment.get("SIGNOFF_SEED", "")))
+    point = bench.signoff_point(models, environment, LoopError)
+    folder, header, netlist_path = point["folder"], point["header"], point["netlist"]
+    process, vdd, res, cap = point["process"], point["vdd"], point["res"], point["cap"]
 
     # read the prediction first, so that a missing point costs no simulation
     point = predicted(environment.get("ERRTRIP_PREDICTION", PREDICTION), LIBRARIES[models], process, res, cap, vdd)
