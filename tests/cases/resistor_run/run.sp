@@ -1,10 +1,10 @@
 * errtrip resistors kit typ
 * temperatures -40 -20 0 20 25 40 60 80 100 120 140 160 180 200
 .param mc_mm_switch=0 mc_pr_switch=0
-.include "/opt/pdk/sky130A/libs.tech/ngspice/corners/tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"
-.include "/opt/pdk/sky130A/libs.tech/ngspice/corners/tt/specialized_cells.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/corners/tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/ngspice/corners/tt/specialized_cells.spice"
 vsupply supply 0 3.3
 * resistor 1 sky130_fd_pr__res_generic_nd__hv 1 10
 va1 p1 0 0.3
