@@ -184,3 +184,31 @@ The fit stage, the DC model and the loop-broken bench now carry three findings o
    * - 14
      - The change's evidence carried the start-up stack that the change removes.
      - tests/test_model.py: test_first_slice_trip_with_stack (114.8 C, 5 C), test_first_slice_trip_without_stack (184 C, 5 C), test_bench_without_stack_against_model. The third claim of the finding, that the stack-less core does not release down to -40 C, is held by test_first_slice_no_release_without_stack, which fails and is a listed miss: the model releases at 140.5 C, and bench trip_kit's deck releases the stack-less schematic at 139.95 C and the stack-less extracted netlist at 140.15 C (tt, 3.3 V, typical passives), so the runs of this slice do not show a latched core.
+
+6. Findings while building the model
+====================================
+
+The cases below were found while the fit stage, the model and the loop bench were built. Each names what was seen and what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - E
+     - A lone pfet_g5v0d10v5 of L 4.2 um or more has no operating point at 200 C under either library (ngspice gives up at zero bias), and from L 6.3 um with W 5.5 um or more already at 175 C. Every nfet length up to 20 um converges.
+     - The fit holds pfet lengths of 1.05 um, 2.1 um and 3.0 um only, so a sizing cannot pick a pfet that the trip benches cannot sweep to 200 C. A longer pfet is refused by the model as a length the fit does not hold.
+   * - F
+     - Under the combined library the diffusion and poly resistor cards move with the transistor process corner (res_generic_nd__hv 1 x 108.75 um by -4.2 % at ss and +4.6 % at ff, typical passives), and the kit library's do not. The model first took every resistor from tt and put the combined trip at ff 21 C above bench trip.
+     - The fit holds every resistor at every process corner under both libraries, and doc/reports/fits.txt tables the moves (section 3 of that report). The combined fold at ff is now 70.99 C against 70.22 C from bench loop.
+   * - G
+     - One transistor law does not hold from weak inversion to 3.6 V of gate. Fitted over the whole sweep it missed by 10 % to 20 % where M3 and M4 sit (0.2 uA to 1 uA a square), and over gates up to 2.1 V it extrapolated M6's current, so OUT in the cool state read 28 mV to 56 mV low.
+     - Each device and size carries a law for gates up to 2.1 V and a second law for gates from 2.4 V to 3.6 V, which the model uses for M6 and the start-up stack. tests/test_model.py holds OUT within 30 mV at tt.
+   * - H
+     - A threshold shift alone does not carry the body effect of nfet_g5v0d10v5: with it the law missed M2 by -19 % at 1.2 V of body bias.
+     - The nfet law's knee and saturation factor carry body terms as well (fitted rms over the body sweeps 6.8 % for 10/2.1 at tt), and M2 misses a fresh point at 90 C by -1.4 %.
+   * - I
+     - Every loop-bench slice holds a second, small maximum and minimum of f where M3 turns off, near VDD - 0.25 V. Taking the highest-gate maximum as the cool root put the ss fold at 114.82 C with a gain of 0.66.
+     - errtrip/loop.py takes the stable roots from the crossings of f, and the bistable band from the slices with two of them (tests/test_loop.py holds the case).
