@@ -235,15 +235,12 @@ class Relay:
         temps = np.arange(SWEEP[0], SWEEP[1] + COARSE_STEP / 2, COARSE_STEP)
         inside = [self.bistable(t) for t in temps]
         if not any(inside):
-            return self._single_state(temps)
+            raise ModelError(f"the relay has no bistable band between {SWEEP[0]:g} C and {SWEEP[1]:g} C")
         first = inside.index(True)
         last = len(inside) - 1 - inside[::-1].index(True)
         release = None if first == 0 else self._edge(temps[first - 1], temps[first])
         fold = None if last == len(temps) - 1 else self._edge(temps[last + 1], temps[last])
         return release, fold
-
-    def _single_state(self, temps):
-        raise ModelError(f"the relay has no bistable band between {SWEEP[0]:g} C and {SWEEP[1]:g} C")
 
     def _edge(self, outside, inside):
         while abs(inside - outside) > RESOLUTION:
@@ -299,7 +296,6 @@ def predict(relay):
         if cool is not None and hot is not None:
             middle = relay.point_at_gate(temp, 0.5 * (cool["g"] + hot["g"]))
             cool_out, _ = relay.output(cool["x"], temp)
-            hot_out, _ = relay.output(hot["x"], fold + RESOLUTION)
             after = relay.states(fold + RESOLUTION)[1] or hot
             hot_out, _ = relay.output(after["x"], fold + RESOLUTION)
             found.update({
