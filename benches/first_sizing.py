@@ -16,7 +16,7 @@ ROOT = Path(__file__).parents[1]
 CORNERS = {"tt": ("tt", "typ", 3.3), "ss": ("ss", "high", 3.0), "ff": ("ff", "low", 3.6),
            "tt_3v0": ("tt", "typ", 3.0), "tt_3v6": ("tt", "typ", 3.6)}
 
-# candidates around the committed sizing
+# candidates around the first sizing
 CANDIDATES = {
     "r2_840":     {"R2": {"l": 840.0}},
     "r2_870":     {},
@@ -27,7 +27,7 @@ CANDIDATES = {
 
 
 def candidate(changes):
-    data = json.loads((ROOT / "data/size/relay.json").read_text())
+    data = json.loads((ROOT / "tests/cases/first_slice/relay.json").read_text())
     for name, values in changes.items():
         data["devices"][name].update(values)
     return sizing.check(data)

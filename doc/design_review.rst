@@ -212,3 +212,100 @@ The cases below were found while the fit stage, the model and the loop bench wer
    * - I
      - Every loop-bench slice holds a second, small maximum and minimum of f where M3 turns off, near VDD - 0.25 V. Taking the highest-gate maximum as the cool root put the ss fold at 114.82 C with a gain of 0.66.
      - errtrip/loop.py takes the stable roots from the crossings of f, and the bistable band from the slices with two of them (tests/test_loop.py holds the case).
+
+7. Findings covered by the sizing
+=================================
+
+errtrip size, the switched start-up and the project's own start-up rows now carry six findings of the plan reviews. The table names the tests, rows and runs that cover each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Covered by
+   * - 8
+     - The hysteresis grows with supply and again under the combined library.
+     - errtrip predict gives the release at 3.0 V, 3.3 V and 3.6 V under both libraries (doc/reports/predict.txt). errtrip size holds the model's hysteresis 4 C inside the row at every CI corner and 4 C under its top at tt, 3.6 V, and bench trip's deck on the schematic inside the row less 3 C at the same points (tests/test_size.py: the hysteresis rows of test_row_just_past_and_just_inside and test_bench_hysteresis_just_past_limit). Rows kit_hysteresis and hysteresis at every corner, and the crossings run at 3.6 V (section 9).
+   * - 12
+     - The R1 width that tracks a well R2 is the one at which the libraries disagree most.
+     - errtrip size scores each of the four fixed xhigh_po widths against each nd__hv width of 1 um, 2 um and 5 um on the crossing spread, with the combined sweep margin as the tie-break (doc/reports/size.txt, stage "pairs"; tests/test_size.py: test_equal_objectives_broken_by_combined_margin). The generic xhigh_po card is not scored, because Magic extracts a drawn xhigh_po of one of the five fixed widths as that width's card and the kit's technology file allows no other width, so a sizing cannot carry it. Bench trip under signoff's models at tt, ss and ff.
+   * - 13
+     - The example resistor pair cannot be built, and the pairs that fit leave 2 % to 8 % of R2/R1.
+     - The pairs stage scores every pair on the crossing spread, the block's estimated area (rejected above the area row) and the current budget (the supply rows less 3 uA at every CI corner). doc/reports/size.txt and data/size/relay.json give the residual move of R2/R1 for each passive file. The area row holds the drawn block.
+   * - 14
+     - The change's evidence carried the start-up stack that the change removes.
+     - The start-up is switched off by MT once S rises, so the core trips and releases by itself. errtrip size rejects a candidate without a release above -40 C at any CI corner (tests/test_size.py: test_figure_without_value). Rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_hysteresis at every corner. The crossings run of section 9.
+   * - 16
+     - Every row under both libraries as a hard constraint is infeasible.
+     - The search's constraints are the kit rows at every CI corner and the combined cool-state supply; the combined trip figures are reported in data/size/relay.json, and the combined sweep margin only breaks ties. An unreachable target is an error only when no candidate meets the kit rows (tests/test_size.py: test_unreachable_target_writes_nothing).
+   * - 17
+     - Nothing in CI would catch a start-up that stops switching off.
+     - Row kit_trip_tt_supply holds the kit trip at tt at 3.0 V and 3.6 V inside the tt band. errtrip size sets the start-up's residual budget from 1 C of trip through the model's sensitivity to a current drawn from X, at every CI corner, and rejects a candidate whose residual exceeds it. tests/test_startup.py compares G, the pull-up current and MS's current into X in both states, probed on the schematic, with the model.
+
+8. Findings while building the sizing
+=====================================
+
+The cases below were found while the sizing search, the switched start-up and the second sizing were built. Each names what was seen and what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - J
+     - With MS at 0.5/4.2 um, bench trip's deck at tt found a first operating point at -40 C with S at 0.53 V, OUT at 3.26 V and MT off. MS sank what M4 and R2 delivered and held X near S, and the sweep left that state at its next step, so the figures refused the run. The model does not find this state, because its open loop keeps X above S.
+     - MS is 0.5/20 um, and errtrip size rejects an MS that draws more than half of (VDD - 0.5 V)/R2 with X at 0.5 V (ff, -40 C, 3.6 V). The chosen MS draws 4.6 uA against 12.4 uA. Bench trip starts at -40 C at every corner, and the start-up deck ran at 3.6 V and -40 C at every transistor corner and passive file (section 9).
+   * - K
+     - The restart guard of the trip benches counted stepping messages, so one operating point solved through dynamic gmin, true gmin and source stepping counted three. Three of the 40 mismatch samples of trip_kit failed it at five, although their sweeps were whole (sample 10 gave a trip of 121.35 C with one jump).
+     - errtrip/bench.py counts solves, and a stage that follows a failed one belongs to the same solve (tests/test_kit.py: test_one_solve_through_every_stage_counts_once). The limit of four solves a run stands.
+   * - L
+     - The model's Device ignores a stack count, so a stacked M6 draws the same current as a single one in the model.
+     - The search does not vary M6, which stays a single 0.5/20 um device.
+   * - M
+     - The best finalist of the search lost its bistability at ss once bench runs had corrected R2's length, and so did the next finalist, which differs only in a 0.69 um R1.
+     - errtrip size checks every corrected finalist with the model and with bench trip's deck at every CI corner and at tt at both supply ends, and takes the next finalist when one misses (tests/test_size.py: the bench_reasons tests). doc/reports/size.txt names each rejected finalist with its reason.
+   * - N
+     - An earlier pick of the search (M1 2/17 um, M2 5.5/2.1 um) held the hysteresis at ff to 32.7 C on the schematic, and its extracted netlist opened it to 35.4 C, past the row.
+     - errtrip size keeps the schematic's hysteresis 3 C inside the row and the model's 4 C inside it.
+   * - O
+     - The model's current of MS into X in either state is 0.01 pA where the schematic gives 2 pA, because no law carries MS's drain leakage.
+     - Both lie more than three orders under the start-up budget (15.5 nA at ss), and tests/test_startup.py holds both below 1 % of the budget.
+   * - P
+     - Under signoff's models the committed fits give the 0.35 um R1 257.7 kOhm at every temperature, 28.6 % above the kit's 200.4 kOhm at 27 C, so the relay does not trip below 200 C at tt, ss or ff. The model agrees (no fold below 200 C at tt and ss under the combined fits).
+     - The tool: rows of signoff/pending. tests/test_model.py: test_combined_trip_beyond_sweep_in_both. The first slice's combined cases stand on its own sizing (tests/cases/first_slice).
+
+9. Crossings of the second sizing
+=================================
+
+Bench trip's deck ran once, outside CI, on the extracted netlist of the sign-off run of this sizing, under the kit models, at every point of the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V), and the start-up deck at every transistor corner and passive file at 3.6 V and -40 C and at 3.0 V and 150 C (`python3 benches/crossings.py` on build/signoff/relay/netlists/relay.spice). Every trip run converged with at most four solved operating points, and every point tripped and released inside the sweep.
+
+The table below compares the spread with the first slice's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Second sizing
+     - First slice
+   * - Least trip
+     - 59.45 C (fs, res high and cap low, 3.6 V)
+     - -6.6 C (ff, res high and cap low, 3.6 V)
+   * - Greatest trip
+     - 183.85 C (sf, res low and cap high, 3.0 V)
+     - above 200 C at three points
+   * - Trip at tt, typical passives, 3.0 V to 3.6 V
+     - 117.65 C to 116.35 C
+     - 130.5 C to 96.9 C
+   * - Trip at tt, 3.3 V, over the passive files
+     - 101.95 C to 132.65 C
+     - 61.7 C to 167.1 C
+   * - Trip at sf and fs against tt, typical passives, 3.3 V
+     - +52.2 C and -43.2 C (169.15 C and 73.75 C)
+     - +38 C and -31 C
+
+The supply term is gone and the passive term is under a third of the first slice's, but the transistor term has grown now that no stack current offsets it, because the trip weighs M1's n threshold against M4's p threshold and sf and fs move them apart. The spread of 124.4 C is six times the specification's 20 C, so the crossings are out of reach for this topology with any sizing that the search has tried (the best finalist of doc/reports/size.txt spreads by 123.1 C in the model). The hysteresis passes 35 C at 12 of the 15 sf points (36.4 C to 50.7 C), where the trip lies about 50 C above tt's. Each miss is a relay:crossings row of signoff/pending. The start-up deck found the core running after both ramps at all 50 points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C), so no start-up point misses.

@@ -13,6 +13,7 @@ from . import figures, kit
 # operating points solved afresh: one at the start of each sweep and one at each jump
 RESTARTS = 4
 RESTART = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
+STEPPING = re.compile(r"^(Note: Starting (dynamic gmin|true gmin|source) stepping|Warning: (Dynamic|True) gmin stepping failed)", re.M)
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname", re.M)
 
@@ -103,9 +104,22 @@ def trip(models, environment=os.environ, deck_path="benches/trip.sp"):
     return figures.report(folder, vdd)
 
 
+def restarts(log):
+    """Operating points solved afresh. A stage that follows a failed one belongs to the same solve."""
+    count, failed = 0, False
+    for found in STEPPING.finditer(log):
+        if found.group(1).startswith("Warning"):
+            failed = True
+            continue
+        if not failed:
+            count += 1
+        failed = False
+    return count
+
+
 def check_restarts(log):
     """A sweep that solved its operating point afresh more often may have left its branch."""
-    count = len(RESTART.findall(log))
+    count = restarts(log)
     if count > RESTARTS:
         raise BenchError(f"ngspice solved the operating point afresh {count} times in the sweeps, more than {RESTARTS}")
     return count

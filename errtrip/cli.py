@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import bench, figures, fit, kit, model, netlist, predict, resistors, sizing
+from . import bench, figures, fit, kit, model, netlist, predict, resistors, size, sizing
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -42,6 +42,16 @@ def main(argv=None):
     forecast.add_argument("--workers", type=int)
     forecast.add_argument("--report", default="doc/reports/predict.txt")
 
+    search = commands.add_parser("size", help="size the relay for a trip at target over the corners and crossings")
+    search.add_argument("--target", type=float, help="trip at tt in C (default: the middle of the kit_trip_tt band)")
+    search.add_argument("--limits", default=size.LIMITS)
+    search.add_argument("--fits", default="data/fit")
+    search.add_argument("--out", default=SIZING)
+    search.add_argument("--report", default=size.REPORT)
+    search.add_argument("--folder", help="run folder of the bench corrections (default: a new temporary one)")
+    search.add_argument("--workers", type=int)
+    search.add_argument("--no-bench", action="store_true", help="skip the bench runs that correct the prediction")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -51,12 +61,16 @@ def main(argv=None):
             fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
         elif arguments.command == "predict":
             sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers, report=arguments.report))
+        elif arguments.command == "size":
+            found = size.run(arguments.target, arguments.limits, arguments.fits, arguments.out, arguments.report,
+                             arguments.workers, arguments.folder, benches=not arguments.no_bench)
+            print(f"errtrip size: wrote {arguments.out}, crossing spread {found['crossing_spread_c']:.1f} C")
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, OSError) as error:
+            model.ModelError, size.SizeError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,8 +12,8 @@ KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5":
 PASSIVE_FILES = {("typ", "typ"): "typ", ("high", "high"): "hh", ("low", "low"): "ll",
                  ("high", "low"): "hl", ("low", "high"): "lh"}
 
-# devices whose gate sits on VDD
-SWITCHES = ("M6", "MS")
+# devices whose gate sits on VDD; the first slice's stack MS joins them
+SWITCHES = ("M6",)
 
 # sweep of the trip benches, in C
 SWEEP = (-40.0, 200.0)
@@ -24,7 +24,10 @@ RESOLUTION = 0.01
 S_STEP = 0.002
 S_LOW = 0.3
 
-BISECTIONS = 40
+BISECTIONS = 32
+
+# figures kept at a closed-loop point
+POINT = ("s", "x", "y", "d", "g", "i1", "i2", "ir2", "sense", "ipu")
 
 
 class ModelError(ValueError):
@@ -39,6 +42,14 @@ def _bisect(function, low, high, count=BISECTIONS):
         above = function(middle) > 0
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+def _boundary(below, low, high, resolution):
+    """Temperature where below(t) turns from true at low to false at high."""
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if below(middle) else (low, middle)
     return 0.5 * (low + high)
 
 
@@ -98,18 +109,23 @@ class Relay:
     cap: str = "typ"
     vdd: float = 3.3
     startup: bool = True
+    extra_x: float = 0.0
     devices: dict = field(init=False)
 
     def __post_init__(self):
         self._stack_temp, self._stack = None, None
+        self.switched = sizing.switched(self.sizes)
         if (self.res, self.cap) not in PASSIVE_FILES:
             raise ModelError(f"no passive file res={self.res} cap={self.cap}")
         passive = PASSIVE_FILES[(self.res, self.cap)]
         self.devices = {}
         for name, model in sizing.DEVICES.items():
+            if name not in self.sizes:
+                continue
             size = self.sizes[name]
+            on_supply = name in SWITCHES or (name == "MS" and not self.switched)
             try:
-                law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"], name in SWITCHES)
+                law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"], on_supply)
             except fit.FitError as error:
                 raise ModelError(f"{name}: {error}") from None
             self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"])
@@ -117,15 +133,43 @@ class Relay:
                            self.sizes["R1"]["l"], self.sizes["R1"]["segments"])
         self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive, self.process),
                            self.sizes["R2"]["l"], self.sizes["R2"]["segments"])
+        self.rs = None
+        if self.switched:
+            self.rs = Resistor(resistor_entry(self.data, self.sizes["RS"]["model"], self.sizes["RS"], passive, self.process),
+                               self.sizes["RS"]["l"], self.sizes["RS"]["segments"])
 
     # ------------------------------------------------------------------------
     # Branch currents at their nodes
     # ------------------------------------------------------------------------
 
-    def startup_current(self, vx, temp):
-        """Current that the start-up stack draws from X, gates on VDD."""
+    def sense_gate(self, s, temp):
+        """G where the pull-up RS meets the sense device MT, whose gate is on S."""
+        s = np.asarray(s, dtype=float)
+        if not (self.startup and self.switched):
+            return np.zeros_like(s)
+        sense, pullup = self.devices["MT"], self.rs.value(temp)
+        return _bisect(lambda v: sense.current(s, v, 0.0, temp) - (self.vdd - v) / pullup,
+                       np.zeros_like(s), np.full_like(s, self.vdd))
+
+    def pullup_current(self, gate, temp):
+        if not (self.startup and self.switched):
+            return np.zeros_like(np.asarray(gate, dtype=float))
+        return (self.vdd - np.asarray(gate, dtype=float)) / self.rs.value(temp)
+
+    def startup_current(self, vx, temp, gate=None):
+        """Current that the start-up draws from X, with any test current added.
+
+        The switched start-up's MS has its gate on G. The first slice's stack
+        has every gate on VDD."""
+        vx = np.asarray(vx, dtype=float)
+        extra = np.full_like(vx, self.extra_x)
         if not self.startup:
-            return np.zeros_like(np.asarray(vx, dtype=float))
+            return extra
+        if self.switched:
+            return extra + self.devices["MS"].current(gate, vx, 0.0, temp)
+        return extra + self._stack_current(vx, temp)
+
+    def _stack_current(self, vx, temp):
         if self._stack_temp != temp:
             device = self.devices["MS"]
             levels = np.logspace(-13, -4, 400)
@@ -162,9 +206,10 @@ class Relay:
         m1, m2, m3, m4 = (self.devices[name] for name in ("M1", "M2", "M3", "M4"))
         r1, r2 = self.r1.value(temp), self.r2.value(temp)
         i2 = s / r1
+        gate = self.sense_gate(s, temp)
 
         def m4_surplus(vx):
-            through = i2 + self.startup_current(vx, temp)
+            through = i2 + self.startup_current(vx, temp, gate)
             vsd = np.maximum(self.vdd - vx - through * r2, 0.0)
             return m4.current(self.vdd - vx, vsd, 0.0, temp) - through
 
@@ -172,7 +217,7 @@ class Relay:
         top = self.vdd - i2 * r2
         x = _bisect(lambda v: -m4_surplus(v), s, np.maximum(top, s))
         feasible = (top > s) & (m4_surplus(s) >= 0)
-        through = i2 + self.startup_current(x, temp)
+        through = i2 + self.startup_current(x, temp, gate)
         d = x + through * r2
 
         y = _bisect(lambda v: m2.current(v - s, x - s, s, temp) - i2, s, s + self.vdd + 1.0)
@@ -184,7 +229,7 @@ class Relay:
         g = _bisect(lambda v: i1 - m3.current(self.vdd - v, vsd3, 0.0, temp), np.full_like(s, -1.0), np.full_like(s, self.vdd))
         feasible &= m3.current(self.vdd + 1.0, vsd3, 0.0, temp) > i1
         return {"s": s, "x": x, "y": y, "d": d, "g": g, "i1": i1, "i2": i2, "ir2": through, "feasible": feasible,
-                "r1": r1, "r2": r2}
+                "r1": r1, "r2": r2, "sense": gate, "ipu": self.pullup_current(gate, temp)}
 
     def gain(self, curve):
         """Open-loop gain dX/dg along a curve."""
@@ -203,7 +248,7 @@ class Relay:
                 continue
             share = error[k] / (error[k] - error[k + 1])
             point = {name: curve[name][k] + share * (curve[name][k + 1] - curve[name][k])
-                     for name in ("s", "x", "y", "d", "g", "i1", "i2", "ir2")}
+                     for name in POINT}
             point["gain"] = gain[k] + share * (gain[k + 1] - gain[k])
             found.append(point)
         return found
@@ -242,6 +287,33 @@ class Relay:
         fold = None if last == len(temps) - 1 else self._edge(temps[last + 1], temps[last])
         return release, fold
 
+    def has_cool(self, temp):
+        return self.states(temp)[0] is not None
+
+    def has_tripped(self, temp):
+        return self.states(temp)[1] is not None
+
+    def fold(self, resolution=0.05):
+        """Last temperature with a cool point, by bisection over the sweep; None above it.
+
+        Faster than band() and good where the cool point exists everywhere
+        below the fold, which holds for every sizing the search keeps."""
+        low, high = SWEEP
+        if self.has_cool(high):
+            return None
+        if not self.has_cool(low):
+            raise ModelError(f"the relay has no cool point at {low:g} C")
+        return _boundary(self.has_cool, low, high, resolution)
+
+    def release(self, resolution=0.05, high=None):
+        """First temperature with a tripped point, by bisection below high; None below the sweep."""
+        low, high = SWEEP[0], SWEEP[1] if high is None else high
+        if self.has_tripped(low):
+            return None
+        if not self.has_tripped(high):
+            raise ModelError(f"the relay has no tripped point at {high:.2f} C")
+        return _boundary(lambda temp: not self.has_tripped(temp), low, high, resolution)
+
     def _edge(self, outside, inside):
         while abs(inside - outside) > RESOLUTION:
             middle = 0.5 * (inside + outside)
@@ -272,13 +344,13 @@ class Relay:
         s = np.interp(g, curve["g"][ok][order], curve["s"][ok][order])
         point = self.open_loop(temp, np.array([s - S_STEP / 2, s, s + S_STEP / 2]))
         gain = (point["x"][2] - point["x"][0]) / (point["g"][2] - point["g"][0])
-        values = {name: float(point[name][1]) for name in ("s", "x", "y", "d", "g", "i1", "i2", "ir2")}
+        values = {name: float(point[name][1]) for name in POINT}
         values["gain"] = float(gain)
         return values
 
     def supply(self, point, temp):
         _, out_current = self.output(point["x"], temp)
-        return float(point["i1"] + point["ir2"] + out_current)
+        return float(point["i1"] + point["ir2"] + point["ipu"] + out_current)
 
 
 # ----------------------------------------------------------------------------
@@ -309,6 +381,43 @@ def predict(relay):
                 "tripped": {name: float(after[name]) for name in ("s", "y", "x", "d")},
                 "middle": {name: middle[name] for name in ("s", "y", "x", "d", "g")},
             })
+    return found
+
+
+def corner_figures(relay, resolution=0.05, rated=(-40.0, 150.0)):
+    """The trip bench's figures as the model gives them, by bisection.
+
+    Supply currents are taken where each state draws most inside the rated
+    range: the cool state at the trip (or the top of the range) and the
+    tripped state at the release (or the bottom of the range)."""
+    fold = relay.fold(resolution)
+    release = None if fold is None else relay.release(resolution, fold + resolution)
+    found = {"fold_c": fold, "release_c": release,
+             "hysteresis_c": None if fold is None or release is None else fold - release}
+    cool_temp = min(fold - resolution, rated[1]) if fold is not None else rated[1]
+    cool, _ = relay.states(cool_temp)
+    if cool is None:
+        raise ModelError(f"no cool point at {cool_temp:.2f} C")
+    found["out_cool_v"] = float(relay.output(cool["x"], cool_temp)[0])
+    found["idd_cool_ua"] = relay.supply(cool, cool_temp) * 1e6
+    found["residual_ua"] = float(relay.startup_current(cool["x"], cool_temp, cool["sense"]) - relay.extra_x) * 1e6
+    found["pullup_ua"] = float(cool["ipu"]) * 1e6
+    if fold is None:
+        return found
+    _, hot = relay.states(fold + resolution)
+    if hot is None:
+        raise ModelError(f"no tripped point just past the fold at {fold:.2f} C")
+    found["out_hot_v"] = float(relay.output(hot["x"], fold + resolution)[0])
+    found["jump_v"] = found["out_hot_v"] - float(relay.output(relay.states(fold - resolution)[0]["x"], fold - resolution)[0])
+    temps = [max(release + resolution, rated[0]) if release is not None else rated[0], rated[1]]
+    if fold <= rated[1]:
+        temps.append(fold + resolution)
+    tripped = []
+    for temp in temps:
+        _, point = relay.states(temp)
+        if point is not None:
+            tripped.append(relay.supply(point, temp))
+    found["idd_tripped_ua"] = max(tripped) * 1e6
     return found
 
 

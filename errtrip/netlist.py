@@ -16,13 +16,15 @@ TRANSISTORS = (
     ("M4", "D", "X", "VDD", "VDD"),
     ("M5", "OUT", "X", "VDD", "VDD"),
     ("M6", "OUT", "VDD", "VSS", "VSS"),
-    ("MS", "X", "VDD", "VSS", "VSS"),
+    ("MS", "X", "G", "VSS", "VSS"),
+    ("MT", "G", "S", "VSS", "VSS"),
 )
 
 # first end, last end
 RESISTORS = (
     ("R1", "S", "VSS"),
     ("R2", "D", "X"),
+    ("RS", "VDD", "G"),
 )
 
 # The p-well resistor sits in a deep n-well, which is tied to the supply.
@@ -36,6 +38,11 @@ def number(value):
 def lines(sizes):
     out = []
     for name, drain, gate, source, bulk in TRANSISTORS:
+        if name not in sizes:
+            continue
+        # the first slice's stack is gated by the supply
+        if name == "MS" and not sizing.switched(sizes):
+            gate = "VDD"
         size = sizes[name]
         shape = f"{sizing.DEVICES[name]} w={number(size['w'])} l={number(size['l'])}"
         for copy in range(size["copies"]):
@@ -47,6 +54,8 @@ def lines(sizes):
             for k in range(size["stack"]):
                 out.append(f"X{name}_{k + 1} {nodes[k]} {gate} {nodes[k + 1]} {bulk} {shape}")
     for name, first, last in RESISTORS:
+        if name not in sizes:
+            continue
         size = sizes[name]
         body = BODY.get(size["model"], "VSS")
         count = size["segments"]

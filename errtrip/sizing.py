@@ -13,9 +13,16 @@ DEVICES = {
     "M5": "sky130_fd_pr__pfet_g5v0d10v5",
     "M6": "sky130_fd_pr__nfet_g5v0d10v5",
     "MS": "sky130_fd_pr__nfet_g5v0d10v5",
+    "MT": "sky130_fd_pr__nfet_g5v0d10v5",
 }
+
+# The first slice started the core with a stack gated by VDD and had no
+# sense device or pull-up. Later sizings switch the start-up off through MT.
+OPTIONAL = ("MT", "RS")
 R1_MODELS = tuple(f"sky130_fd_pr__res_xhigh_po_{width}" for width in ("0p35", "0p69", "1p41", "2p85", "5p73"))
 R2_MODELS = ("sky130_fd_pr__res_generic_nd__hv", "sky130_fd_pr__res_iso_pw")
+RS_MODELS = R1_MODELS
+RESISTORS = {"R1": R1_MODELS, "R2": R2_MODELS, "RS": RS_MODELS}
 
 # thick-oxide bin edges in um
 W_RANGE = (0.42, 100.0)
@@ -45,14 +52,19 @@ def check(data):
     if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
         raise SizingError("a sizing holds a table 'devices'")
     devices = data["devices"]
-    missing = [name for name in (*DEVICES, "R1", "R2") if name not in devices]
+    missing = [name for name in (*DEVICES, *RESISTORS) if name not in devices and name not in OPTIONAL]
     if missing:
         raise SizingError(f"sizing lacks {', '.join(missing)}")
-    unknown = [name for name in devices if name not in (*DEVICES, "R1", "R2")]
+    unknown = [name for name in devices if name not in (*DEVICES, *RESISTORS)]
     if unknown:
         raise SizingError(f"sizing names unknown devices {', '.join(unknown)}")
+    present = [name for name in OPTIONAL if name in devices]
+    if present and len(present) != len(OPTIONAL):
+        raise SizingError(f"a switched start-up needs {' and '.join(OPTIONAL)} together, not {present[0]} alone")
     checked = {}
     for name in DEVICES:
+        if name not in devices:
+            continue
         entry = devices[name]
         width, length = _number(entry, "w", name), _number(entry, "l", name)
         if not W_RANGE[0] <= width <= W_RANGE[1] or not L_RANGE[0] <= length <= L_RANGE[1]:
@@ -60,7 +72,9 @@ def check(data):
         checked[name] = {"w": width, "l": length, "copies": _count(entry, "copies", name), "stack": _count(entry, "stack", name)}
         if checked[name]["copies"] > 1 and checked[name]["stack"] > 1:
             raise SizingError(f"{name}: a device is either copied in parallel or stacked in series, not both")
-    for name, models in (("R1", R1_MODELS), ("R2", R2_MODELS)):
+    for name, models in RESISTORS.items():
+        if name not in devices:
+            continue
         entry = devices[name]
         if entry.get("model") not in models:
             raise SizingError(f"{name}: model must be one of {', '.join(models)}, not {entry.get('model')!r}")
@@ -68,6 +82,11 @@ def check(data):
         if "w" in entry:
             checked[name]["w"] = _number(entry, "w", name)
     return checked
+
+
+def switched(sizes):
+    """True where the start-up is switched off by the sense device MT."""
+    return "MT" in sizes
 
 
 def load(path):

@@ -30,7 +30,7 @@ set dnwell_space   4.6
 set latchup_reach  13.0
 
 # left to right, so that the mirror pairs sit side by side
-set placement_order {M1 M2 M6 MS M3 M4 M5}
+set placement_order {M1 M2 M6 MS MT M3 M4 M5}
 
 # ----------------------------------------------------------------------------
 # Topology

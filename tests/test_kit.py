@@ -88,6 +88,16 @@ def test_restarts_at_limit_pass():
     assert bench.check_restarts(log) == bench.RESTARTS
 
 
+def test_one_solve_through_every_stage_counts_once():
+    chain = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+             "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert bench.restarts(chain) == 1
+    assert bench.restarts(chain * 2 + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") == 3
+    with pytest.raises(bench.BenchError, match="afresh 5 times"):
+        bench.check_restarts(chain * (bench.RESTARTS + 1))
+
+
 def test_restarts_past_limit_fail():
     log = "Note: Starting dynamic gmin stepping\n" * bench.RESTARTS + "Note: Starting source stepping\n"
     with pytest.raises(bench.BenchError, match="afresh"):

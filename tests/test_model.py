@@ -19,6 +19,8 @@ HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.
 needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
 
 SIZES = sizing.load(ROOT / "data/size/relay.json")
+FIRST_SLICE = ROOT / "tests/cases/first_slice"
+FIRST_SIZES = sizing.load(FIRST_SLICE / "relay.json")
 FITS = {library: fit.load(ROOT / f"data/fit/{library}.json") for library in ("kit", "combined")}
 
 # corners of the comparison: name, models, process, passives, supply
@@ -40,9 +42,9 @@ GAIN_TOLERANCE = 0.2
 NODES = ("s", "y", "x", "d", "out")
 
 
-def relay(name, startup=True):
+def relay(name, startup=True, sizes=SIZES):
     models, process, passives, vdd = CORNERS[name]
-    return model.Relay(SIZES, FITS[models], process, passives, passives, vdd, startup=startup)
+    return model.Relay(sizes, FITS[models], process, passives, passives, vdd, startup=startup)
 
 
 def node_deck(folder):
@@ -58,7 +60,8 @@ def node_deck(folder):
 
 
 def without_stack(folder):
-    text = "".join(line for line in (ROOT / "cells/relay.spice").read_text().splitlines(True) if not line.startswith("XMS"))
+    """The first slice's netlist less its start-up stack."""
+    text = "".join(line for line in (FIRST_SLICE / "relay.spice").read_text().splitlines(True) if not line.startswith("XMS"))
     path = Path(folder) / "relay_without_stack.spice"
     path.write_text(text)
     return path
@@ -75,10 +78,12 @@ def benches(tmp_path_factory):
         jobs.append((name, bench.compose(header, ROOT / "cells/relay.spice", deck)))
         if name == "kit_tt":
             jobs.append(("kit_tt_without_stack", bench.compose(header, without_stack(folder), deck)))
+        if name == "combined_tt":
+            jobs.append(("first_combined_tt", bench.compose(header, FIRST_SLICE / "relay.spice", deck)))
     places = pool.run(jobs, folder, count=2, progress=None)
     found = {}
     for name, place in places.items():
-        vdd = CORNERS[name.replace("_without_stack", "")][3]
+        vdd = CORNERS[name.replace("_without_stack", "").replace("first_", "")][3]
         up, down = figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt")
         found[name] = {"figures": figures.compute(up, down, vdd),
                        "up": np.loadtxt(place / "nodes_up.txt", skiprows=1),
@@ -86,10 +91,22 @@ def benches(tmp_path_factory):
     return found
 
 
+def outside_sweep(relay):
+    """The model's prediction, or no fold and no release where the relay has no band inside the sweep."""
+    try:
+        return model.predict(relay)
+    except model.ModelError as error:
+        if "no bistable band" not in str(error):
+            raise
+        return {"fold_c": None, "release_c": None, "hysteresis_c": None}
+
+
 @pytest.fixture(scope="module")
 def predictions():
-    found = {name: model.predict(relay(name)) for name in CORNERS}
-    found["kit_tt_without_stack"] = model.predict(relay("kit_tt", startup=False))
+    found = {name: outside_sweep(relay(name)) for name in CORNERS}
+    found["first_tt"] = model.predict(relay("kit_tt", sizes=FIRST_SIZES))
+    found["first_combined_tt"] = model.predict(relay("combined_tt", sizes=FIRST_SIZES))
+    found["kit_tt_without_stack"] = model.predict(relay("kit_tt", startup=False, sizes=FIRST_SIZES))
     return found
 
 
@@ -117,20 +134,40 @@ def test_nodes_against_trip_bench_at_tt(benches, state, temp):
 # Trip and release against the trip bench
 # ----------------------------------------------------------------------------
 
-RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the combined release is predicted 5.6 C late "
-                                                     "(134.1 C against 128.55 C on the schematic)")
+RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the first slice's combined release is predicted "
+                                                     "5.6 C late (134.1 C against 128.55 C on the schematic)")
 
 
 @needs_kit
-@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff", "combined_tt"])
+@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff"])
 def test_trip_against_trip_bench(benches, predictions, name):
     assert predictions[name]["fold_c"] == pytest.approx(benches[name]["figures"]["trip_c"], abs=TRIP_TOLERANCE)
 
 
 @needs_kit
-@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff", pytest.param("combined_tt", marks=RELEASE_MISS)])
+@pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff"])
 def test_release_against_trip_bench(benches, predictions, name):
     assert predictions[name]["release_c"] == pytest.approx(benches[name]["figures"]["fall_c"], abs=TRIP_TOLERANCE)
+
+
+@needs_kit
+def test_combined_trip_beyond_sweep_in_both(benches, predictions):
+    """Under the combined library R1 is flat, and the sizing's trip at tt lies above the sweep."""
+    assert predictions["combined_tt"]["fold_c"] is None
+    assert "trip_c" not in benches["combined_tt"]["figures"]
+
+
+@needs_kit
+def test_first_slice_combined_trip_against_trip_bench(benches, predictions):
+    assert predictions["first_combined_tt"]["fold_c"] == pytest.approx(benches["first_combined_tt"]["figures"]["trip_c"],
+                                                                      abs=TRIP_TOLERANCE)
+
+
+@needs_kit
+@RELEASE_MISS
+def test_first_slice_combined_release_against_trip_bench(benches, predictions):
+    assert predictions["first_combined_tt"]["release_c"] == pytest.approx(benches["first_combined_tt"]["figures"]["fall_c"],
+                                                                         abs=TRIP_TOLERANCE)
 
 
 @needs_kit
@@ -143,7 +180,7 @@ def test_hysteresis_against_trip_bench(benches, predictions):
 # ----------------------------------------------------------------------------
 
 def test_first_slice_trip_with_stack(predictions):
-    assert predictions["kit_tt"]["fold_c"] == pytest.approx(FIRST_SLICE_TRIP, abs=TRIP_TOLERANCE)
+    assert predictions["first_tt"]["fold_c"] == pytest.approx(FIRST_SLICE_TRIP, abs=TRIP_TOLERANCE)
 
 
 def test_first_slice_trip_without_stack(predictions):
@@ -180,13 +217,16 @@ def test_middle_gain_against_equation_9(tmp_path):
     assert relay("kit_tt").equation9(point, found["fold_c"]) == pytest.approx(found["gain_middle"], rel=GAIN_TOLERANCE)
 
 
+KIT_CORNERS = [name for name in CORNERS if name.startswith("kit_")]
+
+
 def test_model_gain_at_fold_is_near_one(predictions):
-    for name in CORNERS:
+    for name in KIT_CORNERS:
         assert 0.9 < predictions[name]["gain_fold"] < 1
 
 
 def test_middle_gain_above_one(predictions):
-    for name in CORNERS:
+    for name in KIT_CORNERS:
         assert predictions[name]["gain_middle"] > 1
 
 
@@ -281,3 +321,41 @@ def test_resistor_missing_from_fit():
 def test_unknown_passive_file():
     with pytest.raises(model.ModelError, match="no passive file"):
         model.Relay(SIZES, FITS["kit"], res="high", cap="typ")
+
+
+# ----------------------------------------------------------------------------
+# Crossing extremes against the trip bench
+# ----------------------------------------------------------------------------
+
+# the two ends of the model's crossing grid for the committed sizing
+EXTREMES = {
+    "sf_low_high": ("sf", "low", "high", 3.0),
+    "fs_high_low": ("fs", "high", "low", 3.0),
+}
+
+EXTREME_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at the crossings the model overstates the transistor "
+                                                     "shifts; on the schematic bench trip's deck gives 182.35 C at sf with "
+                                                     "low resistors and high capacitors, 3.0 V, against 198.05 C from the "
+                                                     "model, and 59.05 C at fs, high resistors, low capacitors, 3.0 V, "
+                                                     "against 47.67 C")
+
+
+@pytest.fixture(scope="module")
+def extremes(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extremes")
+    jobs = []
+    for name, (process, res, cap, vdd) in EXTREMES.items():
+        header = "\n".join(kit.models("kit", process, res, cap)) + f"\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
+        jobs.append((name, bench.compose(header, ROOT / "cells/relay.spice", ROOT / "benches/trip.sp")))
+    places = pool.run(jobs, folder, count=2, progress=None)
+    return {name: figures.compute(figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt"),
+                                  EXTREMES[name][3]) for name, place in places.items()}
+
+
+@needs_kit
+@EXTREME_MISS
+@pytest.mark.parametrize("name", list(EXTREMES))
+def test_crossing_extreme_against_trip_bench(extremes, name):
+    process, res, cap, vdd = EXTREMES[name]
+    found = model.Relay(SIZES, FITS["kit"], process, res, cap, vdd).fold()
+    assert found == pytest.approx(extremes[name]["trip_c"], abs=TRIP_TOLERANCE)

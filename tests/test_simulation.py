@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from errtrip import bench, figures, kit
+from errtrip import bench, figures, fit, kit, model, sizing
 
 ROOT = Path(__file__).parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -100,14 +100,19 @@ print v(xdut.s) v(out) v(load) idd iload
 """
 
 
-SEEDS = {
-    "cool": ".nodeset v(xdut.s)=1.15 v(xdut.x)=2.35 v(out)=0.2\n",
-    "hot": ".nodeset v(xdut.s)=1.7 v(xdut.x)=2.05 v(out)=3.2\n",
-}
+def seed(temp, state):
+    """Nodesets at the model's point of one state, so that the solver starts on that branch."""
+    if not state:
+        return ""
+    relay = model.Relay(sizing.load(ROOT / "data/size/relay.json"), fit.load(ROOT / "data/fit/kit.json"))
+    found = model.node_voltages(relay, temp, state)
+    assert found is not None, f"the model has no {state} point at {temp:g} C"
+    return f".nodeset v(xdut.s)={found['s']:.3f} v(xdut.x)={found['x']:.3f} v(out)={found['out']:.3f}\n"
 
 
-def operating_point(folder, temp, seed=""):
-    deck = f"* point\n{kit_header(temp)}{SEEDS.get(seed, '')}{POINT.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n"
+def operating_point(folder, temp, state="", seed_temp=None):
+    nodesets = seed(temp if seed_temp is None else seed_temp, state)
+    deck = f"* point\n{kit_header(temp)}{nodesets}{POINT.format(netlist=ROOT / 'cells/relay.spice')}\n.end\n"
     return values(bench.simulate(deck, folder, "op"))
 
 
@@ -154,8 +159,10 @@ def test_sweep_figures_against_operating_points(plain_spiceinit, tmp_path):
     assert max(point["iload"], below["iload"], above["iload"]) <= found["iload_ua"] * 1.01
 
     # inside the band both states hold when seeded, so the edges are the right way round
-    cool = operating_point(tmp_path / "cool_seeded", found["trip_c"] - 1, "cool")
-    hot = operating_point(tmp_path / "hot_seeded", found["fall_c"] + 1, "hot")
+    # seeds from the model's states in the middle of the band, where both exist
+    middle = 0.5 * (found["trip_c"] + found["fall_c"])
+    cool = operating_point(tmp_path / "cool_seeded", found["trip_c"] - 1, "cool", middle)
+    hot = operating_point(tmp_path / "hot_seeded", found["fall_c"] + 1, "tripped", middle)
     assert cool["v(load)"] > 0.9 * 3.3 and hot["v(load)"] < 0.1 * 3.3
 
 

@@ -44,8 +44,11 @@ def test_series_segments_keep_total_length():
     assert lines[0].split()[1] == "D" and lines[-1].split()[2] == "X"
 
 
+FIRST_SLICE = json.loads((ROOT / "tests/cases/first_slice/relay.json").read_text())
+
+
 def test_stack_chains_drain_to_source():
-    lines = [line for line in netlist.lines(sizing.check(COMMITTED)) if line.startswith("XMS")]
+    lines = [line for line in netlist.lines(sizing.check(FIRST_SLICE)) if line.startswith("XMS")]
     assert [line.split()[1] for line in lines] == ["X", "MS_1", "MS_2"]
     assert [line.split()[3] for line in lines] == ["MS_1", "MS_2", "VSS"]
 
@@ -77,7 +80,7 @@ def test_width_just_under_bin_edge_is_refused():
     ("R1", {"model": "nokit_res_xhigh"}, "model must be one of"),
     ("R2", {"l": -5}, "positive number"),
     ("M4", {"copies": 0}, "whole number"),
-    ("MS", {"copies": 2}, "either copied"),
+    ("MS", {"copies": 2, "stack": 2}, "either copied"),
     ("M2", {"w": "wide"}, "positive number"),
 ])
 def test_bad_values(name, values, words):
@@ -123,3 +126,28 @@ def test_cli_refuses_bad_sizing(tmp_path, capsys):
     out = tmp_path / "relay.spice"
     assert cli.main(["netlist", "--sizing", str(tmp_path / "absent.json"), "--out", str(out)]) == 1
     assert "no such sizing" in capsys.readouterr().err and not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def test_switched_start_up_gates_ms_on_the_sense_node():
+    lines = {line.split()[0]: line.split() for line in netlist.lines(sizing.check(COMMITTED))}
+    assert lines["XMS"][1:5] == ["X", "G", "VSS", "VSS"]
+    assert lines["XMT"][1:5] == ["G", "S", "VSS", "VSS"]
+    assert lines["XRS_1"][1] == "VDD" and lines[f"XRS_{COMMITTED['devices']['RS']['segments']}"][2] == "G"
+
+
+def test_first_slice_stack_is_gated_by_the_supply():
+    lines = [line.split() for line in netlist.lines(sizing.check(FIRST_SLICE)) if line.startswith("XMS")]
+    assert lines and all(fields[2] == "VDD" for fields in lines)
+    assert not any(line.startswith(("XMT", "XRS")) for line in netlist.lines(sizing.check(FIRST_SLICE)))
+
+
+@pytest.mark.parametrize("missing", ["MT", "RS"])
+def test_half_a_switched_start_up_is_refused(missing):
+    data = copy.deepcopy(COMMITTED)
+    del data["devices"][missing]
+    with pytest.raises(SizingError, match="needs MT and RS together"):
+        sizing.check(data)

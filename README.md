@@ -1,6 +1,6 @@
 # Errtrip over-temperature relay
 
-Errtrip is a CMOS over-temperature relay for the output drivers of a 5 V neural stimulator, and the Python tool that sizes it. The relay follows the Wilson and simple-mirror relay of "CMOS-Integrated Temperature Relay Based on Wilson Mirror" (Ciugudean, 2012), built on SKY130 from thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) at 3.3 V, with an NTC poly resistor R1 (res_xhigh_po) and a PTC diffusion resistor R2 (res_generic_nd__hv). It has no comparator. OUT is low while the die is cool and goes high when the die passes the trip temperature.
+Errtrip is a CMOS over-temperature relay for the output drivers of a 5 V neural stimulator, and the Python tool that sizes it. The relay follows the Wilson and simple-mirror relay of "CMOS-Integrated Temperature Relay Based on Wilson Mirror" (Ciugudean, 2012), built on SKY130 from thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) at 3.3 V, with an NTC poly resistor R1 (res_xhigh_po) and a PTC diffusion resistor R2 (res_generic_nd__hv). It has no comparator, and its start-up switches itself off once the core runs. OUT is low while the die is cool and goes high when the die passes the trip temperature.
 
 ## 1. Ports
 
@@ -14,38 +14,77 @@ The block has three ports.
 
 ## 2. Circuit
 
-M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mirror node X, drives OUT against M6, a long NMOS that holds OUT low until the trip, so that OUT switches a thick-oxide gate from rail to rail. A stack of three long NMOS devices (MS) from X to VSS starts the core after a supply ramp. The sizing in data/size/relay.json was chosen by ngspice sweeps of the trip bench under the kit's libs.tech/ngspice models (benches/first_sizing.py), not yet by the sizing tool.
+M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mirror node X, drives OUT against M6, a long NMOS that holds OUT low until the trip, so that OUT switches a thick-oxide gate from rail to rail.
+
+The start-up switches itself off once the core runs. RS, a 0.35 um res_xhigh_po pull-up of about 5 MOhm at 27 C, holds node G at VDD while the core is dead, and MS (0.5/20 um) on G then pulls X down and starts the core. Once the voltage across R1 (node S) rises, the sense device MT (gate on S) pulls G to within 30 mV of VSS and MS is off. The start-up's standing current is the pull-up's 0.6 uA to 0.8 uA, which flows from VDD to VSS through MT and never reaches X.
+
+The table below lists the devices of data/size/relay.json, which `errtrip size` wrote.
+
+| Device | Kind | Drain, gate, source (or ends) | W/L in um, or size |
+|---|---|---|---|
+| M1 | nfet_g5v0d10v5 | Y, S, VSS | 3.5/20 |
+| M2 | nfet_g5v0d10v5 | X, Y, S | 20/2.1 |
+| M3 | pfet_g5v0d10v5 | Y, X, VDD | 2/2.1 |
+| M4 | pfet_g5v0d10v5 | D, X, VDD | 27.5/1.05 |
+| M5 | pfet_g5v0d10v5 | OUT, X, VDD | 2.75/1.05 |
+| M6 | nfet_g5v0d10v5 | OUT, VDD, VSS | 0.5/20 |
+| MS | nfet_g5v0d10v5 | X, G, VSS | 0.5/20 |
+| MT | nfet_g5v0d10v5 | G, S, VSS | 2/1.05 |
+| R1 | res_xhigh_po_0p35 | S, VSS | 34.97 um, 200 kOhm at 27 C |
+| R2 | res_generic_nd__hv, 2 um | D, X | 2701.25 um in 25 segments |
+| RS | res_xhigh_po_0p35 | VDD, G | 870.4 um in 16 segments |
 
 ## 3. Trip temperature
 
-The table below gives the rising trip at tt, 3.3 V, on the extracted netlist, under both model sets, from one `signoff run signoff/relay.toml` on the committed sizing (figures spec.kit_trip_tt and spec.trip_tt of build/signoff/relay/report.json). The trip under the kit's libs.tech/ngspice models carries the specification, because the models that signoff loads drop the temperature coefficient of res_xhigh_po, so R1 is flat there.
+The table below gives the rising trip under the kit's libs.tech/ngspice models on the extracted netlist, for this sizing and for the first slice. This sizing's figures come from one `signoff run signoff/relay.toml` of this commit (rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_trip_tt_supply of build/signoff/relay/report.json). The first slice's figures at 3.3 V come from the sign-off run of its own commit, and those at 3.0 V and 3.6 V from its crossings run, as recorded in the Errtrip architecture, section 1.2.
 
-| Model set | Bench | trip_c at tt |
+| Corner | This sizing | First slice |
 |---|---|---|
-| libs.tech/ngspice | trip_kit | 114.75 C |
-| libs.tech/combined, as signoff loads it | trip | 159.95 C |
+| tt, 3.3 V | 116.95 C | 114.75 C |
+| ss, 3.0 V, high passives | 122.55 C | 117.45 C |
+| ff, 3.6 V, low passives | 112.45 C | 107.15 C |
+| tt, 3.0 V | 117.65 C | 130.5 C |
+| tt, 3.6 V | 116.35 C | 96.9 C |
 
-The same run gives, under the kit models, 117.45 C at ss and 107.15 C at ff (a spread of 10.3 C), a hysteresis of 10.7 C to 25.2 C, an output step of 2.25 V or more and a trip sigma of 2.46 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
+The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.3 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 10.1 C, a hysteresis of 17.8 C to 31.6 C, an output step of 2.36 V or more, at most 26.05 uA in the tripped state and a trip sigma of 3.44 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
+
+Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt, ss or ff. Those rows stand in signoff/pending as tool: rows.
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
 ## 4. Model
 
-Errtrip fits the paper's second-order temperature laws (appendix, equations 11 to 17) from ngspice sweeps of the kit and solves the relay from them. `errtrip fit` sweeps both thick-oxide devices at every length and width that a sizing may use, at tt, ss, ff, sf and fs, from -40 C to 200 C, in weak inversion, triode and saturation and (nfet) at three body biases, and every resistor candidate at several widths in each of the kit's five passive files and at each process corner. The laws go to data/fit/kit.json and data/fit/combined.json, and doc/reports/fits.txt tables them. Each transistor law gives the paper's square law in strong inversion and joins weak inversion, triode and saturation without a seam. Devices gated by the supply (M6 and the start-up stack) use a second law fitted to gates from 2.4 V to 3.6 V.
+Errtrip fits the paper's second-order temperature laws (appendix, equations 11 to 17) from ngspice sweeps of the kit and solves the relay from them. `errtrip fit` sweeps both thick-oxide devices at every length and width that a sizing may use, at tt, ss, ff, sf and fs, from -40 C to 200 C, in weak inversion, triode and saturation and (nfet) at three body biases, and every resistor candidate at several widths in each of the kit's five passive files and at each process corner. The laws go to data/fit/kit.json and data/fit/combined.json, and doc/reports/fits.txt tables them. Each transistor law gives the paper's square law in strong inversion and joins weak inversion, triode and saturation without a seam. Devices gated by the supply (M6) use a second law fitted to gates from 2.4 V to 3.6 V.
 
 `errtrip predict` cuts the loop at the gate of M3, as the loop bench does, and finds the relay's cool, middle and tripped points at each temperature. The fold (the trip) is the last temperature with a cool point, the release the first with a tripped one, and equation 9 is evaluated at the middle of the jump. It covers 3.0 V, 3.3 V and 3.6 V, every process corner and passive file, under both libraries, and writes data/predict/relay.json and doc/reports/predict.txt. The loop benches read that file, and the row kit_fold_error holds each corner's loop fold within 3 C of it.
 
-The table below gives the trip and release under the kit models. The prediction is the committed data/predict/relay.json (`errtrip predict` on the committed sizing). The benches are trip_kit and loop_kit on the extracted netlist from one `signoff run signoff/relay.toml` of this commit, and bench trip's deck on the schematic (cells/relay.spice) under the kit library, run once with the header and deck that tests/test_model.py builds.
+The table below gives the trip and release under the kit models. The prediction is the committed data/predict/relay.json. The extracted figures are trip_kit and loop_kit from the sign-off run of section 3, and the schematic figures are bench trip's deck on cells/relay.spice as `errtrip size` ran it for its check of the corrected sizing (doc/reports/size.txt).
 
 | Corner | Predicted trip | Predicted release | trip_kit trip, extracted | loop_kit fold, extracted | trip_kit release, extracted | Schematic trip | Schematic release |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V | 113.52 C | 94.98 C | 114.75 C | 114.70 C | 93.05 C | 111.65 C | 92.75 C |
-| ss, 3.0 V, high passives | 117.87 C | 107.62 C | 117.45 C | 117.46 C | 106.75 C | 114.25 C | 106.15 C |
-| ff, 3.6 V, low passives | 107.95 C | 86.47 C | 107.15 C | 107.10 C | 81.95 C | 104.45 C | 81.85 C |
+| tt, 3.3 V | 116.75 C | 93.49 C | 116.95 C | 116.92 C | 91.25 C | 115.05 C | 91.25 C |
+| ss, 3.0 V, high passives | 123.04 C | 106.52 C | 122.55 C | 122.54 C | 104.75 C | 120.75 C | 104.75 C |
+| ff, 3.6 V, low passives | 112.75 C | 83.47 C | 112.45 C | 112.46 C | 80.85 C | 110.45 C | 80.95 C |
 
-The same sign-off run gives gain_fold 0.976 to 0.995 and gain_middle 1.40 to 1.52 (the paper's design gave 2.82), and the loop fold lies 0.05 C from the trip at tt. Under the combined library the model predicts 159.40 C at tt and 70.99 C at ff against 159.92 C and 70.22 C from bench loop, and no fold below 200 C at ss, where bench loop prints no figure either. Note that the combined library moves the diffusion resistors with the transistor process corner (R2 by -4.2 % at ss and +4.6 % at ff), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+The same sign-off run gives gain_fold 0.980 to 0.985 and gain_middle 1.35 to 1.37 (the paper's design gave 2.82), and the loop fold lies 0.03 C from the trip at tt. Under the combined library neither the model nor bench loop finds a fold below 200 C at any CI corner. Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
 
-## 5. Set-up
+## 5. Sizing
+
+`errtrip size` picks the start-up, R1's width, R2's width and length, the W/L of M1 to M4 and the output leg. With no argument it aims the trip at tt at the middle of the kit_trip_tt band, and it reads every limit from signoff/relay.limits.toml. Its objective is the spread of the predicted trip over the CI corners and the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V). The search runs in three stages, all on the model.
+
+1. Transistor sets on a 0.35 um R1 and a 2 um R2, each tuned on R2's length for the target trip and scored on the CI corners and eight crossings where the transistor and passive shifts add.
+2. Every pair of a fixed-width res_xhigh_po R1 (0.35 um to 2.85 um) and a res_generic_nd__hv R2 (1 um, 2 um, 5 um) on the four best transistor sets.
+3. The whole crossing grid for the five best.
+
+A candidate is kept only where the model meets every kit row at every CI corner with a margin, holds the kit trip at tt inside the band at 3.0 V and 3.6 V, releases inside the sweep, keeps the hysteresis at tt, 3.6 V inside the row, keeps the start-up's residual current inside a budget of 1 C of trip (set through the model's sensitivity of the trip to a current drawn from X), keeps MS too weak to hold X down, and fits the area row by estimate. The best finalist is then corrected by runs of bench trip's deck on the schematic at tt, and checked by the same deck at every CI corner and at tt at both supply ends; one that then misses gives way to the next. doc/reports/size.txt records every candidate with its reasons, the residual move of R2/R1 in each passive file and the bench runs.
+
+The kit library's diffusion resistors move with the capacitor corner, and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones. The n and p transistor corners add in the trip, because it weighs M1's threshold against M4's. The crossing spread therefore stays far above the specification's 20 C: 124.4 C (59.45 C to 183.85 C) on the extracted netlist (section 6).
+
+## 6. Crossings
+
+Bench trip's deck was run once, outside CI, on the extracted netlist of the sign-off run of section 3 under the kit models at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C), by `python3 benches/crossings.py build/signoff/relay/netlists/relay.spice --out FOLDER`. Every trip run tripped and released inside the sweep. The trip at tt, typical passives, moves from 117.65 C at 3.0 V to 116.35 C at 3.6 V, the passive files move it from 101.95 C to 132.65 C at 3.3 V, and sf and fs move it by +52.2 C and -43.2 C. The hysteresis passes 35 C at 12 of the 15 sf points. The core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. Every miss is listed in signoff/pending as relay:crossings:CASE.
+
+## 7. Set-up
 
 The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -57,20 +96,20 @@ Run the project's tests and the sign-off, as CI does:
 
     pip install -e ".[test]" && make test
 
-## 6. Repository
+## 8. Repository
 
 The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
-| data/size/ | committed sizing |
+| data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
+| benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep, the crossings script |
 | layout/ | Magic Tcl layout and abstract generators |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | design review, reports (doc/reports/fits.txt and predict.txt are generated) |
-| tests/ | tests, tests/cases (inputs the project writes) |
+| doc/ | design review, reports (doc/reports/fits.txt, predict.txt and size.txt are generated) |
+| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist) |
