@@ -308,4 +308,4 @@ The table below compares the spread with the first slice's.
      - +52.2 C and -43.2 C (169.15 C and 73.75 C)
      - +38 C and -31 C
 
-The supply term is gone and the passive term is under a third of the first slice's, but the transistor term has grown now that no stack current offsets it, because the trip weighs M1's n threshold against M4's p threshold and sf and fs move them apart. The spread of 124.4 C is six times the specification's 20 C, so the crossings are out of reach for this topology with any sizing that the search has tried (the best finalist of doc/reports/size.txt spreads by 123.1 C in the model). The hysteresis passes 35 C at 12 of the 15 sf points (36.4 C to 50.7 C), where the trip lies about 50 C above tt's. Each miss is a relay:crossings row of signoff/pending. The start-up deck found the core running after both ramps at all 50 points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C), so no start-up point misses.
+The supply term is gone and the passive term is under a third of the first slice's, but the transistor term has grown now that no stack current offsets it, because the trip weighs M1's n threshold against M4's p threshold and sf and fs move them apart. The spread of 124.4 C is six times the specification's 20 C, so the crossings are out of reach for this topology with any sizing that the search has tried (the best finalist of doc/reports/size.txt spreads by 123.1 C in the model). The hysteresis passes 35 C at 12 of the 15 sf points (36.4 C to 50.7 C), where the trip lies about 50 C above tt's. Each miss is a relay:*:crossings row of signoff/pending. The start-up deck found the core running after both ramps at all 50 points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C), so no start-up point misses.

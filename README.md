@@ -82,7 +82,7 @@ The kit library's diffusion resistors move with the capacitor corner, and the fi
 
 ## 6. Crossings
 
-Bench trip's deck was run once, outside CI, on the extracted netlist of the sign-off run of section 3 under the kit models at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C), by `python3 benches/crossings.py build/signoff/relay/netlists/relay.spice --out FOLDER`. Every trip run tripped and released inside the sweep. The trip at tt, typical passives, moves from 117.65 C at 3.0 V to 116.35 C at 3.6 V, the passive files move it from 101.95 C to 132.65 C at 3.3 V, and sf and fs move it by +52.2 C and -43.2 C. The hysteresis passes 35 C at 12 of the 15 sf points. The core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. Every miss is listed in signoff/pending as relay:crossings:CASE.
+Bench trip's deck was run once, outside CI, on the extracted netlist of the sign-off run of section 3 under the kit models at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C), by `python3 benches/crossings.py build/signoff/relay/netlists/relay.spice --out FOLDER`. Every trip run tripped and released inside the sweep. The trip at tt, typical passives, moves from 117.65 C at 3.0 V to 116.35 C at 3.6 V, the passive files move it from 101.95 C to 132.65 C at 3.3 V, and sf and fs move it by +52.2 C and -43.2 C. The hysteresis passes 35 C at 12 of the 15 sf points. The core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. Every miss is listed in signoff/pending as relay:*:crossings/CASE (signoff takes a project row only under a check name, so the case goes in the item).
 
 ## 7. Set-up
 
