@@ -257,10 +257,10 @@ The cases below were found while the sizing search, the switched start-up and th
      - What was seen
      - What stands for it
    * - J
-     - With MS at 0.5/4.2 um, bench trip's deck at tt found a first operating point at -40 C with S at 0.53 V, OUT at 3.26 V and MT off. MS sank what M4 and R2 delivered and held X near S, and the sweep left that state at its next step, so the figures refused the run. The model does not find this state, because its open loop keeps X above S.
+     - With MS at 0.5/4.2 um, bench trip's deck at tt found a first operating point at -40 C with S at 0.53 V, OUT at 3.26 V and MT off. MS sank what M4 and R2 delivered and held X near S, and the sweep left that state at its next step, so the figures refused the run. The model did not find this state: its only closed-loop point at -40 C is the running core.
      - MS is 0.5/20 um, and errtrip size rejects an MS that draws more than half of (VDD - 0.5 V)/R2 with X at 0.5 V (ff, -40 C, 3.6 V). The chosen MS draws 4.6 uA against 12.4 uA. Bench trip starts at -40 C at every corner, and the start-up deck ran at 3.6 V and -40 C at every transistor corner and passive file (section 9).
    * - K
-     - The restart guard of the trip benches counted stepping messages, so one operating point solved through dynamic gmin, true gmin and source stepping counted three. Three of the 40 mismatch samples of trip_kit failed it at five, although their sweeps were whole (sample 10 gave a trip of 121.35 C with one jump).
+     - The restart guard of the trip benches counted stepping messages, so one operating point solved through dynamic gmin, true gmin and source stepping counted three. In a sign-off run of an earlier pick, three of the 40 mismatch samples of trip_kit failed it at five, although their sweeps were whole (sample 10 gave a trip of 121.35 C with one jump).
      - errtrip/bench.py counts solves, and a stage that follows a failed one belongs to the same solve (tests/test_kit.py: test_one_solve_through_every_stage_counts_once). The limit of four solves a run stands.
    * - L
      - The model's Device ignores a stack count, so a stacked M6 draws the same current as a single one in the model.
@@ -272,10 +272,10 @@ The cases below were found while the sizing search, the switched start-up and th
      - An earlier pick of the search (M1 2/17 um, M2 5.5/2.1 um) held the hysteresis at ff to 32.7 C on the schematic, and its extracted netlist opened it to 35.4 C, past the row.
      - errtrip size keeps the schematic's hysteresis 3 C inside the row and the model's 4 C inside it.
    * - O
-     - The model's current of MS into X in either state is 0.01 pA where the schematic gives 2 pA, because no law carries MS's drain leakage.
+     - The model's current of MS into X in either state is 0.01 pA to 0.02 pA where the schematic gives 2 pA (tt, 105.8 C), because no law carries MS's drain leakage.
      - Both lie more than three orders under the start-up budget (15.5 nA at ss), and tests/test_startup.py holds both below 1 % of the budget.
    * - P
-     - Under signoff's models the committed fits give the 0.35 um R1 257.7 kOhm at every temperature, 28.6 % above the kit's 200.4 kOhm at 27 C, so the relay does not trip below 200 C at tt, ss or ff. The model agrees (no fold below 200 C at tt and ss under the combined fits).
+     - Under signoff's models the committed fits give the 0.35 um R1 257.7 kOhm at every temperature, 28.6 % above the kit's 200.4 kOhm at 27 C, so the relay does not trip below 200 C at tt, ss or ff. The model agrees (no fold below 200 C at tt, ss or ff under the combined fits).
      - The tool: rows of signoff/pending. tests/test_model.py: test_combined_trip_beyond_sweep_in_both. The first slice's combined cases stand on its own sizing (tests/cases/first_slice).
 
 9. Crossings of the second sizing

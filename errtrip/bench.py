@@ -12,7 +12,6 @@ from . import figures, kit
 
 # operating points solved afresh: one at the start of each sweep and one at each jump
 RESTARTS = 4
-RESTART = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping", re.M)
 STEPPING = re.compile(r"^(Note: Starting (dynamic gmin|true gmin|source) stepping|Warning: (Dynamic|True) gmin stepping failed)", re.M)
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|could not find a valid modelname", re.M)

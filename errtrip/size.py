@@ -7,11 +7,12 @@ import itertools
 import json
 import math
 import sys
+import tempfile
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, figures, fit, kit, model, netlist, pool, sizing
+from . import bench, figures, fit, kit, laws, model, netlist, pool, sizing
 
 LIMITS = "signoff/relay.limits.toml"
 FITS = "data/fit"
@@ -25,8 +26,6 @@ ROWS = {
     "jump": ("kit_jump", "min", None),
     "idd_low": ("kit_idd_low", None, "max"),
     "idd_high": ("kit_idd_high", None, "max"),
-    "interface_cool": ("kit_interface_cool", "min", None),
-    "interface_hot": ("kit_interface_hot", "min", None),
     "area": ("area", None, "max"),
 }
 SPREAD_GOAL = "kit_trip_spread"
@@ -45,12 +44,12 @@ SCREEN = (("tt", "high", "low", 3.3), ("tt", "low", "high", 3.3), ("sf", "typ", 
 # it by the tolerances of the model's own tests.
 MARGIN = {"band": 4.0, "hysteresis": 4.0, "jump": 0.2, "idd": 3.0, "spread": 5.0}
 
-# Margins of bench trip's deck on the schematic. The extracted netlist of
-# the second sizing opened the hysteresis at ff by 2.7 C over the schematic.
+# Margins of bench trip's deck on the schematic. The extracted netlist of an
+# earlier pick opened the hysteresis at ff by 2.7 C over its schematic.
 BENCH_MARGIN = {"hysteresis": 3.0}
 
-# The load inverter switches near 0.45 VDD. The model holds OUT this far
-# from it in place of the interface rows, which it cannot compute.
+# The load inverter switches near 0.45 VDD. The model cannot compute the
+# interface rows, so it holds OUT this far from that point in their place.
 OUT_COOL = 0.25
 OUT_TRIPPED = 0.75
 
@@ -238,6 +237,11 @@ def label(devices):
             f"M1 {shape('M1')}, M2 {shape('M2')}, M3 {shape('M3')}, M4 {shape('M4')}x{m4.get('copies', 1)}")
 
 
+# The first slice's layout (make layout at its commit) drew 6689 um2, where
+# the shapes below sum to a little under half of that.
+AREA_OVERHEAD = 2.2
+
+
 def area_estimate(devices):
     """Drawn area in um2 from the device shapes, with the first layout's overhead for rings and channel."""
     transistors = 0.0
@@ -255,11 +259,6 @@ def area_estimate(devices):
         gap = next(value for key, value in spacing.items() if key in size["model"])
         passives += size["segments"] * (width + gap) * (size["l"] / size["segments"] + 4.0)
     return AREA_OVERHEAD * (transistors + passives)
-
-
-# The first layout drew 6689 um2 (layout/relay.tcl on the first sizing),
-# where the shapes above sum to a little under half of that.
-AREA_OVERHEAD = 2.2
 
 
 # ----------------------------------------------------------------------------
@@ -317,7 +316,7 @@ def hog_current(devices, data, vdd=max(SUPPLIES), temp=model.SWEEP[0]):
     with MS 0.5/4.2, so the search keeps MS below half of what it takes."""
     sizes = sizing.check({"devices": devices})
     law = fit.device_law(data, "nfet", "ff", sizes["MS"]["l"], sizes["MS"]["w"], True)
-    start = model.laws.current(law, sizes["MS"]["w"], sizes["MS"]["l"], vdd, HOG_X, 0.0, temp)
+    start = laws.current(law, sizes["MS"]["w"], sizes["MS"]["l"], vdd, HOG_X, 0.0, temp)
     r2 = relay(devices, data, ("ff", "low", "low", vdd)).r2.value(temp)
     return float(start) * 1e6, HOG_SHARE * (vdd - HOG_X) / r2 * 1e6
 
@@ -414,7 +413,7 @@ def reasons(found, limits):
     return missed
 
 
-def judge(devices, data, combined, limits, target=None):
+def judge(devices, data, combined, limits):
     found = measure(devices, data, combined, limits)
     return found, reasons(found, limits)
 
@@ -429,7 +428,7 @@ def screen(job):
         entry["reasons"] = [str(error)]
         return entry
     entry["devices"] = devices
-    found, missed = judge(devices, data, combined, limits, target)
+    found, missed = judge(devices, data, combined, limits)
     entry.update(found)
     entry["reasons"] = missed
     if missed:
@@ -448,11 +447,22 @@ def screen(job):
 
 
 def grid_trip(job):
+    """The model's trip at one crossing; None above the sweep, minus infinity where the relay is tripped at its start."""
     devices, data, point = job
     try:
         return fold(devices, data, point)
     except model.ModelError:
-        return "no cool point"
+        return -math.inf
+
+
+def grid_spread(entry, devices, data, executor):
+    """Spread over the whole crossing grid and the CI corners, into the entry."""
+    points = crossing_grid()
+    trips = executor.map(grid_trip, [(devices, data, point) for point in points])
+    found = {"-".join(map(str, point)): trip for point, trip in zip(points, trips)}
+    found.update({name: value["fold_c"] for name, value in entry["corners"].items()})
+    entry["objective"], entry["above"] = spread(found)
+    entry["extremes"] = extremes(found)
 
 
 # ----------------------------------------------------------------------------
@@ -597,28 +607,24 @@ def run(target=None, limits_path=LIMITS, fits=FITS, out=OUT, report=REPORT, work
             raise SizeError(f"no candidate meets the rows at a trip of {target:g} C; "
                             + "; ".join(f"{entry['label']}: {entry['reasons'][0]}" for entry in scored[:3]))
         for number, entry in enumerate(finalists, 1):
-            points = crossing_grid()
-            trips = list(executor.map(grid_trip, [(entry["devices"], data, point) for point in points]))
-            entry["grid"] = {"-".join(map(str, point)): trip for point, trip in zip(points, trips)}
-            numeric = {name: (None if isinstance(trip, str) else trip) for name, trip in entry["grid"].items()}
-            numeric.update({name: value["fold_c"] for name, value in entry["corners"].items()})
-            entry["objective"], entry["above"] = spread(numeric)
-            entry["extremes"] = extremes(numeric)
+            grid_spread(entry, entry["devices"], data, executor)
             if progress:
                 progress.write(f"errtrip size: crossing grid {number} of {len(finalists)}\n")
 
     # Bench runs correct the best finalist; one that then misses a row gives way to the next.
     chosen = None
     if benches:
-        import tempfile
         folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="errtrip_size_"))
-    for number, entry in enumerate(sorted(finalists, key=rank), 1):
+    remaining = list(finalists)
+    for number in range(1, len(finalists) + 1):
+        entry = best(remaining)
+        remaining.remove(entry)
         devices, runs = entry["devices"], []
         if benches:
             devices, runs = correct(devices, data, target, folder / f"finalist_{number}")
             if progress:
                 progress.write(f"errtrip size: {len(runs)} bench runs at tt on finalist {number}\n")
-        final, missed = judge(devices, data, combined, limits, target)
+        final, missed = judge(devices, data, combined, limits)
         if benches and not missed:
             checked = bench_corners(devices, limits, folder / f"finalist_{number}")
             runs.append(checked)
@@ -629,18 +635,14 @@ def run(target=None, limits_path=LIMITS, fits=FITS, out=OUT, report=REPORT, work
             break
         entry["after_bench"] = missed
     if chosen is None:
-        raise SizeError("every finalist misses a row once corrected by the bench: "
+        raise SizeError("every finalist misses a row once judged again: "
                         + "; ".join(f"{entry['label']}: {entry['after_bench'][0]}" for entry in finalists))
 
     # the grid again on the corrected sizing, which is the one written
     if runs:
-        points = crossing_grid()
+        chosen["corners"] = final["corners"]
         with ProcessPoolExecutor(count) as executor:
-            trips = list(executor.map(grid_trip, [(devices, data, point) for point in points]))
-        numeric = {"-".join(map(str, point)): (None if isinstance(trip, str) else trip) for point, trip in zip(points, trips)}
-        numeric.update({name: value["fold_c"] for name, value in final["corners"].items()})
-        chosen["objective"], chosen["above"] = spread(numeric)
-        chosen["extremes"] = extremes(numeric)
+            grid_spread(chosen, devices, data, executor)
 
     result = {
         "command": "errtrip size" + ("" if target == 0.5 * (low + high) else f" --target {target:g}"),
@@ -653,7 +655,7 @@ def run(target=None, limits_path=LIMITS, fits=FITS, out=OUT, report=REPORT, work
         "startup_budget_ua": {name: _rounded(value) for name, value in final["budget_ua"].items()},
         "area_estimate_um2": round(final["area_um2"]),
         "startup_hog_ua": _rounded(list(final["hog_ua"])),
-        "crossing_spread_c": round(chosen["objective"], 2),
+        "crossing_spread_c": _rounded(chosen["objective"]),
         "crossing_spread_is_bound": chosen["above"],
         "crossing_spread_meets_goal": meets_goal(chosen, limits),
         "crossing_extremes": _rounded(list(chosen["extremes"])),
@@ -681,6 +683,8 @@ def _rounded(value):
     if isinstance(value, (list, tuple)):
         return [_rounded(item) for item in value]
     if isinstance(value, float):
+        if value == -math.inf:
+            return "below the sweep"
         return None if math.isinf(value) else float(f"{value:.6g}")
     return value
 
@@ -700,7 +704,8 @@ def write_report(scored, finalists, chosen, result):
     for entry in finalists:
         least, low, worst, high = entry["extremes"]
         bound = "more than " if entry["above"] else ""
-        lines.append(f"{entry['label']:78s} spread {bound}{entry['objective']:.1f} C, least {low:.1f} C at {least}, "
+        least_text = "below the sweep" if low == -math.inf else f"{low:.1f} C"
+        lines.append(f"{entry['label']:78s} spread {bound}{entry['objective']:.1f} C, least {least_text} at {least}, "
                      f"worst {'above the sweep' if high is None else f'{high:.1f} C'} at {worst}")
         if entry.get("after_bench"):
             lines.append(f"{'':8s}rejected once corrected by the bench: " + "; ".join(entry["after_bench"]))

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -369,3 +370,10 @@ def test_command_refuses_garbled_limits(tmp_path, capsys):
     assert code == 1
     assert "not TOML" in capsys.readouterr().err
     assert not out.exists() and not (tmp_path / "size.txt").exists()
+
+
+def test_crossing_tripped_at_sweep_start_is_the_least():
+    trips = {"cold": -math.inf, "typical": 115.0}
+    assert size.extremes(trips)[:2] == ("cold", -math.inf)
+    assert size.spread(trips) == (math.inf, False)
+    assert size._rounded([-math.inf, math.inf, 1.23456789]) == ["below the sweep", None, 1.23457]

@@ -16,7 +16,7 @@ The block has three ports.
 
 M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mirror node X, drives OUT against M6, a long NMOS that holds OUT low until the trip, so that OUT switches a thick-oxide gate from rail to rail.
 
-The start-up switches itself off once the core runs. RS, a 0.35 um res_xhigh_po pull-up of about 5 MOhm at 27 C, holds node G at VDD while the core is dead, and MS (0.5/20 um) on G then pulls X down and starts the core. Once the voltage across R1 (node S) rises, the sense device MT (gate on S) pulls G to within 30 mV of VSS and MS is off. The start-up's standing current is the pull-up's 0.6 uA to 0.8 uA, which flows from VDD to VSS through MT and never reaches X.
+The start-up switches itself off once the core runs. RS, a 0.35 um res_xhigh_po pull-up of about 5 MOhm at 27 C, holds node G at VDD while the core is dead, and MS (0.5/20 um) on G then pulls X down and starts the core. Once the voltage across R1 (node S) rises, the sense device MT (gate on S) pulls G to within 30 mV of VSS and MS is off. The start-up's standing current is the pull-up's 0.5 uA to 0.9 uA (the model at the CI corners from -40 C to 150 C), which flows from VDD to VSS through MT and never reaches X.
 
 The table below lists the devices of data/size/relay.json, which `errtrip size` wrote.
 
