@@ -34,7 +34,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The kit ties part of the diffusion and well resistors' spread to the capacitor corner, so the CI corners see a third of R2's range.
      - high
      - Mixed resistor files in the sizing objective and in the crossings.
-     - Not built yet: the crossing runs (listed in signoff/pending).
+     - errtrip size scores the mixed files, and errtrip verify runs them on the extracted netlist (section 10).
    * - 4
      - Under the combined library R1 is flat, so the trip can leave the 200 C sweep and void every figure of bench trip.
      - medium
@@ -54,7 +54,7 @@ The relay plan was read against the kit's model cards and hand calculations in o
      - The crossings use more than the whole spread budget, because resistor and threshold terms add there.
      - high
      - Crossings in the sizing objective from the start.
-     - Not built yet: the sizing tool and the crossing runs.
+     - errtrip size scores the crossing grid, and errtrip verify runs it on the extracted netlist (section 10).
    * - 8
      - The hysteresis grows with supply and under the combined library, reaching about 41 C at ss and 3.6 V.
      - medium
@@ -281,7 +281,7 @@ The cases below were found while the sizing search, the switched start-up and th
 9. Crossings of the second sizing
 =================================
 
-Bench trip's deck ran once, outside CI, on the extracted netlist of the sign-off run of this sizing, under the kit models, at every point of the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V), and the start-up deck at every transistor corner and passive file at 3.6 V and -40 C and at 3.0 V and 150 C (`python3 benches/crossings.py` on build/signoff/relay/netlists/relay.spice). Every trip run converged with at most four solved operating points, and every point tripped and released inside the sweep.
+Bench trip's deck ran once, outside CI, on the extracted netlist of the sign-off run of this sizing, under the kit models, at every point of the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V), and the start-up deck at every transistor corner and passive file at 3.6 V and -40 C and at 3.0 V and 150 C (a script, benches/crossings.py, on build/signoff/relay/netlists/relay.spice). The script has since become `errtrip verify`, whose run of section 10 on a byte-identical extracted netlist gave the same figures. Every trip run converged with at most four solved operating points, and every point tripped and released inside the sweep.
 
 The table below compares the spread with the first slice's.
 
@@ -309,3 +309,51 @@ The table below compares the spread with the first slice's.
      - +38 C and -31 C
 
 The supply term is gone and the passive term is under a third of the first slice's, but the transistor term has grown now that no stack current offsets it, because the trip weighs M1's n threshold against M4's p threshold and sf and fs move them apart. The spread of 124.4 C is six times the specification's 20 C, so the crossings are out of reach for this topology with any sizing that the search has tried (the best finalist of doc/reports/size.txt spreads by 123.1 C in the model). The hysteresis passes 35 C at 12 of the 15 sf points (36.4 C to 50.7 C), where the trip lies about 50 C above tt's. Each miss is a relay:*:crossings row of signoff/pending. The start-up deck found the core running after both ramps at all 50 points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C), so no start-up point misses.
+
+10. Findings covered by the crossings study
+===========================================
+
+`errtrip verify` runs bench trip's deck at the 75 points of the crossing grid and the start-up deck at 50 points, on the extracted netlist of a sign-off run, under the kit models, outside CI. It writes doc/reports/crossings.txt and replaces the crossing rows of signoff/pending with the misses of its run. The run named below is `errtrip verify --workers 6` on build/signoff/relay/netlists/relay.spice (sha256 cecc933e...) from `signoff run signoff/relay.toml` on the second sizing. It took 9 minutes on six ngspice threads. At the three CI corners the study's figures equal those of signoff's trip_kit rows on the same netlist (trips of 116.95 C, 122.55 C and 112.45 C, hysteresis 25.7 C, 17.8 C and 31.6 C, tripped supply at most 26.05 uA), which compares the study with a second run of the same deck. The report also sets the model's trip (data/predict/relay.json) beside every point as an independent second figure: it lies within 1 C of the bench at 59 of the 75 points and overstates the sf points by up to 14.21 C (sf, res low, cap high, 3.0 V), which is the listed miss relay:*:tests/crossing_extremes. The table names what now covers three findings of the plan reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Covered by
+   * - 3
+     - The kit ties part of the diffusion and well resistors' spread to the capacitor corner, so the CI corners see a third of R2's range.
+     - The run above takes each transistor corner through all five passive files. At tt and 3.3 V the trip runs from 101.95 C (res high, cap low) to 132.65 C (res low, cap high), where the same-sense files give 113.55 C and 119.55 C. doc/reports/size.txt gives R2/R1's move in each file for every pair the search scored. tests/test_crossings.py holds the grid at every corner, file and supply.
+   * - 7
+     - The crossings use more than the whole spread budget, because resistor and threshold terms add there.
+     - The run above gives a spread of 124.4 C over the 75 points, from 59.45 C (fs, res high, cap low, 3.6 V) to 183.85 C (sf, res low, cap high, 3.0 V), against the 20 C goal, while the CI corners spread by 10.1 C. sf and fs alone move the trip by +52.2 C and -43.2 C at tt's passives and 3.3 V, so the miss is out of reach for this topology with the sizings tried (section 9). It is the row relay:*:crossings/spread of signoff/pending. tests/test_verify.py holds the spread's picks in both orders, a spread just past the goal and a point without a trip, which bounds the spread and misses.
+   * - 15
+     - Promoting the two worst crossings into CI brings in corners whose trip lies beyond the sweep, and the pick would change with every sizing.
+     - No crossing is promoted into CI. The study runs outside CI, and each point that misses a row, does not trip or does not release inside the sweep is listed with its figure. In the run above every point trips and releases inside the sweep (the first slice had three above 200 C), every start-up point passes, and the misses are the spread and the hysteresis at 12 of the 15 sf points (36.4 C to 50.7 C). signoff refuses a pending key of the form relay:crossings:CASE, because the second field must name one of its checks, so the rows are keyed relay:*:crossings/CASE. tests/test_verify.py holds that a point without a trip or a release, a missing sweep and a garbled sweep are listed as misses and never pass.
+
+11. Planted faults and the trip attempts
+========================================
+
+The two faults of the specification are patches to data/size/relay.json under tests/faults, applied to a copy by signoff's faults check, which redraws the netlist and the layout with `make netlist layout` and runs kit_trip_tt on the new extracted netlist. Each is a slip that a designer can make when editing the sizing by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Fault
+     - Slip
+     - Model trip at tt
+     - Schematic trip at tt
+   * - r2_missized
+     - R2 drawn with 24 of its 25 segments of 108.05 um
+     - 128.74 C
+     - 127.05 C
+   * - m4_shrunk
+     - M4 drawn 13.75 um wide in place of 27.5 um, as one of two equal fingers
+     - 101.25 C
+     - 98.55 C
+
+An R2 one segment long is not caught. The model puts its trip at 105.42 C, inside the band, and the schematic at 103.65 C, so on the extracted netlist (1.9 C above the schematic at tt) it is expected inside the band too. A slip of one segment in 25 moves the trip by about 12 C, only 2 C more than the distance from the middle of the band to either edge, and the trip at tt lies 1.95 C above the middle, so a long R2 stays inside. The case stands in tests/test_faults.py as a listed miss.
+
+The trip attempts of doc/reports/trip_attempts.txt (`errtrip attempts`) centre the committed transistors under each library and at the best compromise, with bench trip's deck under both libraries. No attempt meets trip_tt and kit_trip_tt together, because R1 under the combined library reads 14.3 % to 44.3 % above the kit's at 115 C across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there.

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import bench, figures, fit, kit, model, netlist, predict, resistors, size, sizing
+from . import attempts, bench, figures, fit, kit, model, netlist, predict, resistors, size, sizing, verify
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -52,6 +52,24 @@ def main(argv=None):
     search.add_argument("--workers", type=int)
     search.add_argument("--no-bench", action="store_true", help="skip the bench runs that correct the prediction")
 
+    study = commands.add_parser("verify", help="run the crossings study on the extracted netlist, outside CI")
+    study.add_argument("--netlist", default=verify.NETLIST, help="the relay netlist (default: signoff's extracted one)")
+    study.add_argument("--folder", default="build/verify", help="run folder, one subfolder a point")
+    study.add_argument("--workers", type=int, default=4)
+    study.add_argument("--limits", default=verify.LIMITS)
+    study.add_argument("--report", default=verify.REPORT)
+    study.add_argument("--pending", default=verify.PENDING)
+    study.add_argument("--sizing", default=SIZING)
+    study.add_argument("--prediction", default=PREDICTION, help="errtrip predict's output for the same sizing")
+    study.add_argument("--reuse", action="store_true", help="judge the runs already in the folder, simulating nothing")
+
+    tries = commands.add_parser("attempts", help="size the trip under each model library and the best compromise")
+    tries.add_argument("--sizing", default=SIZING)
+    tries.add_argument("--fits", default="data/fit")
+    tries.add_argument("--limits", default=size.LIMITS)
+    tries.add_argument("--report", default=attempts.REPORT)
+    tries.add_argument("--folder", help="run folder of the bench runs (default: a new temporary one)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -65,12 +83,23 @@ def main(argv=None):
             found = size.run(arguments.target, arguments.limits, arguments.fits, arguments.out, arguments.report,
                              arguments.workers, arguments.folder, benches=not arguments.no_bench)
             print(f"errtrip size: wrote {arguments.out}, crossing spread {found['crossing_spread_c']:.1f} C")
+        elif arguments.command == "verify":
+            misses, errors = verify.run(arguments.netlist, arguments.folder, arguments.workers, arguments.limits,
+                                        arguments.report, arguments.pending, arguments.sizing, not arguments.reuse,
+                                        arguments.prediction)
+            print(f"errtrip verify: wrote {arguments.report}; {len(misses)} misses listed in {arguments.pending}")
+            if errors:
+                print(f"errtrip verify: {len(errors)} points did not run: {', '.join(errors[:6])}", file=sys.stderr)
+                return 1
+        elif arguments.command == "attempts":
+            attempts.run(arguments.sizing, arguments.fits, arguments.limits, arguments.report, arguments.folder)
+            print(f"errtrip attempts: wrote {arguments.report}")
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, OSError) as error:
+            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

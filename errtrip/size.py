@@ -97,15 +97,21 @@ class SizeError(ValueError):
 # Limits
 # ----------------------------------------------------------------------------
 
-def read_limits(path=LIMITS):
-    """The rows, goal and corners that the search holds, read from the limits file."""
+def load_limits(path, error=None):
+    """A limits file as TOML, or error (SizeError by default) for a missing or garbled one."""
+    error = error or SizeError
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SizeError(f"{path}: no such limits file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: not TOML ({error})") from None
+        raise error(f"{path}: no such limits file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: not TOML ({failure})") from None
+
+
+def read_limits(path=LIMITS):
+    """The rows, goal and corners that the search holds, read from the limits file."""
+    data = load_limits(path)
     specs = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     found = {}
     for key, (name, low, high) in ROWS.items():

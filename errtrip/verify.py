@@ -1,0 +1,521 @@
+# ----------------------------------------------------------------------------
+# verify.py : crossings study on the extracted relay
+# ----------------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bench, figures, kit, size, sizing
+
+NETLIST = "build/signoff/relay/netlists/relay.spice"
+LIMITS = "signoff/relay.limits.toml"
+REPORT = "doc/reports/crossings.txt"
+PENDING = "signoff/pending"
+SIZING = "data/size/relay.json"
+PREDICTION = "data/predict/relay.json"
+TRIP_DECK = "benches/trip.sp"
+STARTUP_DECK = "benches/startup.sp"
+
+# pending rows that the study owns
+KEY = "relay:*:crossings/"
+
+# start-up points: the supply and temperature ends that favour a dead or a stuck core
+STARTUP_ENDS = ((3.6, -40.0), (3.0, 150.0))
+
+# rows held at every trip point, by the figure that bench trip prints
+TRIP_ROWS = {
+    "kit_hysteresis": "hysteresis_c",
+    "kit_jump": "jump_v",
+    "kit_idd_low": "idd_low_ua",
+    "kit_idd_high": "idd_high_ua",
+    "kit_interface_cool": "load_cool_frac",
+    "kit_interface_hot": "load_hot_margin",
+}
+STARTUP_ROWS = {"startup_fast": "vs_fast_v", "startup_slow": "vs_slow_v"}
+SPREAD_GOAL = "kit_trip_spread"
+
+# gap between the model's trip and the bench's that the report counts as close, in C
+MODEL_CLOSE = 1.0
+
+# points of the CI corners inside the grid
+CI_POINTS = {"tt": "tt-typ-typ-3.3", "ss": "ss-high-high-3.0", "ff": "ff-low-low-3.6"}
+
+# The first slice's crossings, measured once on its extracted netlist under
+# the kit models (relay plan, section 4). None stands for above the sweep.
+FIRST_SLICE = {
+    "least": (-6.6, "ff, res high and cap low, 3.6 V"),
+    "greatest": (None, "sf with low passives at 3.0 V, and two more points"),
+    "supply": (130.5, 114.8, 96.9),
+    "passives": (61.7, 167.1),
+    "sf": 38.0,
+    "fs": -31.0,
+}
+
+
+class VerifyError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+def trip_name(point):
+    process, res, cap, vdd = point
+    return f"{process}-{res}-{cap}-{vdd:.1f}"
+
+
+def startup_name(point):
+    process, res, cap, vdd, temp = point
+    return f"startup-{process}-{res}-{cap}-{vdd:.1f}-at{temp:g}"
+
+
+def trip_points():
+    return size.crossing_grid()
+
+
+def startup_points():
+    return [(*point[:3], vdd, temp) for point in trip_points() if point[3] == 3.3 for vdd, temp in STARTUP_ENDS]
+
+
+def header(process, res, cap, vdd, temp=27.0):
+    return "\n".join(kit.models("kit", process, res, cap)) + f"\n.option seed=1\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_point(deck, name, header_text, cell, place):
+    """One deck at one point; a failed run leaves error.txt in its folder."""
+    text = bench.compose(header_text, cell, Path(deck).resolve(), title=f"{Path(deck).stem} at {name}")
+    try:
+        bench.simulate(text, place, Path(deck).stem)
+    except bench.BenchError as error:
+        (Path(place) / "error.txt").write_text(f"{error}\n")
+
+
+def run_trip(point, cell, folder):
+    run_point(TRIP_DECK, trip_name(point), header(*point), cell, Path(folder) / "trip" / trip_name(point))
+
+
+def run_startup(point, cell, folder):
+    run_point(STARTUP_DECK, startup_name(point), header(*point), cell, Path(folder) / "startup" / startup_name(point))
+
+
+def simulate(cell, folder, workers=4):
+    """Every trip and start-up point of the grid, one ngspice thread a run."""
+    cell = Path(cell).resolve()
+    if not cell.is_file():
+        raise VerifyError(f"{cell}: no netlist; run signoff first, which extracts it")
+    folder = Path(folder).resolve()
+    for group in ("trip", "startup"):
+        shutil.rmtree(folder / group, ignore_errors=True)
+    bench.kit_behaviour(folder / "spiceinit", hs=False)
+    jobs = [(run_trip, point) for point in trip_points()] + [(run_startup, point) for point in startup_points()]
+    with ThreadPoolExecutor(max(1, workers)) as threads:
+        list(threads.map(lambda job: job[0](job[1], cell, folder), jobs))
+
+
+# ----------------------------------------------------------------------------
+# Collection
+# ----------------------------------------------------------------------------
+
+def run_log(place, deck):
+    """The ngspice log of one run folder and None, or None and the error that stands for the point."""
+    place = Path(place)
+    if (place / "error.txt").is_file():
+        return None, {"error": (place / "error.txt").read_text().strip()}
+    try:
+        return (place / f"{deck}.log").read_text(), None
+    except FileNotFoundError:
+        return None, {"error": "no ngspice log; the point did not run"}
+
+
+def read_trip(place, vdd):
+    """Figures of one trip run folder, or {'error': text}."""
+    place = Path(place)
+    log, failed = run_log(place, "trip")
+    if failed:
+        return failed
+    try:
+        found = figures.compute(figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt"), vdd)
+        found["restarts"] = bench.check_restarts(log)
+    except (figures.FigureError, bench.BenchError) as error:
+        return {"error": str(error)}
+    return found
+
+
+def read_startup(place):
+    log, failed = run_log(place, "startup")
+    if failed:
+        return failed
+    found = {}
+    for name in STARTUP_ROWS.values():
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+        if len(values) != 1:
+            return {"error": f"{name} printed {len(values)} times, not once"}
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            return {"error": f"{name} = {values[0]} is not a number"}
+        if not math.isfinite(found[name]):
+            return {"error": f"{name} is not finite"}
+    return found
+
+
+def collect(folder):
+    """Figures of every point of a finished run folder, by name."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise VerifyError(f"{folder}: no run folder")
+    trips = {trip_name(point): read_trip(folder / "trip" / trip_name(point), point[3]) for point in trip_points()}
+    starts = {startup_name(point): read_startup(folder / "startup" / startup_name(point)) for point in startup_points()}
+    return {"trip": trips, "startup": starts}
+
+
+def read_prediction(path, sizing_path):
+    """The model's trip at every point under the kit library, by point name, from errtrip predict's output."""
+    try:
+        data = json.loads(Path(path).read_text())
+        if Path(data["sizing"]).as_posix() != Path(sizing_path).as_posix():
+            raise VerifyError(f"{path}: a prediction of {data['sizing']}, not of {sizing_path}")
+        points = [point for point in data["points"] if point["models"] == "kit"]
+        found = {trip_name((point["process"], point["res"], point["cap"], float(point["vdd"]))): point["fold_c"]
+                 for point in points}
+    except FileNotFoundError:
+        raise VerifyError(f"{path}: no prediction; run errtrip predict") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise VerifyError(f"{path}: not a prediction of errtrip predict ({error})") from None
+    missing = [trip_name(point) for point in trip_points() if trip_name(point) not in found]
+    if missing:
+        raise VerifyError(f"{path}: no kit prediction at {', '.join(missing[:4])}")
+    return found
+
+
+def model_gaps(trips, predicted):
+    """Model trip less bench trip at every point where both exist, by name."""
+    return {name: predicted[name] - found["trip_c"] for name, found in trips.items()
+            if "trip_c" in found and predicted.get(name) is not None}
+
+
+def largest_gap(gaps):
+    """Name of the point where the model lies furthest from the bench, either side."""
+    return max(gaps, key=lambda name: (abs(gaps[name]), name))
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+def read_limits(path=LIMITS):
+    """Bounds of the rows the study holds, and the spread goal."""
+    data = size.load_limits(path, VerifyError)
+    specs = {entry.get("name"): entry for entry in data.get("spec", []) if isinstance(entry, dict)}
+    rows = {}
+    for name, figure in {**TRIP_ROWS, **STARTUP_ROWS}.items():
+        entry = specs.get(name)
+        if entry is None:
+            raise VerifyError(f"{path}: no row {name}")
+        if entry.get("figure", "").split(".")[-1] != figure:
+            raise VerifyError(f"{path}: row {name} judges {entry.get('figure')}, not {figure}")
+        bounds = [entry.get(side) for side in ("min", "max")]
+        if bounds == [None, None] or not all(value is None or _is_number(value) for value in bounds):
+            raise VerifyError(f"{path}: row {name} has no number bound")
+        rows[name] = (figure, *bounds, entry.get("unit", ""))
+    goals = [entry for entry in data.get("goal", []) if isinstance(entry, dict) and entry.get("figure") == SPREAD_GOAL]
+    if len(goals) != 1 or not _is_number(goals[0].get("max")):
+        raise VerifyError(f"{path}: no goal {SPREAD_GOAL} with a number max")
+    return {"rows": rows, "spread": float(goals[0]["max"])}
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+
+def _bound(low, high, unit):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g}{unit} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def _figure(value):
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}" if abs(value) >= 1 else f"{value:.4f}"
+
+
+def row_misses(found, rows, names):
+    """Rows of names that the figures miss, as text."""
+    missed = []
+    for name in names:
+        figure, low, high, unit = rows[name]
+        if figure not in found:
+            continue
+        value = found[figure]
+        if (low is not None and value < low) or (high is not None and value > high):
+            missed.append(f"{name} {_figure(value)}{' ' + unit if unit else ''} against {_bound(low, high, unit)}")
+    return missed
+
+
+def trip_misses(found, rows):
+    """Why one trip point misses, as a list of text; empty when it passes."""
+    if "error" in found:
+        return [f"did not run: {found['error']}"]
+    missed = []
+    if "trip_c" not in found:
+        missed.append("no trip inside the sweep")
+    elif "fall_c" not in found:
+        missed.append(f"trip {found['trip_c']:.2f} C and no release inside the sweep")
+    rows_missed = row_misses(found, rows, TRIP_ROWS)
+    if rows_missed and "fall_c" in found:
+        rows_missed[-1] += f" (trip {found['trip_c']:.2f} C, release {found['fall_c']:.2f} C)"
+    missed += rows_missed
+    for name, figure in (("kit_idd_low", "idd_low_ua"), ("kit_interface_cool", "load_cool_frac")):
+        if figure not in found:
+            missed.append(f"no {figure} for {name}")
+    return missed
+
+
+def startup_misses(found, rows):
+    if "error" in found:
+        return [f"did not run: {found['error']}"]
+    missed = row_misses(found, rows, STARTUP_ROWS)
+    missed += [f"no {figure} for {name}" for name, figure in STARTUP_ROWS.items() if figure not in found]
+    return missed
+
+
+def extremes(trips):
+    """Least and greatest trip of the points that tripped, as (name, value) pairs, and the names without a trip."""
+    known = {name: found["trip_c"] for name, found in trips.items() if "trip_c" in found}
+    without = sorted(name for name in trips if name not in known)
+    if not known:
+        return None, None, without
+    least = min(known, key=lambda name: (known[name], name))
+    greatest = max(known, key=lambda name: (known[name], name))
+    return (least, known[least]), (greatest, known[greatest]), without
+
+
+def spread(trips, limit):
+    """The trip spread over every point, whether it is only a lower bound, and whether it meets limit."""
+    least, greatest, without = extremes(trips)
+    if least is None:
+        return None, True, False
+    value = greatest[1] - least[1]
+    bounded = bool(without)
+    return value, bounded, not bounded and value <= limit + 1e-9
+
+
+def judge(results, limits):
+    """Misses of every point and of the spread, by case name, in grid order."""
+    misses = {}
+    for name, found in results["trip"].items():
+        if missed := trip_misses(found, limits["rows"]):
+            misses[name] = missed
+    for name, found in results["startup"].items():
+        if missed := startup_misses(found, limits["rows"]):
+            misses[name] = missed
+    value, bounded, met = spread(results["trip"], limits["spread"])
+    if not met:
+        least, greatest, without = extremes(results["trip"])
+        if value is None:
+            misses["spread"] = ["no point trips inside the sweep"]
+        else:
+            text = (f"{'at least ' if bounded else ''}{value:.1f} C, from {least[1]:.2f} C ({least[0]}) "
+                    f"to {greatest[1]:.2f} C ({greatest[0]}), against {limits['spread']:g} C")
+            if without:
+                text += f"; {len(without)} points have no trip inside the sweep"
+            moved = shifts(results["trip"])
+            if moved["sf"] is not None and moved["fs"] is not None:
+                text += f"; sf and fs alone move the trip by {moved['sf']:+.1f} C and {moved['fs']:+.1f} C from tt (typical passives, 3.3 V)"
+            misses["spread"] = [text]
+    return misses
+
+
+# ----------------------------------------------------------------------------
+# Shifts against the first slice
+# ----------------------------------------------------------------------------
+
+def _trip(trips, name):
+    return trips.get(name, {}).get("trip_c")
+
+
+def shifts(trips):
+    """The trip at tt and typical passives over supply, over the passive files and at sf and fs."""
+    base = _trip(trips, "tt-typ-typ-3.3")
+    supply = tuple(_trip(trips, f"tt-typ-typ-{vdd:.1f}") for vdd in size.SUPPLIES)
+    files = {f"{res}-{cap}": _trip(trips, f"tt-{res}-{cap}-3.3") for res, cap in size.PASSIVES}
+    known = [value for value in files.values() if value is not None]
+    found = {"supply": supply, "files": files,
+             "passives": (min(known), max(known)) if len(known) == len(files) else None}
+    for process in ("sf", "fs"):
+        other = _trip(trips, f"{process}-typ-typ-3.3")
+        found[process] = None if other is None or base is None else other - base
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Report and pending rows
+# ----------------------------------------------------------------------------
+
+def _number(value, digits=2):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def _signed(value):
+    return "-" if value is None else f"{value:+.1f} C"
+
+
+def _points(points, misses, width, cells):
+    """One line a point, with its verdict, or the reason it did not run."""
+    lines = []
+    for name, found in points.items():
+        if "error" in found:
+            lines.append(f"{name:<{width}}  did not run: {found['error'][:90]}")
+        else:
+            lines.append(f"{name:<{width}}{cells(name, found)}  {'miss' if name in misses else 'pass'}")
+    return lines
+
+
+def report(results, limits, misses, source, predicted=None):
+    trips, starts = results["trip"], results["startup"]
+    predicted = predicted or {}
+    gaps = model_gaps(trips, predicted)
+    least, greatest, without = extremes(trips)
+    value, bounded, met = spread(trips, limits["spread"])
+    moved = shifts(trips)
+    lines = [
+        "Generated by 'errtrip verify' (errtrip/verify.py); do not edit.",
+        "",
+        f"Netlist  {source['netlist']} (sha256 {source['sha256'][:16]})",
+        f"Sizing   {source['sizing']}",
+        f"Models   the kit's libs.tech/ngspice library, seed 1",
+        f"Decks    {TRIP_DECK} at every trip point, {STARTUP_DECK} at every start-up point",
+        "",
+        "1. Summary",
+        "",
+        "The spread is taken over every trip point of the grid, the CI corners among them. The first slice's",
+        "figures were measured once on its extracted netlist under the same models.",
+        "",
+        f"{'Figure':<50}{'This sizing':<40}First slice",
+    ]
+    first = FIRST_SLICE
+    spread_text = "-" if value is None else f"{'at least ' if bounded else ''}{value:.1f} C"
+    rows = [
+        ("Least trip", "-" if least is None else f"{least[1]:.2f} C ({least[0]})", f"{first['least'][0]:.1f} C ({first['least'][1]})"),
+        ("Greatest trip", "-" if greatest is None else f"{greatest[1]:.2f} C ({greatest[0]})", f"above 200 C ({first['greatest'][1]})"),
+        ("Spread", f"{spread_text}, goal {limits['spread']:g} C", f"above {200 - first['least'][0]:.1f} C"),
+        ("Points without a trip inside the sweep", str(len(without)), "3"),
+        ("Trip at tt, typical passives, 3.0/3.3/3.6 V", " / ".join(_number(v) for v in moved["supply"]) + " C",
+         " / ".join(f"{v:.1f}" for v in first["supply"]) + " C"),
+        ("Trip at tt, 3.3 V, over the passive files", "-" if moved["passives"] is None else
+         f"{moved['passives'][0]:.2f} C to {moved['passives'][1]:.2f} C", f"{first['passives'][0]:.1f} C to {first['passives'][1]:.1f} C"),
+        ("Trip at sf against tt, typical passives, 3.3 V", _signed(moved["sf"]), _signed(first["sf"])),
+        ("Trip at fs against tt, typical passives, 3.3 V", _signed(moved["fs"]), _signed(first["fs"])),
+    ]
+    corners = [_trip(trips, name) for name in CI_POINTS.values()]
+    if None not in corners:
+        rows.append(("Spread over the CI corners", f"{max(corners) - min(corners):.2f} C", "10.3 C"))
+    if gaps:
+        worst = largest_gap(gaps)
+        inside = sum(abs(gap) <= MODEL_CLOSE for gap in gaps.values())
+        rows.append(("Model trip less bench trip, largest", f"{gaps[worst]:+.2f} C ({worst})", "-"))
+        rows.append((f"Points where the model lies within {MODEL_CLOSE:g} C", f"{inside} of {len(gaps)}", "-"))
+    lines += [f"{label:<50}{this:<40}{that}" for label, this, that in rows]
+    lines += ["", "Trip at tt and 3.3 V in each passive file: " + ", ".join(
+        f"{name} {_number(trip)} C" for name, trip in moved["files"].items()) + "."]
+
+    lines += ["", "2. Trip points", "",
+              "Temperatures in C, currents in uA. A dash is a figure that the sweep did not give. The model column",
+              f"is the trip that errtrip predict gives ({PREDICTION}).", "",
+              f"{'Point':<22}{'trip':>9}{'model':>9}{'release':>9}{'hyst':>8}{'jump V':>8}{'idd low':>9}{'idd high':>9}"
+              f"{'cool':>9}{'hot':>9}{'solves':>8}  verdict"]
+    lines += _points(trips, misses, 22, lambda name, found: (
+        f"{_number(found.get('trip_c')):>9}{_number(predicted.get(name)):>9}{_number(found.get('fall_c')):>9}"
+        f"{_number(found.get('hysteresis_c'), 1):>8}{_number(found.get('jump_v')):>8}"
+        f"{_number(found.get('idd_low_ua')):>9}{_number(found.get('idd_high_ua')):>9}"
+        f"{_number(found.get('load_cool_frac'), 4):>9}{_number(found.get('load_hot_margin'), 4):>9}"
+        f"{found.get('restarts', '-'):>8}"))
+
+    lines += ["", "3. Start-up points", "",
+              "Voltage across R1 in V, 200 us after a 20 us ramp (fast) and 1 ms after a 10 ms ramp (slow).", "",
+              f"{'Point':<34}{'fast':>8}{'slow':>8}  verdict"]
+    lines += _points(starts, misses, 34, lambda name, found: f"{_number(found.get('vs_fast_v'), 3):>8}{_number(found.get('vs_slow_v'), 3):>8}")
+
+    lines += ["", "4. Misses", ""]
+    if misses:
+        lines.append("Each miss below is a row of signoff/pending.")
+        lines.append("")
+        lines += [f"{name:<34}{'; '.join(text)}" for name, text in misses.items()]
+    else:
+        lines.append("No point misses a row, and the spread meets its goal.")
+    return "\n".join(lines) + "\n"
+
+
+def pending_rows(misses):
+    width = max((len(KEY + name) for name in misses), default=0) + 2
+    return [f"{KEY + name:<{width}}miss: {'; '.join(text)}; extracted netlist, kit models (errtrip verify, doc/reports/crossings.txt)"
+            for name, text in misses.items()]
+
+
+def update_pending(path, misses):
+    """Replace the study's rows of the pending list with the misses of this run, where the old ones stood."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise VerifyError(f"{path}: no pending list") from None
+    kept = [line for line in lines if not line.startswith(KEY)]
+    where = next((k for k, line in enumerate(lines) if line.startswith(KEY)), None)
+    where = len(kept) if where is None else sum(1 for line in lines[:where] if not line.startswith(KEY))
+    text = "\n".join(kept[:where] + pending_rows(misses) + kept[where:]) + "\n"
+    path.write_text(text)
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def run(netlist=NETLIST, folder=None, workers=4, limits_path=LIMITS, report_path=REPORT, pending_path=PENDING,
+        sizing_path=SIZING, simulate_points=True, prediction_path=PREDICTION):
+    """The study: run the grid (or read a finished run), write the report and the pending rows; the misses."""
+    limits = read_limits(limits_path)
+    devices = sizing.load(sizing_path)
+    predicted = read_prediction(prediction_path, sizing_path)
+    if folder is None:
+        raise VerifyError("a run folder is needed")
+    cell = Path(netlist)
+    try:
+        digest = hashlib.sha256(cell.read_bytes()).hexdigest()
+    except FileNotFoundError:
+        raise VerifyError(f"{netlist}: no netlist; run signoff first, which extracts it") from None
+    if simulate_points:
+        simulate(cell, folder, workers)
+    results = collect(folder)
+    misses = judge(results, limits)
+    source = {"netlist": Path(netlist).as_posix(), "sha256": digest, "sizing": sizing_label(devices, sizing_path)}
+    Path(folder, "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    Path(report_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(report_path).write_text(report(results, limits, misses, source, predicted))
+    update_pending(pending_path, misses)
+    errors = [name for group in results.values() for name, found in group.items() if "error" in found]
+    return misses, errors
+
+
+def sizing_label(devices, path):
+    parts = [f"{name} {devices[name]['w']:g}/{devices[name]['l']:g}" for name in ("M1", "M2", "M3", "M4", "M5", "MS", "MT")
+             if name in devices]
+    for name in ("R1", "R2"):
+        entry = devices[name]
+        width = f" w {entry['w']:g}" if "w" in entry else ""
+        parts.append(f"{name} {entry['model'].replace('sky130_fd_pr__', '')}{width} l {entry['l']:g} x{entry['segments']}")
+    return f"{Path(path).as_posix()}: " + ", ".join(parts)

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_attempts.py : trip band, excess, R2 solve and bench values
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from errtrip import attempts, size, sizing
+from errtrip.attempts import AttemptError
+
+ROOT = Path(__file__).parents[1]
+LIMITS_FILE = ROOT / "signoff/relay.limits.toml"
+DEVICES = sizing.load(ROOT / "data/size/relay.json")
+BAND = attempts.read_band(LIMITS_FILE)
+PAST = 0.01
+
+# synthetic trip that falls with R2, in C for a length in um
+SLOPE = 0.05
+TOP = 300.0
+
+
+def falling(devices):
+    return TOP - SLOPE * devices["R2"]["l"]
+
+
+def limits_copy(tmp_path, text):
+    path = tmp_path / "relay.limits.toml"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Band
+# ----------------------------------------------------------------------------
+
+def test_band_of_committed_limits():
+    assert BAND == (105.0, 125.0)
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(AttemptError):
+        attempts.read_band(tmp_path / "absent.toml")
+
+
+def test_garbled_limits_file(tmp_path):
+    with pytest.raises(AttemptError):
+        attempts.read_band(limits_copy(tmp_path, LIMITS_FILE.read_text() + "\n[[spec]\n"))
+
+
+def test_bands_that_differ(tmp_path):
+    text = LIMITS_FILE.read_text()
+    row = text.index('name    = "kit_trip_tt"')
+    changed = text[:row] + text[row:].replace("max     = 125", "max     = 126", 1)
+    assert changed != text
+    with pytest.raises(AttemptError, match="different bands"):
+        attempts.read_band(limits_copy(tmp_path, changed))
+
+
+def test_limits_file_not_text(tmp_path):
+    path = tmp_path / "relay.limits.toml"
+    path.write_bytes(b"\xff\xfe\x00[[spec]]\x9c\n")
+    with pytest.raises(AttemptError):
+        attempts.read_band(path)
+
+
+@pytest.mark.parametrize("name", attempts.BAND_ROWS)
+def test_band_row_missing(tmp_path, name):
+    text = LIMITS_FILE.read_text()
+    changed = text.replace(f'name    = "{name}"', f'name    = "{name}_old"')
+    assert changed != text
+    with pytest.raises(AttemptError, match=f"no row {name}"):
+        attempts.read_band(limits_copy(tmp_path, changed))
+
+
+@pytest.mark.parametrize("name", attempts.BAND_ROWS)
+def test_band_row_without_max(tmp_path, name):
+    text = LIMITS_FILE.read_text()
+    row = text.index(f'name    = "{name}"')
+    changed = text[:row] + text[row:].replace("max     = 125\n", "", 1)
+    assert changed != text
+    with pytest.raises(AttemptError, match=f"no row {name}"):
+        attempts.read_band(limits_copy(tmp_path, changed))
+
+
+# ----------------------------------------------------------------------------
+# Excess
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", [BAND[0], BAND[0] + PAST, sum(BAND) / 2, BAND[1] - PAST, BAND[1]])
+def test_inside_band_is_zero(value):
+    assert attempts.excess(value, BAND) == 0.0
+
+
+@pytest.mark.parametrize("value", [BAND[0] - PAST, BAND[1] + PAST])
+def test_just_past_band_edge(value):
+    assert attempts.excess(value, BAND) == pytest.approx(PAST)
+
+
+# ----------------------------------------------------------------------------
+# Solve
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("factor", [0.8, 1.0, 1.3, 1.9])
+def test_solve_finds_length(factor):
+    length = DEVICES["R2"]["l"] * factor
+    before = copy.deepcopy(DEVICES)
+    found = attempts.solve(DEVICES, falling, falling({"R2": {"l": length}}))
+    assert found["R2"]["l"] == pytest.approx(length, rel=1e-4)
+    assert found["R2"]["l"] / found["R2"]["segments"] <= size.SEGMENT["R2"]
+    assert DEVICES == before
+
+
+@pytest.mark.parametrize("factor", [attempts.SPAN[0] * 0.95, attempts.SPAN[1] * 1.05])
+def test_solve_outside_span(factor):
+    target = falling({"R2": {"l": DEVICES["R2"]["l"] * factor}})
+    with pytest.raises(AttemptError, match="no R2"):
+        attempts.solve(DEVICES, falling, target)
+
+
+def test_solve_on_logarithmic_trip():
+    # a trip that falls with the logarithm of R2, as the model's does near the centre
+    length = DEVICES["R2"]["l"] * 1.1
+    function = lambda devices: 115.0 - 30.0 * math.log(devices["R2"]["l"] / length)
+    found = attempts.solve(DEVICES, function, 115.0)
+    assert function(found) == pytest.approx(115.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Bench value
+# ----------------------------------------------------------------------------
+
+KIT = {"trip_c": 112.5, "fall_c": 90.0}
+COMBINED = {"trip_c": 121.25, "fall_c": 99.0}
+NO_TRIP = {"idd_low_ua": 4.4, "load_cool_frac": 0.99}
+FAILED = {"error": "ngspice failed on trip.sp"}
+
+
+@pytest.mark.parametrize("found", [{"kit": KIT, "combined": COMBINED}, {"combined": COMBINED, "kit": KIT}])
+def test_sum_of_both_trips(found):
+    assert attempts.bench_value(found, "sum") == pytest.approx(KIT["trip_c"] + COMBINED["trip_c"])
+    assert attempts.bench_value(found, "kit") == KIT["trip_c"]
+    assert attempts.bench_value(found, "combined") == COMBINED["trip_c"]
+
+
+@pytest.mark.parametrize("missing", [NO_TRIP, FAILED])
+@pytest.mark.parametrize("found", [lambda missing: {"kit": missing, "combined": COMBINED},
+                                   lambda missing: {"combined": COMBINED, "kit": missing},
+                                   lambda missing: {"kit": KIT, "combined": missing},
+                                   lambda missing: {"combined": missing, "kit": KIT}])
+def test_sum_without_a_trip_is_none(found, missing):
+    assert attempts.bench_value(found(missing), "sum") is None

@@ -1,0 +1,572 @@
+# ----------------------------------------------------------------------------
+# test_verify.py : crossings study, picks, rows and pending rows
+# ----------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from errtrip import bench, verify
+from errtrip.verify import VerifyError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+LIMITS_FILE = ROOT / "signoff/relay.limits.toml"
+PENDING_FILE = ROOT / "signoff/pending"
+
+SPEC = tomllib.loads(LIMITS_FILE.read_text())
+ROWS = {row["name"]: row for row in SPEC["spec"]}
+GOAL = next(goal["max"] for goal in SPEC["goal"] if goal["figure"] == verify.SPREAD_GOAL)
+LIMITS = verify.read_limits(LIMITS_FILE)
+
+# step past a bound, relative to its size
+PAST = 1e-3
+
+POINT = ("tt", "typ", "typ", 3.3)
+NAME = verify.trip_name(POINT)
+START = verify.startup_name((*POINT[:3], *verify.STARTUP_ENDS[0]))
+
+
+def inside(name):
+    row = ROWS[name]
+    if "min" in row and "max" in row:
+        return (row["min"] + row["max"]) / 2
+    return row["min"] * 1.05 if "min" in row else row["max"] / 2
+
+
+def good_trip(trip=115.0):
+    found = {figure: inside(name) for name, figure in verify.TRIP_ROWS.items()}
+    found.update(trip_c=trip, fall_c=trip - found["hysteresis_c"], iload_ua=0.1, restarts=2)
+    return found
+
+
+def good_startup():
+    return {figure: inside(name) for name, figure in verify.STARTUP_ROWS.items()}
+
+
+def results(trips, starts=None):
+    return {"trip": trips, "startup": {START: good_startup()} if starts is None else starts}
+
+
+# ----------------------------------------------------------------------------
+# Run folder writers
+# ----------------------------------------------------------------------------
+
+COOL = {"s": 1.0, "out": 0.2, "idd": 10e-6}
+HOT = {"s": 1.5, "idd": 18e-6}
+TEMPS = list(range(-40, 201))
+
+
+def sweep_text(temps, hot, vdd):
+    lines = []
+    for temp, tripped in zip(temps, hot):
+        s, out = (HOT["s"], vdd - 0.1) if tripped else (COOL["s"], COOL["out"])
+        load = 0.0 if tripped else vdd
+        idd = HOT["idd"] if tripped else COOL["idd"]
+        values = (s, out, load, -idd, -1e-10)
+        lines.append(" ".join(f"{temp: .8e} {value: .8e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def stepping_log(count):
+    solves = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * count
+    return f"\nCircuit: * trip\n\nNo. of Data Rows : {len(TEMPS)}\n{solves}"
+
+
+def write_trip(folder, point, trip=110.5, release=90.5, restarts=2):
+    """A trip run folder; no trip keeps both sweeps cool, no release keeps the down sweep hot."""
+    place = Path(folder) / "trip" / verify.trip_name(point)
+    place.mkdir(parents=True, exist_ok=True)
+    vdd = point[3]
+    up = [trip is not None and temp > trip for temp in TEMPS]
+    down_temps = TEMPS[::-1]
+    if trip is None:
+        down = [False] * len(down_temps)
+    else:
+        down = [release is None or temp > release for temp in down_temps]
+    (place / "trip_up.txt").write_text(sweep_text(TEMPS, up, vdd))
+    (place / "trip_down.txt").write_text(sweep_text(down_temps, down, vdd))
+    (place / "trip.log").write_text(stepping_log(restarts))
+    return place
+
+
+def write_startup(folder, point, fast=1.02, slow=1.01):
+    place = Path(folder) / "startup" / verify.startup_name(point)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "startup.log").write_text(
+        f"\n  Measurements for Transient Analysis\n\nvs_fast_v           =  {fast:.6e}\n"
+        f"vs_slow_v           =  {slow:.6e}\n\nTotal analysis time (seconds) = 21.006\n")
+    return place
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "verify"
+    for point in verify.trip_points():
+        write_trip(folder, point)
+    for point in verify.startup_points():
+        write_startup(folder, point)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+def test_limits_follow_the_specification():
+    assert LIMITS["spread"] == GOAL
+    for name, (figure, low, high, unit) in LIMITS["rows"].items():
+        row = ROWS[name]
+        assert row["figure"].endswith("." + figure)
+        assert (low, high, unit) == (row.get("min"), row.get("max"), row.get("unit", ""))
+    assert set(LIMITS["rows"]) == {*verify.TRIP_ROWS, *verify.STARTUP_ROWS}
+
+
+def limits_copy(tmp_path, text):
+    path = tmp_path / "relay.limits.toml"
+    path.write_text(text)
+    return path
+
+
+def without_goal(text):
+    cut = text.rindex("[[goal]]")
+    assert f'figure = "{verify.SPREAD_GOAL}"' in text[cut:]
+    return text[:cut]
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(VerifyError, match="no such limits file"):
+        verify.read_limits(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace('name   = "kit_jump"', 'name   = "kit_jump'),
+    lambda text: text + "\n[[spec]\nname = 1\n",
+    without_goal,
+    lambda text: without_goal(text) + f'[[goal]]\nfigure = "{verify.SPREAD_GOAL}"\nmin    = 0\n',
+    lambda text: text.replace('name   = "kit_idd_low"', 'name   = "kit_idd_lower"'),
+    lambda text: text.replace('figure = "trip_kit.jump_v"\nmin', 'figure = "trip_kit.jump_s"\nmin'),
+], ids=["broken string", "broken table", "no goal", "goal without max", "row missing", "row of another figure"])
+def test_garbled_limits(tmp_path, change):
+    text = LIMITS_FILE.read_text()
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(VerifyError):
+        verify.read_limits(limits_copy(tmp_path, changed))
+
+
+def test_limits_file_not_text(tmp_path):
+    path = tmp_path / "relay.limits.toml"
+    path.write_bytes(b"\xff\xfe\x00[[spec]]\x9c\n")
+    with pytest.raises(VerifyError):
+        verify.read_limits(path)
+
+
+def test_goal_max_not_a_number(tmp_path):
+    text = without_goal(LIMITS_FILE.read_text()) + f'[[goal]]\nfigure = "{verify.SPREAD_GOAL}"\nmax    = "twenty"\n'
+    with pytest.raises(VerifyError):
+        verify.read_limits(limits_copy(tmp_path, text))
+
+
+def test_row_bound_not_a_number(tmp_path):
+    text = LIMITS_FILE.read_text().replace('figure = "trip_kit.idd_low_ua"\nmax    = 30', 'figure = "trip_kit.idd_low_ua"\nmax    = "30"')
+    with pytest.raises(VerifyError):
+        verify.read_limits(limits_copy(tmp_path, text))
+
+
+# ----------------------------------------------------------------------------
+# Extremes and spread
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("trips", [{"a": 100.0, "b": 130.0}, {"b": 130.0, "a": 100.0}])
+def test_extremes_in_either_order(trips):
+    found = {name: {"trip_c": value} for name, value in trips.items()}
+    assert verify.extremes(found) == (("a", 100.0), ("b", 130.0), [])
+    value, bounded, met = verify.spread(found, GOAL)
+    assert value == pytest.approx(30.0)
+    assert not bounded and met == (30.0 <= GOAL)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("width, met", [(GOAL - 0.01, True), (GOAL, True), (GOAL + 0.01, False)])
+def test_spread_against_goal(width, met, reverse):
+    trips = {"low": good_trip(100.0), "high": good_trip(100.0 + width)}
+    if reverse:
+        trips = dict(reversed(trips.items()))
+    value, bounded, found = verify.spread(trips, LIMITS["spread"])
+    assert value == pytest.approx(width)
+    assert not bounded and found == met
+    misses = verify.judge(results(trips), LIMITS)
+    assert ("spread" in misses) != met
+    assert set(misses) <= {"spread"}
+
+
+def test_point_without_trip_bounds_spread():
+    trips = {"a": good_trip(110.0), "b": good_trip(112.0), "c": {"idd_low_ua": 8.0, "load_cool_frac": 1.0}}
+    value, bounded, met = verify.spread(trips, LIMITS["spread"])
+    assert value == pytest.approx(2.0)
+    assert bounded and not met
+    misses = verify.judge(results(trips), LIMITS)
+    assert misses["spread"][0].startswith("at least 2.0 C")
+    assert "1 points have no trip" in misses["spread"][0]
+    assert misses["c"] == ["no trip inside the sweep"]
+
+
+def test_no_point_trips():
+    trips = {"a": {"error": "no ngspice log"}, "b": {"idd_low_ua": 8.0, "load_cool_frac": 1.0}}
+    assert verify.extremes(trips) == (None, None, ["a", "b"])
+    assert verify.spread(trips, LIMITS["spread"]) == (None, True, False)
+    assert verify.judge(results(trips), LIMITS)["spread"] == ["no point trips inside the sweep"]
+
+
+# ----------------------------------------------------------------------------
+# Rows of each point
+# ----------------------------------------------------------------------------
+
+def sides():
+    for name, figure in verify.TRIP_ROWS.items():
+        for side in ("min", "max"):
+            if side in ROWS[name]:
+                yield name, figure, side
+
+
+@pytest.mark.parametrize("name, figure, side", list(sides()))
+def test_trip_row_just_past_its_bound(name, figure, side):
+    bound = ROWS[name][side]
+    step = PAST * max(abs(bound), 1.0) * (-1 if side == "min" else 1)
+    found = good_trip()
+    found[figure] = bound
+    assert verify.trip_misses(found, LIMITS["rows"]) == []
+    found[figure] = bound + step
+    missed = verify.trip_misses(found, LIMITS["rows"])
+    assert len(missed) == 1 and missed[0].startswith(name + " ")
+    assert verify.judge(results({NAME: found}), LIMITS) == {NAME: missed}
+
+
+def test_every_bound_is_held():
+    held = {(name, side) for name, _, side in sides()}
+    assert held == {("kit_hysteresis", "min"), ("kit_hysteresis", "max"), ("kit_jump", "min"), ("kit_idd_low", "max"),
+                    ("kit_idd_high", "max"), ("kit_interface_cool", "min"), ("kit_interface_hot", "min")}
+
+
+@pytest.mark.parametrize("name, figure", list(verify.STARTUP_ROWS.items()))
+def test_startup_row_just_below_its_limit(name, figure):
+    bound = ROWS[name]["min"]
+    found = good_startup()
+    found[figure] = bound
+    assert verify.startup_misses(found, LIMITS["rows"]) == []
+    found[figure] = bound - PAST * max(abs(bound), 1.0)
+    missed = verify.judge(results({NAME: good_trip()}, {START: found}), LIMITS)
+    assert list(missed) == [START]
+    assert missed[START][0].startswith(name + " ")
+
+
+def test_trip_without_release_is_a_miss():
+    found = good_trip()
+    for figure in ("fall_c", "hysteresis_c"):
+        del found[figure]
+    missed = verify.judge(results({NAME: found}), LIMITS)
+    assert list(missed) == [NAME]
+    assert "no release inside the sweep" in missed[NAME][0]
+
+
+def test_good_points_pass():
+    assert verify.judge(results({NAME: good_trip()}), LIMITS) == {}
+
+
+# ----------------------------------------------------------------------------
+# Collection from a run folder
+# ----------------------------------------------------------------------------
+
+def test_run_folder_must_exist(tmp_path):
+    with pytest.raises(VerifyError, match="no run folder"):
+        verify.collect(tmp_path / "absent")
+
+
+def test_full_run_folder_passes(run_folder):
+    found = verify.collect(run_folder)
+    assert len(found["trip"]) == len(verify.trip_points())
+    assert len(found["startup"]) == len(verify.startup_points())
+    assert found["trip"][NAME]["trip_c"] == pytest.approx(110.5)
+    assert found["trip"][NAME]["fall_c"] == pytest.approx(90.5)
+    assert found["startup"][START] == {"vs_fast_v": pytest.approx(1.02), "vs_slow_v": pytest.approx(1.01)}
+    assert verify.judge(found, LIMITS) == {}
+
+
+def test_points_not_run_are_misses(tmp_path):
+    write_trip(tmp_path, POINT)
+    found = verify.collect(tmp_path)
+    missed = verify.judge(found, LIMITS)
+    assert NAME not in missed
+    assert len(missed) == len(verify.trip_points()) + len(verify.startup_points())
+    assert all(missed[name][0].startswith("did not run") for name in missed if name != "spread")
+
+
+def remove_up(place):
+    (place / "trip_up.txt").unlink()
+
+
+def garble_down(place):
+    lines = (place / "trip_down.txt").read_text().splitlines()
+    words = lines[7].split()
+    words[3] = "nan-ish"
+    lines[7] = " ".join(words)
+    (place / "trip_down.txt").write_text("\n".join(lines) + "\n")
+
+
+def short_row(place):
+    shutil.copy(CASES / "sweep_short_row.txt", place / "trip_up.txt")
+
+
+def failed_run(place):
+    (place / "error.txt").write_text("ngspice failed on trip.sp: Error: no such vector\n")
+
+
+def restarts_over(place):
+    (place / "trip.log").write_text(stepping_log(bench.RESTARTS + 1))
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (remove_up, "no sweep data"),
+    (garble_down, "not a row of numbers"),
+    (short_row, "columns"),
+    (failed_run, "ngspice failed"),
+    (restarts_over, "afresh"),
+    (lambda place: (place / "trip.log").unlink(), "no ngspice log"),
+])
+def test_spoiled_point_did_not_run(run_folder, spoil, words):
+    spoil(run_folder / "trip" / NAME)
+    found = verify.collect(run_folder)
+    assert set(found["trip"][NAME]) == {"error"}
+    missed = verify.judge(found, LIMITS)
+    assert set(missed) == {NAME, "spread"}
+    assert len(missed[NAME]) == 1
+    assert missed[NAME][0].startswith("did not run") and words in missed[NAME][0]
+    assert missed["spread"][0].startswith("at least ")
+
+
+def test_restarts_up_to_limit_pass(run_folder):
+    (run_folder / "trip" / NAME / "trip.log").write_text(stepping_log(bench.RESTARTS))
+    found = verify.collect(run_folder)
+    assert found["trip"][NAME]["restarts"] == bench.RESTARTS
+    assert verify.judge(found, LIMITS) == {}
+
+
+def test_failed_stage_belongs_to_its_solve(run_folder):
+    shutil.copy(CASES / "verify/trip_chained.log", run_folder / "trip" / NAME / "trip.log")
+    assert verify.collect(run_folder)["trip"][NAME]["restarts"] == 4
+
+
+@pytest.mark.parametrize("trip, release, words", [(None, None, "no trip inside the sweep"),
+                                                  (120.5, None, "no release inside the sweep")])
+def test_sweep_without_edge_is_a_miss(run_folder, trip, release, words):
+    write_trip(run_folder, POINT, trip, release)
+    found = verify.collect(run_folder)
+    missed = verify.judge(found, LIMITS)
+    assert words in missed[NAME][0]
+    if trip is None:
+        assert "trip_c" not in found["trip"][NAME]
+        assert missed["spread"][0].startswith("at least 0.0 C")
+    else:
+        assert set(missed) == {NAME}
+
+
+@pytest.mark.parametrize("log, words", [("startup_twice.log", "vs_fast_v printed 2 times"),
+                                        ("startup_silent.log", "vs_slow_v printed 0 times")])
+def test_startup_log_prints_each_figure_once(run_folder, log, words):
+    shutil.copy(CASES / "verify" / log, run_folder / "startup" / START / "startup.log")
+    missed = verify.judge(verify.collect(run_folder), LIMITS)
+    assert missed == {START: [f"did not run: {words}, not once"]}
+
+
+def test_startup_value_just_below_limit(run_folder):
+    bound = ROWS["startup_slow"]["min"]
+    write_startup(run_folder, (*POINT[:3], *verify.STARTUP_ENDS[0]), slow=bound - PAST)
+    missed = verify.judge(verify.collect(run_folder), LIMITS)
+    assert list(missed) == [START]
+    assert missed[START][0].startswith("startup_slow ")
+
+
+# ----------------------------------------------------------------------------
+# Pending rows
+# ----------------------------------------------------------------------------
+
+OTHERS = ["relay:spec:trip_tt                  tool: R1 flat under signoff's models",
+          "relay:*:verify                      not built yet: errtrip verify",
+          "sink:*    the 5 V current-sink mirror is the next release's block"]
+OLD = [verify.KEY + "spread              miss: 124.4 C against 20 C",
+       verify.KEY + "sf-typ-typ-3.3      miss: hysteresis 42.3 C"]
+
+
+def pending_copy(tmp_path, lines):
+    path = tmp_path / "pending"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_rows_replaced_where_they_stood(tmp_path):
+    path = pending_copy(tmp_path, [OTHERS[0], OLD[0], OTHERS[1], OLD[1], OTHERS[2]])
+    misses = {NAME: ["kit_jump 0.9 V against at least 1 V"], "spread": ["at least 30.0 C"]}
+    lines = verify.update_pending(path, misses).splitlines()
+    assert lines == path.read_text().splitlines()
+    assert lines[0] == OTHERS[0] and lines[3:] == OTHERS[1:]
+    assert lines[1].startswith(verify.KEY + NAME + " ") and "kit_jump 0.9 V" in lines[1]
+    assert lines[2].startswith(verify.KEY + "spread ") and "at least 30.0 C" in lines[2]
+
+
+def test_rows_removed_without_miss(tmp_path):
+    path = pending_copy(tmp_path, [OTHERS[0], OLD[0], OTHERS[1], OLD[1], OTHERS[2]])
+    verify.update_pending(path, {})
+    assert path.read_text().splitlines() == OTHERS
+
+
+def test_rows_added_at_end_when_none_stood(tmp_path):
+    path = pending_copy(tmp_path, OTHERS)
+    verify.update_pending(path, {"spread": ["at least 30.0 C"]})
+    lines = path.read_text().splitlines()
+    assert lines[:-1] == OTHERS and lines[-1].startswith(verify.KEY + "spread ")
+
+
+def test_committed_pending_keeps_other_rows(tmp_path):
+    lines = PENDING_FILE.read_text().splitlines()
+    path = pending_copy(tmp_path, lines)
+    first = next(k for k, line in enumerate(lines) if line.startswith(verify.KEY))
+    verify.update_pending(path, {"spread": ["at least 30.0 C"]})
+    written = path.read_text().splitlines()
+    others = [line for line in lines if not line.startswith(verify.KEY)]
+    assert [line for line in written if not line.startswith(verify.KEY)] == others
+    assert written[first].startswith(verify.KEY + "spread ")
+    assert sum(line.startswith(verify.KEY) for line in written) == 1
+
+
+@pytest.mark.parametrize("name", [NAME, "spread", START])
+def test_row_item_is_its_own_word(name):
+    row = verify.pending_rows({name: ["vs_slow_v 0.4 V against at least 0.5 V"]})[0]
+    assert row.split()[0] == verify.KEY + name
+    assert row.split()[1] == "miss:"
+
+
+def test_missing_pending_list(tmp_path):
+    with pytest.raises(VerifyError, match="no pending list"):
+        verify.update_pending(tmp_path / "pending", {})
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+SOURCE = {"netlist": "build/signoff/relay/netlists/relay.spice", "sha256": "0" * 64, "sizing": "data/size/relay.json"}
+
+
+def test_report_lists_points_not_run(run_folder):
+    (run_folder / "trip" / NAME / "trip_up.txt").unlink()
+    found = verify.collect(run_folder)
+    text = verify.report(found, LIMITS, verify.judge(found, LIMITS), SOURCE)
+    assert any(line.startswith(NAME) and "did not run" in line for line in text.splitlines())
+    assert f"at least 0.0 C, goal {GOAL:g} C" in text
+
+
+def test_report_summary_labels_stand_apart(run_folder):
+    found = verify.collect(run_folder)
+    text = verify.report(found, LIMITS, {}, SOURCE)
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("Figure"))
+    rows = lines[start + 1:lines.index("", start)]
+    assert len(rows) > 6
+    labels = [label for label, _, _ in (re.split(r" {2,}", line, maxsplit=2) for line in rows)]
+    assert all(label.startswith(("Least", "Greatest", "Spread", "Points", "Trip at")) for label in labels)
+
+
+# ----------------------------------------------------------------------------
+# Model column
+# ----------------------------------------------------------------------------
+
+def prediction_file(tmp_path, change=None, sizing_name=verify.SIZING):
+    points = [{"models": "kit", "process": point[0], "res": point[1], "cap": point[2], "vdd": point[3],
+               "fold_c": 110.0} for point in verify.trip_points()]
+    points.append({"models": "combined", "process": "tt", "res": "typ", "cap": "typ", "vdd": 3.3, "fold_c": None})
+    data = {"command": "errtrip predict", "sizing": sizing_name, "points": points}
+    if change:
+        change(data)
+    path = tmp_path / "relay.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_prediction_read_by_point_name(tmp_path):
+    found = verify.read_prediction(prediction_file(tmp_path), verify.SIZING)
+    assert len(found) == 75
+    assert found["ss-high-high-3.0"] == 110.0
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data["points"].pop(0), "no kit prediction at tt-typ-typ-3.0"),
+    (lambda data: data.pop("points"), "not a prediction"),
+    (lambda data: data["points"][0].pop("fold_c"), "not a prediction"),
+])
+def test_prediction_incomplete(tmp_path, change, words):
+    with pytest.raises(VerifyError, match=words):
+        verify.read_prediction(prediction_file(tmp_path, change), verify.SIZING)
+
+
+def test_prediction_of_another_sizing(tmp_path):
+    with pytest.raises(VerifyError, match="not of"):
+        verify.read_prediction(prediction_file(tmp_path, sizing_name="tests/cases/first_slice/relay.json"), verify.SIZING)
+
+
+def test_prediction_missing_or_garbled(tmp_path):
+    with pytest.raises(VerifyError, match="no prediction"):
+        verify.read_prediction(tmp_path / "absent.json", verify.SIZING)
+    path = tmp_path / "garbled.json"
+    path.write_text("{\"sizing\": ")
+    with pytest.raises(VerifyError, match="not a prediction"):
+        verify.read_prediction(path, verify.SIZING)
+
+
+@pytest.mark.parametrize("gaps", [{"a": 1.0, "b": -3.0}, {"b": -3.0, "a": 1.0}])
+def test_largest_gap_either_side_in_either_order(gaps):
+    assert verify.largest_gap(gaps) == "b"
+    assert verify.largest_gap({name: -value for name, value in gaps.items()}) == "b"
+
+
+def test_model_gap_skips_points_without_trip():
+    trips = {"a": {"trip_c": 100.0}, "b": {"fall_c": 90.0}, "c": {"trip_c": 120.0}}
+    assert verify.model_gaps(trips, {"a": 101.5, "b": 99.0, "c": None}) == {"a": 1.5}
+
+
+# ----------------------------------------------------------------------------
+# Whole study on a finished run folder
+# ----------------------------------------------------------------------------
+
+def study(tmp_path, run_folder, netlist):
+    pending = tmp_path / "pending"
+    pending.write_text("relay:*:laygo2   not built yet\nrelay:*:crossings/old   miss: stale\n")
+    report = tmp_path / "crossings.txt"
+    found = verify.run(netlist, run_folder, limits_path=LIMITS_FILE, report_path=report, pending_path=pending,
+                       sizing_path=ROOT / verify.SIZING, simulate_points=False,
+                       prediction_path=prediction_file(tmp_path, sizing_name=str(ROOT / verify.SIZING)))
+    return found, pending, report
+
+
+def test_study_writes_report_and_rows(tmp_path, run_folder):
+    netlist = tmp_path / "relay.spice"
+    netlist.write_text(".subckt relay VDD VSS OUT\n.ends relay\n")
+    write_trip(run_folder, ("sf", "typ", "typ", 3.3), trip=150.5, release=100.5)
+    (misses, errors), pending, report = study(tmp_path, run_folder, netlist)
+    assert errors == []
+    assert set(misses) == {"sf-typ-typ-3.3", "spread"}
+    rows = pending.read_text().splitlines()
+    assert rows[0].startswith("relay:*:laygo2")
+    assert [row.split()[0] for row in rows[1:]] == [verify.KEY + "sf-typ-typ-3.3", verify.KEY + "spread"]
+    assert "40.0 C, from 110.50 C" in report.read_text()
+
+
+def test_study_without_netlist_writes_nothing(tmp_path, run_folder):
+    with pytest.raises(VerifyError, match="no netlist"):
+        study(tmp_path, run_folder, tmp_path / "absent.spice")
+    assert (tmp_path / "pending").read_text().count("crossings/old") == 1
+    assert not (tmp_path / "crossings.txt").exists()

@@ -82,9 +82,41 @@ The kit library's diffusion resistors move with the capacitor corner, and the fi
 
 ## 6. Crossings
 
-Bench trip's deck was run once, outside CI, on the extracted netlist of the sign-off run of section 3 under the kit models at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C), by `python3 benches/crossings.py build/signoff/relay/netlists/relay.spice --out FOLDER`. Every trip run tripped and released inside the sweep. The trip at tt, typical passives, moves from 117.65 C at 3.0 V to 116.35 C at 3.6 V, the passive files move it from 101.95 C to 132.65 C at 3.3 V, and sf and fs move it by +52.2 C and -43.2 C. The hysteresis passes 35 C at 12 of the 15 sf points. The core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. Every miss is listed in signoff/pending as relay:*:crossings/CASE (signoff takes a project row only under a check name, so the case goes in the item).
+`errtrip verify` is the crossings study. It runs bench trip's deck on the extracted netlist of a sign-off run, under the kit models, at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C). It runs outside CI, once for each new sizing, after `make signoff`:
 
-## 7. Set-up
+    errtrip verify --workers 6
+
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+
+The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 cecc933e..., 9 minutes on six ngspice threads) with the first slice's crossings run.
+
+| Figure | This sizing | First slice |
+|---|---|---|
+| Trip spread over the grid | 124.4 C | above 206.6 C |
+| Least trip | 59.45 C (fs, res high and cap low, 3.6 V) | -6.6 C (ff, res high and cap low, 3.6 V) |
+| Greatest trip | 183.85 C (sf, res low and cap high, 3.0 V) | above 200 C at three points |
+| Trip at tt, typical passives, 3.0 V to 3.6 V | 117.65 C to 116.35 C | 130.5 C to 96.9 C |
+| Trip at tt, 3.3 V, over the passive files | 101.95 C to 132.65 C | 61.7 C to 167.1 C |
+| Trip at sf and fs against tt, typical passives, 3.3 V | +52.2 C and -43.2 C | +38 C and -31 C |
+
+Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 124.4 C against 20 C, and the hysteresis at 12 of the 15 sf points (36.4 C to 50.7 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 59 of the 75 points, and overstates the sf points by up to 14.21 C.
+
+## 7. Planted faults
+
+Two faults of the specification are [[fault]] entries of signoff/relay.toml, each a patch to data/size/relay.json under tests/faults. signoff applies each to a copy of the project, redraws the netlist and the layout with `make netlist layout`, and must see kit_trip_tt fail on the new extracted netlist.
+
+| Fault | Slip | kit_trip_tt, extracted |
+|---|---|---|
+| r2_missized | R2 drawn with 24 of its 25 segments | 128.95 C |
+| m4_shrunk | M4 drawn 13.75 um wide in place of 27.5 um | 99.55 C |
+
+Both were caught in `signoff run signoff/relay.toml --only faults` on this commit's sizing. An R2 one segment long trips at 105.42 C in the model, inside the band, and is a listed miss.
+
+## 8. Trip under both libraries
+
+No sizing meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there, where both bands together would need at most 1.4 C.
+
+## 9. Set-up
 
 The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -96,20 +128,20 @@ Run the project's tests and the sign-off, as CI does:
 
     pip install -e ".[test]" && make test
 
-## 8. Repository
+## 10. Repository
 
 The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep, the crossings script |
+| benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
 | layout/ | Magic Tcl layout and abstract generators |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | design review, reports (doc/reports/fits.txt, predict.txt and size.txt are generated) |
-| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist) |
+| doc/ | design review, reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt and trip_attempts.txt are generated) |
+| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
