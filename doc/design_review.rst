@@ -335,24 +335,32 @@ The supply term is gone and the passive term is under a third of the first slice
 11. Planted faults and the trip attempts
 ========================================
 
-The two faults of the specification are patches to data/size/relay.json under tests/faults, applied to a copy by signoff's faults check, which redraws the netlist and the layout with `make netlist layout` and runs kit_trip_tt on the new extracted netlist. Each is a slip that a designer can make when editing the sizing by hand.
+The two faults of the specification are patches to data/size/relay.json under tests/faults, applied to a copy by signoff's faults check, which redraws the netlist and the layout with `make netlist layout` and runs kit_trip_tt on the new extracted netlist. Each is a slip that a designer can make when editing the sizing by hand. The table gives the trip at tt under the kit models from the model (tests/test_faults.py), from bench trip's deck on the patched schematic (the same file's bench test) and on the extracted netlist of the fault's copy (`signoff run signoff/relay.toml --only faults`, which caught both).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 44 20 20
+   :widths: 16 39 15 15 15
 
    * - Fault
      - Slip
-     - Model trip at tt
-     - Schematic trip at tt
+     - Model
+     - Schematic
+     - Extracted
+   * - none
+     - the committed sizing
+     - 116.75 C
+     - 115.05 C
+     - 116.95 C
    * - r2_missized
      - R2 drawn with 24 of its 25 segments of 108.05 um
      - 128.74 C
      - 127.05 C
+     - 128.95 C
    * - m4_shrunk
      - M4 drawn 13.75 um wide in place of 27.5 um, as one of two equal fingers
      - 101.25 C
      - 98.55 C
+     - 99.55 C
 
 An R2 one segment long is not caught. The model puts its trip at 105.42 C, inside the band, and the schematic at 103.65 C, so on the extracted netlist (1.9 C above the schematic at tt) it is expected inside the band too. A slip of one segment in 25 moves the trip by about 12 C, only 2 C more than the distance from the middle of the band to either edge, and the trip at tt lies 1.95 C above the middle, so a long R2 stays inside. The case stands in tests/test_faults.py as a listed miss.
 

@@ -169,6 +169,19 @@ def widths_table(devices, kit_data, combined, band, value):
     return rows
 
 
+def best_width(table):
+    """The row whose compromise leaves the trips least far outside the band."""
+    usable = [row for row in table if "split_excess" in row]
+    if not usable:
+        raise AttemptError("no R1 width gives a compromise inside the R2 span")
+    return min(usable, key=lambda row: (row["split_excess"], row["width"]))
+
+
+def closest_width(table):
+    """The row whose R1 differs least between the libraries at the trip."""
+    return min(table, key=lambda row: (abs(row["r1_ratio"][1] - 1), row["width"]))
+
+
 def r1_ratio(devices, kit_data, combined, temps=(27.0, 115.0)):
     """R1 under the combined library over R1 under the kit one, at each temperature."""
     ones = [size.relay(devices, data).r1 for data in (combined, kit_data)]
@@ -196,10 +209,7 @@ def run(sizing_path=size.OUT, fits=size.FITS, limits_path=size.LIMITS, report=RE
     r1_value = size.relay(devices, kit_data).r1.value(27.0)
 
     table = widths_table(devices, kit_data, combined, band, r1_value)
-    usable = [row for row in table if "split_excess" in row]
-    if not usable:
-        raise AttemptError("no R1 width gives a compromise inside the R2 span")
-    chosen = min(usable, key=lambda row: (row["split_excess"], row["width"]))
+    chosen = best_width(table)
 
     attempts = []
     first = {"name": "centred under the kit library", "devices": devices, "record": [
@@ -287,7 +297,7 @@ def analysis(attempts, table, band):
     """Why no sizing meets both bands, in figures of this run."""
     width = band[1] - band[0]
     usable = [row for row in table if "r1_ratio" in row]
-    closest = min(usable, key=lambda row: row["r1_ratio"][1])
+    closest = closest_width(usable)
     gap = 100 * (closest["r1_ratio"][1] - 1)
     moved = [abs(attempt["slopes"]["combined"]) for attempt in attempts if attempt["slopes"]["combined"] is not None]
     last = attempts[-1]["record"][-1]["bench"]

@@ -46,7 +46,7 @@ MODEL_CLOSE = 1.0
 CI_POINTS = {"tt": "tt-typ-typ-3.3", "ss": "ss-high-high-3.0", "ff": "ff-low-low-3.6"}
 
 # The first slice's crossings, measured once on its extracted netlist under
-# the kit models (relay plan, section 4). None stands for above the sweep.
+# the kit models (Errtrip architecture, section 4). None stands for above the sweep.
 FIRST_SLICE = {
     "least": (-6.6, "ff, res high and cap low, 3.6 V"),
     "greatest": (None, "sf with low passives at 3.0 V, and two more points"),

@@ -152,3 +152,25 @@ def test_sum_of_both_trips(found):
                                    lambda missing: {"combined": missing, "kit": KIT}])
 def test_sum_without_a_trip_is_none(found, missing):
     assert attempts.bench_value(found(missing), "sum") is None
+
+
+# ----------------------------------------------------------------------------
+# Width picks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_width_in_either_order(order):
+    table = [{"width": "0p35", "split_excess": 55.8}, {"width": "2p85", "split_excess": 12.3},
+             {"width": "0p69", "note": "no R2 reaches the target"}][::order]
+    assert attempts.best_width(table)["width"] == "2p85"
+
+
+def test_best_width_without_compromise():
+    with pytest.raises(AttemptError, match="no R1 width"):
+        attempts.best_width([{"width": "0p35", "note": "no R2 reaches the target"}])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_width_in_either_order(order):
+    table = [{"width": "0p35", "r1_ratio": (1.29, 1.44)}, {"width": "2p85", "r1_ratio": (1.02, 1.14)}][::order]
+    assert attempts.closest_width(table)["width"] == "2p85"

@@ -114,7 +114,7 @@ Both were caught in `signoff run signoff/relay.toml --only faults` on this commi
 
 ## 8. Trip under both libraries
 
-No sizing meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there, where both bands together would need at most 1.4 C.
+No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there, where both bands together would need at most 1.4 C.
 
 ## 9. Set-up
 
