@@ -362,6 +362,6 @@ The two faults of the specification are patches to data/size/relay.json under te
      - 98.55 C
      - 99.55 C
 
-An R2 one segment long is not caught. The model puts its trip at 105.42 C, inside the band, and the schematic at 103.65 C, so on the extracted netlist (1.9 C above the schematic at tt) it is expected inside the band too. A slip of one segment in 25 moves the trip by about 12 C, only 2 C more than the distance from the middle of the band to either edge, and the trip at tt lies 1.95 C above the middle, so a long R2 stays inside. The case stands in tests/test_faults.py as a listed miss.
+An R2 one segment long is not caught. The model puts its trip at 105.42 C, inside the band, and the schematic at 103.65 C, so on the extracted netlist (1.9 C above the schematic at tt) it is expected inside the band too. A slip of one segment in 25 moves the trip by about 12 C, only 2 C more than the distance from the middle of the band to either edge, and the trip at tt lies 1.95 C above the middle, so a long R2 stays inside. The case stands in tests/test_faults.py as a listed miss. So does a milder shrink of M4, probed while m4_shrunk was chosen: M4 at 20 um in place of 27.5 um trips at 109.81 C in the model and 107.45 C on the schematic, inside the band. Neither case was run on an extracted netlist.
 
-The trip attempts of doc/reports/trip_attempts.txt (`errtrip attempts`) centre the committed transistors under each library and at the best compromise, with bench trip's deck under both libraries. No attempt meets trip_tt and kit_trip_tt together, because R1 under the combined library reads 14.3 % to 44.3 % above the kit's at 115 C across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there.
+The trip attempts of doc/reports/trip_attempts.txt (`errtrip attempts`) centre the committed transistors under each library and at the best compromise, with bench trip's deck under both libraries. No attempt meets trip_tt and kit_trip_tt together, because R1 under the combined library reads 14.3 % to 44.3 % above the kit's at 115 C across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model.

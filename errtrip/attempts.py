@@ -312,8 +312,8 @@ def analysis(attempts, table, band):
         f"move for 1 % of R2. Both inside the {width:g} C band would need a move of at most {width / gap:.2f} C for 1 %, "
         f"where the model moves the attempts by {min(moved):.2f} C to {max(moved):.2f} C under the combined library. The gap "
         f"sits in R1 alone, so no R2 length closes it, and a trip that moved less with R1 would no longer be sensed "
-        f"by R1. No sizing of this relay that the attempts or the search have tried meets trip_tt and kit_trip_tt "
-        f"together. The best compromise leaves the worse of its two bench trips {outside} outside the band, and the "
+        f"by R1. None of the sizings tried here (the three attempts and a compromise at each fixed width) meets "
+        f"trip_tt and kit_trip_tt together. The best compromise leaves the worse of its two bench trips {outside} outside the band, and the "
         f"committed sizing stays centred under the kit library, whose models carry the coefficient.")
     lines, line = [], ""
     for word in text.split():

@@ -131,3 +131,11 @@ def test_r2_one_segment_long_leaves_band(data):
     devices["R2"] = {**devices["R2"], "l": segment * (devices["R2"]["segments"] + 1),
                      "segments": devices["R2"]["segments"] + 1}
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
+
+
+# A milder shrink than the planted one, probed while the fault was chosen
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 at 20 um trips at 109.81 C in the model, inside the band")
+def test_m4_at_20_um_leaves_band(data):
+    devices = sizing.load(ROOT / SIZING)
+    devices["M4"] = {**devices["M4"], "w": 20.0}
+    assert placed(model.Relay(devices, data).fold(0.05)) != "inside"

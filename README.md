@@ -110,11 +110,11 @@ Two faults of the specification are [[fault]] entries of signoff/relay.toml, eac
 | r2_missized | R2 drawn with 24 of its 25 segments | 128.95 C |
 | m4_shrunk | M4 drawn 13.75 um wide in place of 27.5 um | 99.55 C |
 
-Both were caught in `signoff run signoff/relay.toml --only faults` on this commit's sizing. An R2 one segment long trips at 105.42 C in the model, inside the band, and is a listed miss.
+Both were caught in `signoff run signoff/relay.toml --only faults` on this commit's sizing. An R2 one segment long (105.42 C in the model) and an M4 at 20 um (109.81 C) trip inside the band, and both are listed misses.
 
 ## 8. Trip under both libraries
 
-No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2/R1 there, where both bands together would need at most 1.4 C.
+No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
 
 ## 9. Set-up
 
