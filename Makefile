@@ -15,16 +15,18 @@ endif
 magic_run = rm -f $(2); $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(1) </dev/null >$(3) 2>&1; \
 	test -s $(2) || { grep -i -B2 error $(3) | tail -20; exit 1; }
 
-.PHONY: netlist layout lef
+.PHONY: netlist layout lef picture
 
 netlist:
 	$(PYTHON) -c "from errtrip import netlist; netlist.write('data/size/relay.json','cells/relay.spice')"
 
 layout: build/relay/relay.gds
 
-build/relay/relay.gds: layout/relay.tcl data/size/relay.json errtrip/netlist.py errtrip/sizing.py
-	@mkdir -p $(@D)
-	$(call magic_run,layout/relay.tcl,$@,build/relay/layout.log)
+build/relay/relay.gds: data/size/relay.json $(wildcard errtrip/*.py errtrip/tech/*.py)
+	$(PYTHON) -m errtrip.cli draw --sizing data/size/relay.json --out $@
+
+picture: build/relay/relay.gds
+	$(PYTHON) -m errtrip.cli picture --gds $< --out doc/relay_layout.png
 
 lef: build/lef/relay.lef
 

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. plan_changes.rst : changes to the relay plan made by the first slice
+.. plan_changes.rst : changes to the relay plan and their evidence
 .. ---------------------------------------------------------------------------
 
 =========================
@@ -33,3 +33,29 @@ Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst 
 ==========================
 
 OUT is driven by M5, a pfet_g5v0d10v5 5.5/1.05 on X, against M6, an nfet_g5v0d10v5 0.5/20 with its gate on VDD. The start-up device is a stack of three nfet_g5v0d10v5 0.5/17 from X to VSS with their gates on VDD, which is always on and pulls 1.1 uA to 4.5 uA from X over the corners (review runs with X held 1 V below VDD). Without it the core stays dead at ss, 3.0 V, -40 C after a 20 us ramp. A PMOS start-up into Y was tried first. The trip benches sweep to 200 C, where the operating point with that device did not converge, so it was dropped.
+
+=====================================
+Relay plan, changes for matched units
+=====================================
+
+The laygo2 layout draws M3 and M4 as one matched group of equal-width units, which the second sizing (M3 2/2.1 um, M4 27.5/1.05 um) cannot give without moving the circuit. The plan changes in the four places below, in sections 6 and 7 of the Errtrip architecture.
+
+5. One finger an instance
+=========================
+
+Every transistor instance of cells/relay.spice is drawn as exactly one gate finger of its own width and length, and a device of several units is written as that many instances of the unit (the sizing's copies). The extracted netlist then holds the same widths as the schematic, so both fall in the same model bins. The kit's bins move the current per micron by far more than any matching error. In single-device runs (kit ngspice models, tt, 27 C, 1.3 V of gate drive, 1 V to 3.3 V on the drain) a pfet_g5v0d10v5 of L = 1.05 um drew 51.8 uA as one 27.5 um finger, 54.9 uA as three fingers of 9.17 um (the Magic layout's split), 62.0 uA as eleven of 2.5 um, 64.2 uA as fourteen of 2 um and 85.8 uA as 55 of 0.5 um. At L = 2.1 um four fingers of 0.5 um drew 37 % more than one of 2 um, and an nfet_g5v0d10v5 3.5/20 um drew 10 % less as seven fingers of 0.5 um. A common unit for the committed M3 and M4 would be 0.5 um, which changes the mirror ratio by about a fifth.
+
+6. M3 and M4 share a unit
+=========================
+
+The sizing search takes M3 as n3 units and M4 as n4 units of one width, picked from the fitted widths, and the model carries each unit through its fitted law at that width. The search drops a candidate whose units the layout cannot draw as one centroid group, that is, one where n3 and n4 are both odd. M1 and M2 are drawn as one group where their unit widths are equal, and otherwise each as a group of its own. The output leg M5 and the start-up stay apart from the core and need no common unit.
+
+7. Groups, dummies and resistors
+================================
+
+A matched group is one row of units whose order is a palindrome, so the centroid of every device of the group lies at the row's centre. The device with an odd count of units, if any, holds the middle. Each unit is a finger on its own diffusion between its source and drain contacts, which leaves the order free of any rule on shared contacts. The row ends in one dummy unit at each side, with its gate, drain and source on the group's rail (VDD for the PMOS group, VSS for the NMOS groups), so LVS drops it as a shorted device. A matched group's dummy has the shape of its units. A group of one device that needs no match (the output leg, the start-up, and M1 and M2 when their widths differ) also ends in a dummy at each side, of the units' width and the shortest length the template draws (0.5 um), so that every unit sees the same neighbours. Each group sits in its own guard ring. R1 and R2 lie side by side in the same orientation, each array with one dummy strip of its own kind at both ends, and both ends of a dummy strip on VSS. RS sits apart.
+
+8. The sizing is redone
+=======================
+
+The committed sizing is replaced by one from the changed search, with R2's length tuned for the middle of the tt band as before. Everything that names the old devices is made again from it: the prediction, the netlist, the layout, the sign-off run, the crossings study on the new extracted netlist, the three trip attempts, and the planted fault m4_shrunk, which becomes M4 drawn with half its units. A sizing that the layout cannot draw stops the layout generator with a clear error that names the device.

@@ -5,7 +5,8 @@
 import argparse
 import sys
 
-from . import attempts, bench, figures, fit, kit, model, netlist, predict, resistors, size, sizing, verify
+from . import attempts, bench, draw, figures, fit, kit, model, netlist, picture, predict, resistors, size, sizing, tech, verify
+from .tech import gds
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -19,6 +20,16 @@ def main(argv=None):
     write = commands.add_parser("netlist", help="write the relay subcircuit from a sizing")
     write.add_argument("--sizing", default=SIZING)
     write.add_argument("--out", default=CELL)
+
+    layout = commands.add_parser("draw", help="draw the relay layout on laygo2 grids and write its GDS")
+    layout.add_argument("--sizing", default=SIZING)
+    layout.add_argument("--out", default=draw.GDS)
+    layout.add_argument("--kit", default="sky130A")
+
+    image = commands.add_parser("picture", help="render a built layout to PNG")
+    image.add_argument("--gds", default=picture.GDS)
+    image.add_argument("--out", default=picture.PNG)
+    image.add_argument("--kit", default="sky130A")
 
     figure = commands.add_parser("figures", help="print the trip figures of a finished sweep")
     figure.add_argument("folder")
@@ -74,6 +85,10 @@ def main(argv=None):
     try:
         if arguments.command == "netlist":
             print(netlist.write(arguments.sizing, arguments.out))
+        elif arguments.command == "draw":
+            print(draw.write(arguments.sizing, arguments.out, arguments.kit))
+        elif arguments.command == "picture":
+            print(picture.draw(arguments.gds, arguments.out, arguments.kit))
         elif arguments.command == "fit":
             libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
             fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
@@ -99,7 +114,8 @@ def main(argv=None):
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, OSError) as error:
+            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, draw.DrawError, tech.TechError,
+            gds.WriteError, picture.PictureError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, figures, fit, kit, laws, model, netlist, pool, sizing
+from . import bench, draw, figures, fit, kit, laws, model, netlist, pool, sizing
 
 LIMITS = "signoff/relay.limits.toml"
 FITS = "data/fit"
@@ -60,8 +60,12 @@ R1_WIDTHS = ("0p35", "0p69", "1p41", "2p85")
 R2_WIDTHS = (1.0, 2.0, 5.0)
 M1_SHAPES = ((3.5, 20.0), (2.0, 17.0), (1.05, 8.4), (1.05, 4.2))
 M2_WIDTHS = (5.5, 10.0, 20.0)
-M3_SHAPES = ((2.0, 2.1), (3.5, 2.1), (2.0, 1.05))
-M4_SHAPES = ((27.5, 1), (27.5, 2))
+
+# M3 and M4 share one unit width, so that the layout can draw them as one
+# common-centroid group. M4 has an even count of units and M3 one unit.
+M3_SHAPES = ((2.0, 2.1), (2.0, 1.05))
+M4_LENGTH = 1.05
+M4_UNITS = (10, 12, 14)
 SEGMENT = {"R1": 75.0, "R2": 110.0, "RS": 55.0}
 R2_START = 1000.0
 
@@ -73,7 +77,7 @@ BASE = {
     "M1": {"w": 1.05, "l": 20.0},
     "M2": {"w": 10.0, "l": 2.1},
     "M3": {"w": 2.0, "l": 2.1},
-    "M4": {"w": 27.5, "l": 1.05, "copies": 2},
+    "M4": {"w": 2.0, "l": 1.05, "copies": 14},
     "M5": {"w": 5.5, "l": 1.05},
     "M6": {"w": 0.5, "l": 20.0},
     "MS": {"w": 0.5, "l": 20.0},
@@ -218,10 +222,11 @@ def segmented(entry, name):
 
 
 def candidates(data, r1_widths=R1_WIDTHS, r2_widths=R2_WIDTHS, m1_shapes=M1_SHAPES, m2_widths=M2_WIDTHS,
-               m3_shapes=M3_SHAPES, m4_shapes=M4_SHAPES, r1_values=R1_VALUES):
+               m3_shapes=M3_SHAPES, m4_units=M4_UNITS, r1_values=R1_VALUES):
+    """Model sizings of the search, less those that the layout cannot draw."""
     found = []
-    for r1, r2, m1, m2, m3, (m4, copies), value in itertools.product(
-            r1_widths, r2_widths, m1_shapes, m2_widths, m3_shapes, m4_shapes, r1_values):
+    for r1, r2, m1, m2, m3, copies, value in itertools.product(
+            r1_widths, r2_widths, m1_shapes, m2_widths, m3_shapes, m4_units, r1_values):
         devices = copy.deepcopy(BASE)
         devices["R1"] = {"model": f"sky130_fd_pr__res_xhigh_po_{r1}", "l": 1.0, "segments": 1}
         devices["R1"]["l"] = value / resistor_per_um(data, devices["R1"], "R1")
@@ -230,8 +235,12 @@ def candidates(data, r1_widths=R1_WIDTHS, r2_widths=R2_WIDTHS, m1_shapes=M1_SHAP
         devices["M1"].update({"w": m1[0], "l": m1[1]})
         devices["M2"]["w"] = m2
         devices["M3"].update({"w": m3[0], "l": m3[1]})
-        devices["M4"].update({"w": m4, "copies": copies})
-        devices["M5"]["w"] = round(max(0.5, min(5.5, m4 * copies * M5_RATIO)), 2)
+        devices["M4"].update({"w": m3[0], "l": M4_LENGTH, "copies": copies})
+        devices["M5"]["w"] = round(max(0.5, min(5.5, m3[0] * copies * M5_RATIO)), 2)
+        try:
+            draw.groups(sizing.check({"devices": devices}))
+        except draw.DrawError:
+            continue
         found.append(devices)
     return found
 

@@ -31,7 +31,7 @@ def data():
 @pytest.fixture(scope="module")
 def candidate(data):
     found = size.candidates(data, r1_widths=("2p85",), r2_widths=(1.0,), m1_shapes=((2.0, 20.0),), m2_widths=(10.0,),
-                            m3_shapes=((2.0, 2.1),), m4_shapes=((27.5, 2),), r1_values=(200e3,))
+                            m3_shapes=((2.0, 2.1),), m4_units=(14,), r1_values=(200e3,))
     assert len(found) == 1
     return found[0]
 
