@@ -365,3 +365,80 @@ The two faults of the specification are patches to data/size/relay.json under te
 An R2 one segment long is not caught. The model puts its trip at 105.42 C, inside the band, and the schematic at 103.65 C, so on the extracted netlist (1.9 C above the schematic at tt) it is expected inside the band too. A slip of one segment in 25 moves the trip by about 12 C, only 2 C more than the distance from the middle of the band to either edge, and the trip at tt lies 1.95 C above the middle, so a long R2 stays inside. The case stands in tests/test_faults.py as a listed miss. So does a milder shrink of M4, probed while m4_shrunk was chosen: M4 at 20 um in place of 27.5 um trips at 109.81 C in the model and 107.45 C on the schematic, inside the band. Neither case was run on an extracted netlist.
 
 The trip attempts of doc/reports/trip_attempts.txt (`errtrip attempts`) centre the committed transistors under each library and at the best compromise, with bench trip's deck under both libraries. No attempt meets trip_tt and kit_trip_tt together, because R1 under the combined library reads 14.3 % to 44.3 % above the kit's at 115 C across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model.
+
+12. Review of the matched-unit changes
+======================================
+
+The changes for matched units (sections 5 to 8 of the relay plan changes) were worked through by a fresh reviewer given only the specification, the Errtrip architecture and those sections. The reviewer ran one netgen comparison of two small netlists with the kit's own netgen set-up and no ngspice run. The table gives each finding with the fix that was built and what covers it. The figures come from `signoff run signoff/relay.toml` on the sizing that the changed search wrote (the run recorded in doc/reports/layout.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 31 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the kit's netgen set-up, dummies with every terminal on one rail, compared against a schematic without them, left the netlists unmatched, so every row taken from the extracted netlist would fail.
+     - High
+     - None in the circuit. The sign-off LVS drops the shorted dummies, and it passes on the new layout. The schematic keeps no dummies, so that its benches see exactly the circuit. Signoff's extracted netlist holds the schematic's transistors and resistors one for one, each of the same model, W and L, and the dummies besides (8 transistors and 4 resistor strips, every terminal on one net).
+     - The lvs check of every sign-off run in CI. tests/test_draw.py: test_drawn_transistors_equal_the_netlist reads the built layout back and compares every drawn transistor with cells/relay.spice.
+   * - 2
+     - A unit is given a width but no length. M3 is 2/2.1 um and M4 2/1.05 um, so "the shape of its units" for a dummy has two answers.
+     - High
+     - Each device keeps its own length, because the length sets the mirror's slope with temperature. The group shares the width. A dummy takes the shape of the unit beside it, which in the mirror row is an M4 unit, because M4 fills the outer halves.
+     - tests/test_draw.py: test_dummies_match_their_neighbours, read from the built layout.
+   * - 3
+     - The model has no width axis, so units of another width would be carried by the wrong law.
+     - High
+     - The premise does not hold. data/fit/kit.json and data/fit/combined.json hold six widths from 0.5 um to 27.5 um at every length and corner, and the law between them is interpolated in 1/W. The 2 um unit is a fitted width. The model multiplies a unit's current by its count. The plan now says so.
+     - tests/test_fit.py: test_law_against_fresh_point, with a new point at the 2/1.05 um unit, which misses ngspice by -3.1 % at 90 C against 1 % and is a listed miss. The extracted kit trip at tt is 114.95 C against 114.95 C on the schematic and 116.05 C in the model.
+   * - 4
+     - Unit widths or lengths on a bin edge, or an extraction that merges parallel units, would put schematic and extracted devices in different bins.
+     - Medium
+     - Every unit is drawn as one finger of exactly the schematic's W and L, and the extraction keeps them apart (see No. 1). The 2 um unit lies on no edge. M2's 20 um width and the 20 um lengths of M1, M6 and MS are those of the second sizing and are drawn exactly too, so both netlists fall in the same bin.
+     - tests/test_draw.py: test_drawn_transistors_equal_the_netlist. The one-for-one comparison of No. 1, run once on the sign-off run's extracted netlist.
+   * - 5
+     - The plan's section 4 still names the always-on start-up stack, which moved the trip by 56 C per volt. The groups "start-up" and "output leg" were not defined.
+     - Medium
+     - Section 8 now states that the switched start-up (RS, MS, MT) stands. Section 7 names the four groups: the mirror, the core NMOS, M5, and one NMOS row of M6, MS and MT.
+     - Row kit_trip_tt_supply (114.35 C to 115.55 C at 3.0 V and 3.6 V). tests/test_startup.py.
+   * - 6
+     - The search tests only the parity of n3 and n4, so M1 and M2 of equal width and one unit each would pass the search and stop the layout generator later.
+     - Medium
+     - The search already calls the layout generator's own grouping on every candidate and drops each one that it refuses, which covers M1 and M2 too. The plan now says so. A row with a gap that centres two odd counts is left out on purpose.
+     - tests/test_draw.py: test_search_drops_core_nmos_without_a_centroid, test_two_odd_counts_are_refused, test_mirror_of_two_widths_is_refused.
+   * - 7
+     - "M4 drawn with half its units" is undrawable when half of n4 and n3 are both odd, and the R2 fault no longer applied to the new sizing.
+     - Medium
+     - m4_shrunk is M4 with the largest drawable count at or below half of n4 (4 of 10, as 5 and M3's 1 are both odd). r2_missized drops one of R2's new 25 segments of 108.22 um. Both patch the sizing, so netlist and layout change together.
+     - signoff's faults check (both caught: 87.45 C and 126.75 C). tests/test_faults.py: test_faulted_sizing_can_be_drawn.
+   * - 8
+     - Section 8's list left out the LEF, the pending rows, the faults and the tool: rows' figures, and "the three trip attempts" had two readings.
+     - Medium
+     - Section 8 now lists them and names `errtrip attempts`. The Verilog model and the datasheet are not built yet and stand in signoff/pending. No check names the hash of the sizing, because signoff's rebuilt and lef checks and the Makefile's check-netlist already refuse a stale netlist or LEF.
+     - signoff's rebuilt and lef checks. make check-netlist.
+   * - 9
+     - A palindrome leaves the order open (for 2 and 8 units, three orders qualify), so two builds may differ.
+     - Medium
+     - The order is fixed: the device with more units fills both outer halves, and the other sits next to the centre, with an odd count in the middle.
+     - tests/test_draw.py: test_palindrome_order_is_fixed (five golden orders), test_palindrome_centres_every_device, test_two_draws_give_the_same_shapes.
+   * - 10
+     - The 0.5 um dummies beside unmatched groups do not give every unit the same neighbours, and 0.5 um is a bin edge.
+     - Low
+     - The claim is dropped from the plan. The short dummies keep the poly pattern at the row's ends at little area. They carry no current, so their bin does not matter.
+     - tests/test_draw.py: test_dummies_match_their_neighbours.
+   * - 11
+     - Orientation does not set temperature. R1 sat at the bottom corner of the field, 48.5 um from R2's centroid. "RS" was not defined.
+     - Low
+     - R1 is centred on the height of R2's array, which leaves the centroids 33.81 um apart across and 0.24 um in height. RS is named as the start-up's pull-up. R1 is not put inside R2's array, because R2's series links would then cross R1's dummy ties.
+     - tests/test_draw.py: test_resistor_centroids_share_a_height, read from the built layout.
+   * - 12
+     - No area model counts the units, dummies and rings, so a candidate may pass the search and fail the area row.
+     - Low
+     - The search's estimate stays above the drawn area (17263 um2 against 15510 um2 drawn).
+     - tests/test_draw.py: test_area_estimate_covers_the_drawn_block. Row area.
+
+Two probes beside the review found slips that kit_trip_tt does not catch on the new sizing. M4 with 8 of its 10 units trips at 108.65 C on its extracted netlist and 110.04 C in the model, inside the band. M4 with 7 units (near the 20 um of 27.5 um probed on the second sizing) trips at 106.32 C in the model and 104.75 C on the schematic, and the layout cannot draw it. Both stand as listed misses in tests/test_faults.py and signoff/pending. An R2 one segment long, a listed miss on the second sizing, now trips at 103.65 C on its extracted netlist and on the schematic and 104.86 C in the model, below the band, so its row is gone. The model puts m4_shrunk at 68.27 C where the schematic gives 87.45 C, so far from the trip the model is a guide to the side of the band only.

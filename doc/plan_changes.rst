@@ -48,14 +48,14 @@ Every transistor instance of cells/relay.spice is drawn as exactly one gate fing
 6. M3 and M4 share a unit
 =========================
 
-The sizing search takes M3 as n3 units and M4 as n4 units of one width, picked from the fitted widths, and the model carries each unit through its fitted law at that width. The search drops a candidate whose units the layout cannot draw as one centroid group, that is, one where n3 and n4 are both odd. M1 and M2 are drawn as one group where their unit widths are equal, and otherwise each as a group of its own. The output leg M5 and the start-up stay apart from the core and need no common unit.
+The sizing search takes M3 as n3 units and M4 as n4 units of one width, picked from the fitted widths, and the model carries each unit through its fitted law at that width and length, times the count. The fits hold six widths from 0.5 um to 27.5 um at every length, corner and library, and a width between them takes a law interpolated in 1/W. M3's and M4's 2 um unit is one of the fitted widths. Each device keeps its own length (M3 at 2.1 um against M4 at 1.05 um in the sizing that stands), because the length sets the mirror's slope with temperature. The search drops every candidate that the layout generator's grouping refuses, through the same function, so a sizing that the search writes can always be drawn. That function refuses a mirror of two widths, a matched group in which more than one device has an odd count, a stack of more than one device, and a resistor without a template. M1 and M2 are drawn as one group where their widths are equal, and otherwise each in the core NMOS row without a match. The output leg (M5, and M6 with the start-up) and the start-up stay apart from the core and need no common unit.
 
 7. Groups, dummies and resistors
 ================================
 
-A matched group is one row of units whose order is a palindrome, so the centroid of every device of the group lies at the row's centre. The device with an odd count of units, if any, holds the middle. Each unit is a finger on its own diffusion between its source and drain contacts, which leaves the order free of any rule on shared contacts. The row ends in one dummy unit at each side, with its gate, drain and source on the group's rail (VDD for the PMOS group, VSS for the NMOS groups), so LVS drops it as a shorted device. A matched group's dummy has the shape of its units. A group of one device that needs no match (the output leg, the start-up, and M1 and M2 when their widths differ) also ends in a dummy at each side, of the units' width and the shortest length the template draws (0.5 um), so that every unit sees the same neighbours. Each group sits in its own guard ring. R1 and R2 lie side by side in the same orientation, each array with one dummy strip of its own kind at both ends, and both ends of a dummy strip on VSS. RS sits apart.
+A matched group is one row of units whose order is a palindrome, so the centroid of every device of the group lies at the row's centre. The order is fixed: the device with more units fills both outer halves, the other device's units sit next to the centre, and the device with an odd count, if any, holds the middle (M3 with 1 unit and M4 with 10 give five M4, M3, five M4). A pair of counts with two odd numbers has no such order and is refused, although a row with a gap could centre it. Each unit is a finger on its own diffusion between its source and drain contacts, which leaves the order free of any rule on shared contacts. The row ends in one dummy unit at each side with the shape of the unit beside it, and with its gate, drain and source on the group's rail (VDD for the PMOS group, VSS for the NMOS groups). The sign-off LVS drops it as a shorted device. A group that needs no match also ends in a dummy at each side, of the width of the unit beside it and of the shortest length the template draws (0.5 um). These short dummies keep the poly pattern at the row's ends like that inside it at little area, and they do not give a unit the same neighbours on both sides. The groups are the PMOS mirror (M3, M4), the core NMOS row (M1, M2), the output PMOS (M5) and one NMOS row of M6, MS and MT, each in its own guard ring. R1 and R2 lie side by side in the same orientation, each array with one dummy strip of its own kind at both ends, and both ends of a dummy strip on VSS. R1 is centred on the height of R2's array, so that both centroids lie on one horizontal line. RS, the start-up's pull-up, sits apart with its own ring.
 
 8. The sizing is redone
 =======================
 
-The committed sizing is replaced by one from the changed search, with R2's length tuned for the middle of the tt band as before. Everything that names the old devices is made again from it: the prediction, the netlist, the layout, the sign-off run, the crossings study on the new extracted netlist, the three trip attempts, and the planted fault m4_shrunk, which becomes M4 drawn with half its units. A sizing that the layout cannot draw stops the layout generator with a clear error that names the device.
+The committed sizing is replaced by one from the changed search, with R2's length tuned for the middle of the tt band as before. The start-up is the switched one (RS, MS and MT) of the second sizing, not the stack of section 4. Everything that names the old devices is made again from it: the prediction, the netlist, the layout and its LEF, the picture, the sign-off run, the crossings study on the new extracted netlist, the three trip attempts of `errtrip attempts`, the figures of the tool: rows and the listed misses of signoff/pending, and both planted faults. m4_shrunk becomes M4 with the largest count of units at or below half of n4 that the layout can draw. r2_missized keeps R2's new segment length and drops one segment. A sizing that the layout cannot draw stops the layout generator with a clear error that names the device. The Verilog model and the datasheet are not built yet, and both stand in signoff/pending.

@@ -10,7 +10,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from . import netlist, sizing, tech
+from . import matching, netlist, sizing, tech
 from .tech import gds, primitives
 
 SIZING = "data/size/relay.json"
@@ -315,18 +315,21 @@ def draw_field(block, arrays, x, y, rail="VSS"):
     hole_y = snap_up(y + thickness)
     bottom = hole_y + MARGIN * PITCH
     left = hole_x + MARGIN * PITCH
-    height = 0
+    cells = [cell_of(array) for array in arrays]
+    height = max(cell.height for cell in cells)
     ends = []
     dummy_heads = []
-    for index, array in enumerate(arrays):
+    for index, (array, cell) in enumerate(zip(arrays, cells)):
         if index:
             left += primitives.XHIGH_PO_SPACE
             left = snap_up(left)
-        cell = cell_of(array)
+
+        # a shorter array is centred on the tallest, so that their centroids share one height
+        lift = snap_down((height - cell.height) // 2)
         count = array.segments + (2 if array.dummies else 0)
-        made = [block.instance(array.template, left + k * cell.width, bottom, **array.params) for k in range(count)]
+        made = [block.instance(array.template, left + k * cell.width, bottom + lift, **array.params)
+                for k in range(count)]
         left += count * cell.width
-        height = max(height, cell.height)
         chain = made[1:-1] if array.dummies else made
         if array.dummies:
             dummy_heads += [pin_box(made[0], "A"), pin_box(made[0], "B"), pin_box(made[-1], "A"), pin_box(made[-1], "B")]
@@ -477,5 +480,15 @@ def ring_side(outer, side):
 def write(sizing_path=SIZING, out=GDS, kit="sky130A"):
     sizes = sizing.load(sizing_path)
     block, ports, _ = draw(sizes, kit)
-    return gds.write(block.design, out, CELL, ports)
+    written = gds.write(block.design, out, CELL, ports)
+
+    # the matching is judged from the written layout, not from the plan above
+    try:
+        problems = matching.check(out)
+    except matching.MatchError as error:
+        problems = [str(error)]
+    if problems:
+        Path(out).unlink()
+        raise DrawError(f"{out}: " + "; ".join(problems))
+    return written
 

@@ -36,12 +36,7 @@ class Transistor:
 # Extraction
 # ----------------------------------------------------------------------------
 
-def extract(gds):
-    """Transistors of a flat GDS with their nets, and the boxes of its tap rings, in um.
-
-    The extraction keeps only what the checks below need. Resistor bodies do not conduct, so
-    R2's ends stay separate nets, and only the met3 labels name nets."""
-    path = Path(gds)
+def _read(path):
     if not path.is_file():
         raise MatchError(f"{path}: no layout")
     layout = kdb.Layout()
@@ -52,6 +47,16 @@ def extract(gds):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise MatchError(f"{path}: {len(tops)} top cells")
+    return layout, tops
+
+
+def extract(gds):
+    """Transistors of a flat GDS with their nets, and the boxes of its tap rings, in um.
+
+    The extraction keeps only what the checks below need. Resistor bodies do not conduct, so
+    R2's ends stay separate nets, and only the met3 labels name nets."""
+    path = Path(gds)
+    layout, tops = _read(path)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, tops[0], []))
 
     def layer(name):
@@ -173,17 +178,74 @@ def centroid_offset(first, second):
     return ((x0 - x1) ** 2 + (y0 - y1) ** 2) ** 0.5
 
 
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+
+def resistor_bodies(gds):
+    """Boxes of R2's and R1's bodies, in um, end dummies left out.
+
+    R2 is every res_generic_nd__hv body. R1 is the row of xhigh_po bodies inside the tap ring
+    that holds R2 (RS has a ring of its own)."""
+    path = Path(gds)
+    layout, tops = _read(path)
+
+    def boxes(name):
+        region = kdb.Region(tops[0].begin_shapes_rec(layout.layer(*primitives.LAYERS[name]))).merged()
+        return sorted((box.left, box.bottom, box.right, box.top)
+                      for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()))
+
+    diffusion = boxes("diff_res")
+    if len(diffusion) < 3:
+        raise MatchError(f"{path}: {len(diffusion)} res_generic_nd__hv bodies, not R2 with its two dummies")
+    rings = [hole for hole in _ring_holes(layout, tops[0])
+             if all(hole[0] < body[0] and body[2] < hole[2] and hole[1] < body[1] and body[3] < hole[3]
+                    for body in diffusion)]
+    if not rings:
+        raise MatchError(f"{path}: R2 sits in no tap ring")
+    hole = min(rings, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    poly = [box for box in boxes("poly_res")
+            if hole[0] < box[0] and box[2] < hole[2] and hole[1] < box[1] and box[3] < hole[3]]
+    if len(poly) < 3:
+        raise MatchError(f"{path}: {len(poly)} xhigh_po bodies beside R2, not R1 with its two dummies")
+    return {"R2": diffusion[1:-1], "R1": poly[1:-1]}
+
+
+def _ring_holes(layout, top):
+    holes = []
+    for polygon in kdb.Region(top.begin_shapes_rec(layout.layer(*primitives.LAYERS["tap"]))).merged().each():
+        for index in range(polygon.holes()):
+            box = kdb.Polygon(list(polygon.each_point_hole(index))).bbox().to_dtype(layout.dbu)
+            holes.append((box.left, box.bottom, box.right, box.top))
+    return holes
+
+
+def resistor_offset(gds):
+    """Horizontal and vertical distance in um from R2's body centroid to R1's, weighted by area."""
+    bodies = resistor_bodies(gds)
+    centres = {}
+    for name, boxes in bodies.items():
+        areas = [(box[2] - box[0]) * (box[3] - box[1]) for box in boxes]
+        total = sum(areas)
+        centres[name] = (sum(area * (box[0] + box[2]) / 2 for area, box in zip(areas, boxes)) / total,
+                         sum(area * (box[1] + box[3]) / 2 for area, box in zip(areas, boxes)) / total)
+    return centres["R1"][0] - centres["R2"][0], centres["R1"][1] - centres["R2"][1]
+
+
 def check(gds, step=STEP):
     """Problems of a built layout's matching, as lines; none where M3 and M4 share a centroid and every group ends in dummies."""
-    transistors, rings = extract(gds)
-    problems = []
+    return problems(*extract(gds), step=step)
+
+
+def problems(transistors, rings, step=STEP):
+    found = []
     for group in ringed(transistors, rings):
         ends = open_ends(group)
         if ends:
             shapes = ", ".join(sorted({f"{unit.w:g}/{unit.l:g}" for unit in group}))
-            problems.append(f"the {group[0].kind} group of {shapes} um lacks a dummy at its {ends} end")
+            found.append(f"the {group[0].kind} group of {shapes} um lacks a dummy at its {ends} end")
     m3, m4 = mirror(transistors, rings)
     offset = centroid_offset(m3, m4)
     if offset > step:
-        problems.append(f"M3's and M4's centroids lie {offset:.3f} um apart, more than {step:g} um")
-    return problems
+        found.append(f"M3's and M4's centroids lie {offset:.3f} um apart, more than {step:g} um")
+    return found

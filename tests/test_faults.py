@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from errtrip import fit, model, size, sizing
+from errtrip import draw, fit, model, size, sizing
 
 ROOT = Path(__file__).parents[1]
 SIZING = "data/size/relay.json"
@@ -119,12 +119,12 @@ def test_fault_moves_bench_trip_out_of_band(tmp_path, monkeypatch, name, side):
 
 
 # ----------------------------------------------------------------------------
-# Slips the band cannot see
+# Slips beside the planted ones
 # ----------------------------------------------------------------------------
 
-# One segment short is the planted fault. One segment long moves the trip
-# by about as much the other way, and the model puts it just inside the band.
-@pytest.mark.xfail(strict=True, reason="listed miss: R2 one segment long trips at 105.4 C in the model, inside the band")
+# One segment short is the planted fault. One segment long moves the trip by
+# about as much the other way (103.65 C on the schematic and on the extracted
+# netlist), and the model puts it 0.14 C below the band.
 def test_r2_one_segment_long_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
     segment = devices["R2"]["l"] / devices["R2"]["segments"]
@@ -133,9 +133,25 @@ def test_r2_one_segment_long_leaves_band(data):
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
 
 
-# A milder shrink than the planted one, probed while the fault was chosen
-@pytest.mark.xfail(strict=True, reason="listed miss: M4 at 20 um trips at 109.81 C in the model, inside the band")
-def test_m4_at_20_um_leaves_band(data):
+# A milder shrink than the planted one, near the 20 um of 27.5 um that was
+# probed on the previous sizing. Seven units and M3's one are both odd, so the
+# layout cannot draw it, and it was run on the schematic only.
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 7 of its 10 units trips at 106.32 C in the model, inside the band")
+def test_m4_with_seven_units_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
-    devices["M4"] = {**devices["M4"], "w": 20.0}
+    devices["M4"] = {**devices["M4"], "copies": 7}
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
+
+
+# The mildest shrink that the layout can draw (108.65 C on its extracted netlist)
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 8 of its 10 units trips at 110.04 C in the model, inside the band")
+def test_m4_with_eight_units_leaves_band(data):
+    devices = sizing.load(ROOT / SIZING)
+    devices["M4"] = {**devices["M4"], "copies": 8}
+    assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_faulted_sizing_can_be_drawn(tmp_path, name):
+    target, _ = patched(tmp_path, name)
+    draw.groups(sizing.load(target))

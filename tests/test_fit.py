@@ -169,6 +169,7 @@ POINTS = {
     "M3":      dict(kind="pfet", w=2.0,  l=2.1,  vgs=1.115, vds=0.95, vsb=0.0),
     "M4 low":  dict(kind="pfet", w=27.5, l=1.05, vgs=1.115, vds=0.35, vsb=0.0),
     "M4 high": dict(kind="pfet", w=27.5, l=1.05, vgs=1.115, vds=0.85, vsb=0.0),
+    "M4 unit": dict(kind="pfet", w=2.0,  l=1.05, vgs=1.115, vds=0.85, vsb=0.0),
 }
 
 # law against ngspice, in %
@@ -176,6 +177,7 @@ FRESH_MISSES = {
     "M2":      -1.4,
     "M3":      -2.4,
     "M4 high": -3.9,
+    "M4 unit": -3.1,
 }
 
 

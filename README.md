@@ -25,30 +25,30 @@ The table below lists the devices of data/size/relay.json, which `errtrip size` 
 | M1 | nfet_g5v0d10v5 | Y, S, VSS | 3.5/20 |
 | M2 | nfet_g5v0d10v5 | X, Y, S | 20/2.1 |
 | M3 | pfet_g5v0d10v5 | Y, X, VDD | 2/2.1 |
-| M4 | pfet_g5v0d10v5 | D, X, VDD | 27.5/1.05 |
-| M5 | pfet_g5v0d10v5 | OUT, X, VDD | 2.75/1.05 |
+| M4 | pfet_g5v0d10v5 | D, X, VDD | 10 units of 2/1.05 |
+| M5 | pfet_g5v0d10v5 | OUT, X, VDD | 2/1.05 |
 | M6 | nfet_g5v0d10v5 | OUT, VDD, VSS | 0.5/20 |
 | MS | nfet_g5v0d10v5 | X, G, VSS | 0.5/20 |
 | MT | nfet_g5v0d10v5 | G, S, VSS | 2/1.05 |
 | R1 | res_xhigh_po_0p35 | S, VSS | 34.97 um, 200 kOhm at 27 C |
-| R2 | res_generic_nd__hv, 2 um | D, X | 2701.25 um in 25 segments |
+| R2 | res_generic_nd__hv, 2 um | D, X | 2705.5 um in 25 segments |
 | RS | res_xhigh_po_0p35 | VDD, G | 870.4 um in 16 segments |
 
 ## 3. Trip temperature
 
-The table below gives the rising trip under the kit's libs.tech/ngspice models on the extracted netlist, for this sizing and for the first slice. This sizing's figures come from one `signoff run signoff/relay.toml` of this commit (rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_trip_tt_supply of build/signoff/relay/report.json). The first slice's figures at 3.3 V come from the sign-off run of its own commit, and those at 3.0 V and 3.6 V from its crossings run, as recorded in the Errtrip architecture, section 1.2.
+The table below gives the rising trip under the kit's libs.tech/ngspice models on the extracted netlist, for this sizing, for the second sizing (M4 one 27.5/1.05 um device, drawn in Magic) and for the first slice. This sizing's figures come from one `signoff run signoff/relay.toml` of this commit (rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_trip_tt_supply of build/signoff/relay/report.json), and the second sizing's from the sign-off run of its own commit. The first slice's figures at 3.3 V come from the sign-off run of its own commit, and those at 3.0 V and 3.6 V from its crossings run, as recorded in the Errtrip architecture, section 1.2.
 
-| Corner | This sizing | First slice |
-|---|---|---|
-| tt, 3.3 V | 116.95 C | 114.75 C |
-| ss, 3.0 V, high passives | 122.55 C | 117.45 C |
-| ff, 3.6 V, low passives | 112.45 C | 107.15 C |
-| tt, 3.0 V | 117.65 C | 130.5 C |
-| tt, 3.6 V | 116.35 C | 96.9 C |
+| Corner | This sizing | Second sizing | First slice |
+|---|---|---|---|
+| tt, 3.3 V | 114.95 C | 116.95 C | 114.75 C |
+| ss, 3.0 V, high passives | 119.25 C | 122.55 C | 117.45 C |
+| ff, 3.6 V, low passives | 111.35 C | 112.45 C | 107.15 C |
+| tt, 3.0 V | 115.55 C | 117.65 C | 130.5 C |
+| tt, 3.6 V | 114.35 C | 116.35 C | 96.9 C |
 
-The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.3 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 10.1 C, a hysteresis of 17.8 C to 31.6 C, an output step of 2.36 V or more, at most 26.05 uA in the tripped state and a trip sigma of 3.44 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
+The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.2 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 7.9 C, a hysteresis of 16.8 C to 31.9 C, an output step of 2.50 V or more (2.855 V or more in each of the 40 mismatch samples), at most 26.07 uA in the tripped state and a trip sigma of 3.28 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
 
-Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt, ss or ff. Those rows stand in signoff/pending as tool: rows.
+Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt or ss, and finds one at 197.35 C at ff. Those rows stand in signoff/pending as tool: rows.
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
@@ -62,11 +62,11 @@ The table below gives the trip and release under the kit models. The prediction 
 
 | Corner | Predicted trip | Predicted release | trip_kit trip, extracted | loop_kit fold, extracted | trip_kit release, extracted | Schematic trip | Schematic release |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V | 116.75 C | 93.49 C | 116.95 C | 116.92 C | 91.25 C | 115.05 C | 91.25 C |
-| ss, 3.0 V, high passives | 123.04 C | 106.52 C | 122.55 C | 122.54 C | 104.75 C | 120.75 C | 104.75 C |
-| ff, 3.6 V, low passives | 112.75 C | 83.47 C | 112.45 C | 112.46 C | 80.85 C | 110.45 C | 80.95 C |
+| tt, 3.3 V | 116.04 C | 91.79 C | 114.95 C | 114.92 C | 89.55 C | 114.95 C | 89.55 C |
+| ss, 3.0 V, high passives | 120.87 C | 104.28 C | 119.25 C | 119.26 C | 102.45 C | 119.25 C | 102.45 C |
+| ff, 3.6 V, low passives | 112.96 C | 82.05 C | 111.35 C | 111.34 C | 79.45 C | 111.35 C | 79.45 C |
 
-The same sign-off run gives gain_fold 0.980 to 0.985 and gain_middle 1.35 to 1.37 (the paper's design gave 2.82), and the loop fold lies 0.03 C from the trip at tt. Under the combined library neither the model nor bench loop finds a fold below 200 C at any CI corner. Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.37 (the paper's design gave 2.82), and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at any CI corner, and bench loop finds none at tt and ss and one at 197.34 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
 
 ## 5. Sizing
 
@@ -78,7 +78,9 @@ The same sign-off run gives gain_fold 0.980 to 0.985 and gain_middle 1.35 to 1.3
 
 A candidate is kept only where the model meets every kit row at every CI corner with a margin, holds the kit trip at tt inside the band at 3.0 V and 3.6 V, releases inside the sweep, keeps the hysteresis at tt, 3.6 V inside the row, keeps the start-up's residual current inside a budget of 1 C of trip (set through the model's sensitivity of the trip to a current drawn from X), keeps MS too weak to hold X down, and fits the area row by estimate. The best finalist is then corrected by runs of bench trip's deck on the schematic at tt, and checked by the same deck at every CI corner and at tt at both supply ends; one that then misses gives way to the next. doc/reports/size.txt records every candidate with its reasons, the residual move of R2/R1 in each passive file and the bench runs.
 
-The kit library's diffusion resistors move with the capacitor corner, and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones. The n and p transistor corners add in the trip, because it weighs M1's threshold against M4's. The crossing spread therefore stays far above the specification's 20 C: 124.4 C (59.45 C to 183.85 C) on the extracted netlist (section 6).
+The kit library's diffusion resistors move with the capacitor corner, and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones. The n and p transistor corners add in the trip, because it weighs M1's threshold against M4's. The crossing spread therefore stays far above the specification's 20 C: 120.1 C (59.05 C to 179.15 C) on the extracted netlist (section 6).
+
+M3 and M4 share one unit width, so that the layout can draw them as one common-centroid row (section 9). M4 is 10, 12 or 14 units of M3's width at 1.05 um, and M3 one unit, and the search drops every candidate that the layout generator's grouping refuses. It chose 10 units of 2 um.
 
 ## 6. Crossings
 
@@ -88,18 +90,18 @@ The kit library's diffusion resistors move with the capacitor corner, and the fi
 
 It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
-The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 cecc933e..., 9 minutes on six ngspice threads) with the first slice's crossings run.
+The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 10 minutes on six ngspice threads) with the first slice's crossings run.
 
 | Figure | This sizing | First slice |
 |---|---|---|
-| Trip spread over the grid | 124.4 C | above 206.6 C |
-| Least trip | 59.45 C (fs, res high and cap low, 3.6 V) | -6.6 C (ff, res high and cap low, 3.6 V) |
-| Greatest trip | 183.85 C (sf, res low and cap high, 3.0 V) | above 200 C at three points |
-| Trip at tt, typical passives, 3.0 V to 3.6 V | 117.65 C to 116.35 C | 130.5 C to 96.9 C |
-| Trip at tt, 3.3 V, over the passive files | 101.95 C to 132.65 C | 61.7 C to 167.1 C |
-| Trip at sf and fs against tt, typical passives, 3.3 V | +52.2 C and -43.2 C | +38 C and -31 C |
+| Trip spread over the grid | 120.1 C | above 206.6 C |
+| Least trip | 59.05 C (fs, res high and cap low, 3.6 V) | -6.6 C (ff, res high and cap low, 3.6 V) |
+| Greatest trip | 179.15 C (sf, res low and cap high, 3.0 V) | above 200 C at three points |
+| Trip at tt, typical passives, 3.0 V to 3.6 V | 115.55 C to 114.35 C | 130.5 C to 96.9 C |
+| Trip at tt, 3.3 V, over the passive files | 100.45 C to 130.05 C | 61.7 C to 167.1 C |
+| Trip at sf and fs against tt, typical passives, 3.3 V | +50.0 C and -42.0 C | +38 C and -31 C |
 
-Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.76 V across R1 (sf, high passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 124.4 C against 20 C, and the hysteresis at 12 of the 15 sf points (36.4 C to 50.7 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 59 of the 75 points, and overstates the sf points by up to 14.21 C.
+Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at only 5 of the 75 points, because it reads about 1.1 C above the bench at tt, and it overstates the sf points by up to 12.67 C.
 
 ## 7. Planted faults
 
@@ -107,18 +109,37 @@ Two faults of the specification are [[fault]] entries of signoff/relay.toml, eac
 
 | Fault | Slip | kit_trip_tt, extracted |
 |---|---|---|
-| r2_missized | R2 drawn with 24 of its 25 segments | 128.95 C |
-| m4_shrunk | M4 drawn 13.75 um wide in place of 27.5 um | 99.55 C |
+| r2_missized | R2 drawn with 24 of its 25 segments | 126.75 C |
+| m4_shrunk | M4 drawn with 4 of its 10 units | 87.45 C |
 
-Both were caught in `signoff run signoff/relay.toml --only faults` on this commit's sizing. An R2 one segment long (105.42 C in the model) and an M4 at 20 um (109.81 C) trip inside the band, and both are listed misses.
+Both were caught by the sign-off run of section 3. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw, because 5 units and M3's one would both be odd. An R2 one segment long trips at 103.65 C on its extracted netlist and is caught too. M4 with 8 of its units (108.65 C on its extracted netlist) and with 7 (106.32 C in the model, 104.75 C on the schematic, not drawable) are listed misses.
 
 ## 8. Trip under both libraries
 
-No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 115.05 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.75 C there and at 8.75 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 14 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
+No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 114.95 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.05 C there and at 8.55 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 13.8 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
 
-## 9. Set-up
+## 9. Layout
 
-The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+`make layout` draws the relay from data/size/relay.json with laygo2 (0.6.9, from PyPI) on a technology of the project's own under errtrip/tech: templates for both thick-oxide devices, res_xhigh_po_0p35, res_generic_nd__hv and the tap rings, drawn by klayout.db code of the project's own, a placement grid on the 0.46 um poly pitch and routing grids on met1 and met2, with trunks on met3. The GDS is written under build/ by klayout.db and is never committed. Every transistor unit is one finger of the sizing's width and length on a diffusion of its own.
+
+The groups below are each placed in their own tap ring.
+
+| Group | Row, left to right |
+|---|---|
+| PMOS mirror | dummy, 5 units of M4, M3, 5 units of M4, dummy |
+| core NMOS | short dummy, M1, M2, short dummy (widths differ, so not matched) |
+| output PMOS | short dummy, M5, short dummy |
+| NMOS output and start-up | short dummy, M6, MS, MT, short dummy |
+| R2 and R1 | dummy strip, 25 strips of R2, dummy strip, then dummy strip, R1, dummy strip |
+| RS | 16 strips |
+
+A dummy of a matched row has the shape of the unit beside it, and a short dummy has that unit's width and a length of 0.5 um. Every dummy has all its terminals on the group's rail, and both ends of every dummy strip lie on VSS. R1 is centred on the height of R2's array. VDD, VSS and OUT are labelled on met3 in the top cell. `errtrip draw` reads the written GDS back (errtrip/matching.py, a KLayout extraction of the project's own) and refuses a layout in which M3's and M4's centroids lie more than one 0.46 um step apart or a group lacks a dummy at either end. A sizing that the templates cannot draw stops it with an error that names the device.
+
+The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15510 um2 against the 20000 um2 of the area row, with a kit_trip_sigma of 3.28 C over 40 mismatch samples against 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
+
+## 10. Set-up
+
+The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. `pip install -e .` brings the Python packages that the package imports: NumPy, SciPy, laygo2 0.6.9, matplotlib (which laygo2 imports) and the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 Build the relay's netlist and layout and sign it off, on the committed sizing:
 
@@ -128,20 +149,21 @@ Run the project's tests and the sign-off, as CI does:
 
     pip install -e ".[test]" && make test
 
-## 10. Repository
+## 11. Repository
 
 The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py) |
+| errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
 | benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
-| layout/ | Magic Tcl layout and abstract generators |
+| layout/ | the Magic Tcl abstract generator (lef.tcl) |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | design review, reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt and trip_attempts.txt are generated) |
+| doc/ | design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt and trip_attempts.txt are generated, layout.txt is written from the runs it names) |
 | tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
