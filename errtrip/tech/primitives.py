@@ -59,7 +59,7 @@ RING_LI    = (375, 600)
 RING_MCON  = (375, 545)
 RING_MET1  = (315, 605)
 
-# Thick-oxide diffusion spacings that the lead's wells and taps must keep
+# Thick-oxide diffusion spacings to the wells and taps around a device
 # (diff/tap.15b, 17, 19 and 20, and diff/tap.9).
 NWELL_ENCLOSURE = 330
 NDIFF_TO_PTAP   = 370
