@@ -38,7 +38,7 @@ build/lef/relay.lef: layout/lef.tcl build/relay/relay.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-.PHONY: signoff test check-netlist
+.PHONY: signoff test check-netlist datasheet check-views
 
 # The committed netlist must be the one the sizing writes.
 check-netlist:
@@ -49,6 +49,21 @@ check-netlist:
 signoff: check-netlist layout lef
 	signoff run signoff/relay.toml
 
+# Verilog model, datasheet and plot data from the last sign-off run
+datasheet:
+	$(PYTHON) -m errtrip.cli verilog --run build/signoff/relay --out verilog
+	$(PYTHON) -m errtrip.cli datasheet --run build/signoff/relay --out doc
+
+# The committed views must be those that the sign-off run regenerates. Plots
+# are judged by the data written beside them, not by their pixels.
+VIEWS = verilog doc/relay.rst 'doc/plots/*.csv'
+
+check-views: datasheet
+	@stale=$$(git status --porcelain -- $(VIEWS)) || exit 1; \
+	test -z "$$stale" || { echo "$$stale"; echo "views are stale: run make signoff datasheet and commit them"; exit 1; }
+
 test: check-netlist layout lef
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not after_signoff" tests
 	signoff run signoff/relay.toml
+	$(MAKE) check-views
+	$(PYTHON) -m pytest -q -m after_signoff tests

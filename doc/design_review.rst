@@ -442,3 +442,28 @@ The changes for matched units (sections 5 to 8 of the relay plan changes) were w
      - tests/test_draw.py: test_area_estimate_covers_the_drawn_block. Row area.
 
 Two probes beside the review found slips that kit_trip_tt does not catch on the new sizing. M4 with 8 of its 10 units trips at 108.65 C on its extracted netlist and 110.04 C in the model, inside the band. M4 with 7 units (near the 20 um of 27.5 um probed on the second sizing) trips at 106.32 C in the model and 104.75 C on the schematic, and the layout cannot draw it. Both stand as listed misses in tests/test_faults.py and signoff/pending. An R2 one segment long, a listed miss on the second sizing, now trips at 103.65 C on its extracted netlist and on the schematic and 104.86 C in the model, below the band, so its row is gone. The model puts m4_shrunk at 68.27 C where the schematic gives 87.45 C, so far from the trip the model is a guide to the side of the band only.
+
+13. Findings of the third round
+===============================
+
+The third round of the Errtrip design review reported four findings on mismatch, the views and the sink mirror. The table gives what covers each one in this project, or the open item of signoff/pending that stands for it while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Covered by
+   * - 18
+     - The sink's output cascode with its bulk on VSS draws its impact-ionisation current through OUT and fails the compliance row.
+     - Not built. The sink mirror is the next release's block, and the row sink:* of signoff/pending stands for it.
+   * - 19
+     - The mismatch law must be fitted under both model sets, and each prediction compared only with a Monte Carlo under the same set.
+     - Not built. The row relay:*:mismatch_law of signoff/pending stands for the mismatch stage of errtrip fit and the relay's predicted trip sigma. The relay's kit_trip_sigma is measured under the kit models only (3.28 C in the sign-off run of section 12).
+   * - 20
+     - A sigma from 30 samples can misread a met row, so the sink's mismatch rows need 80 seeds and a margin of 0.85 of the limit.
+     - Not built. It concerns the sink's rows, under the row sink:* of signoff/pending.
+   * - 21
+     - The Verilog model's thresholds are the kit rows, so its check must be held against bench trip_kit and not against bench trip, which finds no trip below 200 C under signoff's models.
+     - errtrip verilog takes the trip and release at each corner from the kit rows of the sign-off run (kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_hysteresis). tests/test_verilog.py: test_sweep_matches_bench_trip runs the iverilog sweep in 0.05 C steps against a fresh run of bench trip's deck under the kit models on the extracted netlist at tt, within the bench's 0.1 C step, and test_planted_bug_fails_against_bench_trip applies three planted bugs (trip and release swapped, OUT inverted, the ss figures at tt) to a copy of the model, each of which must fail it. test_powerup_matches_the_transient compares the model's power-up state at 60 C and 150 C with a 20 us supply ramp of the extracted netlist. These run in CI after the sign-off run.

@@ -5,8 +5,9 @@
 import argparse
 import sys
 
-from . import attempts, bench, draw, figures, fit, kit, model, netlist, picture, predict, resistors, size, sizing, tech, verify
+from . import attempts, bench, draw, figures, fit, kit, model, netlist, picture, predict, resistors, size, sizing, tech, verify, verilog
 from .tech import gds
+from . import datasheet
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -79,7 +80,20 @@ def main(argv=None):
     tries.add_argument("--fits", default="data/fit")
     tries.add_argument("--limits", default=size.LIMITS)
     tries.add_argument("--report", default=attempts.REPORT)
+    tries.add_argument("--records", default=attempts.RECORDS, help="folder of the one-attempt records")
     tries.add_argument("--folder", help="run folder of the bench runs (default: a new temporary one)")
+
+    sheet = commands.add_parser("datasheet", help="write the relay datasheet and its plots from a sign-off run")
+    sheet.add_argument("--run", default="build/signoff/relay", help="folder of a finished sign-off run")
+    sheet.add_argument("--out", default=datasheet.OUT)
+    sheet.add_argument("--limits", default=datasheet.LIMITS)
+    sheet.add_argument("--crossings", default=datasheet.CROSSINGS)
+    sheet.add_argument("--pending", default=datasheet.PENDING)
+
+    views = commands.add_parser("verilog", help="write the relay's Verilog model and blackbox from a sign-off run")
+    views.add_argument("--run", default=verilog.RUN, help="sign-off run folder")
+    views.add_argument("--out", default=verilog.OUT)
+    views.add_argument("--lef", default=verilog.LEF)
 
     arguments = parser.parse_args(argv)
     try:
@@ -107,15 +121,23 @@ def main(argv=None):
                 print(f"errtrip verify: {len(errors)} points did not run: {', '.join(errors[:6])}", file=sys.stderr)
                 return 1
         elif arguments.command == "attempts":
-            attempts.run(arguments.sizing, arguments.fits, arguments.limits, arguments.report, arguments.folder)
-            print(f"errtrip attempts: wrote {arguments.report}")
+            attempts.run(arguments.sizing, arguments.fits, arguments.limits, arguments.report, arguments.folder,
+                         arguments.records)
+            print(f"errtrip attempts: wrote {arguments.report} and {arguments.records}")
+        elif arguments.command == "datasheet":
+            written = datasheet.generate(arguments.run, arguments.out, arguments.limits, arguments.crossings,
+                                         arguments.pending)
+            print(f"errtrip datasheet: wrote {written[0]} and {len(written) - 1} plot files")
+        elif arguments.command == "verilog":
+            for path in verilog.write(arguments.run, arguments.out, arguments.lef):
+                print(f"errtrip verilog: wrote {path}")
         elif arguments.command == "figures":
             sys.stdout.write(figures.report(arguments.folder, arguments.vdd))
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
             model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, draw.DrawError, tech.TechError,
-            gds.WriteError, picture.PictureError, OSError) as error:
+            gds.WriteError, picture.PictureError, datasheet.DatasheetError, verilog.VerilogError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,6 @@
 # Errtrip over-temperature relay
 
-Errtrip is a CMOS over-temperature relay for the output drivers of a 5 V neural stimulator, and the Python tool that sizes it. The relay follows the Wilson and simple-mirror relay of "CMOS-Integrated Temperature Relay Based on Wilson Mirror" (Ciugudean, 2012), built on SKY130 from thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) at 3.3 V, with an NTC poly resistor R1 (res_xhigh_po) and a PTC diffusion resistor R2 (res_generic_nd__hv). It has no comparator, and its start-up switches itself off once the core runs. OUT is low while the die is cool and goes high when the die passes the trip temperature.
+Errtrip is a CMOS over-temperature relay for the output drivers of a 5 V neural stimulator, and the Python tool that sizes it. The relay follows the Wilson and simple-mirror relay of "CMOS-Integrated Temperature Relay Based on Wilson Mirror" (Ciugudean, 2012), built on SKY130 from thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) at 3.3 V, with an NTC poly resistor R1 (res_xhigh_po) and a PTC diffusion resistor R2 (res_generic_nd__hv). It has no comparator, and its start-up switches itself off once the core runs. OUT is low while the die is cool and goes high when the die passes the trip temperature. Its figures are gathered in the datasheet, doc/relay.rst.
 
 ## 1. Ports
 
@@ -116,7 +116,7 @@ Both were caught by the sign-off run of section 3. m4_shrunk takes the largest c
 
 ## 8. Trip under both libraries
 
-No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt): the committed one, centred under the kit library, trips at 114.95 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.05 C there and at 8.55 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 13.8 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
+No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt, and each attempt on its own under doc/reports/attempts, with its sizing, its trips under both libraries and the analysis): the committed one, centred under the kit library, trips at 114.95 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.05 C there and at 8.55 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 13.8 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
 
 ## 9. Layout
 
@@ -137,7 +137,11 @@ A dummy of a matched row has the shape of the unit beside it, and a short dummy 
 
 The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15510 um2 against the 20000 um2 of the area row, with a kit_trip_sigma of 3.28 C over 40 mismatch samples against 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
 
-## 10. Set-up
+## 10. Views
+
+The relay's figures are gathered in its datasheet, doc/relay.rst, with plots under doc/plots. verilog/relay.v is a behavioural model for Icarus Verilog, with the ports of the LEF and the die temperature as a real variable (temp_c) that a testbench sets by hierarchical reference. OUT rises at the trip and falls at the release of the corner that the parameter CORNER names (tt, ss or ff), holds in between, and is x while the supply is off or after a power-up inside the band. verilog/relay_bb.v is the blackbox for a digital flow, ports only. `make datasheet` writes all three from the last sign-off run (build/signoff/relay), taking the trip and release from the kit rows, because signoff's own models find no trip below 200 C at tt. Each names the run that made it, and `make test` regenerates them after its sign-off run and fails where a committed file differs. The plots are compared by the data written beside them (doc/plots/*.csv), not by their pixels.
+
+## 11. Set-up
 
 The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. `pip install -e .` brings the Python packages that the package imports: NumPy, SciPy, laygo2 0.6.9, matplotlib (which laygo2 imports) and the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -145,25 +149,30 @@ Build the relay's netlist and layout and sign it off, on the committed sizing:
 
     pip install -e . && make signoff
 
+Write the Verilog model, the blackbox and the datasheet from that sign-off run:
+
+    make datasheet
+
 Run the project's tests and the sign-off, as CI does:
 
     pip install -e ".[test]" && make test
 
-## 11. Repository
+## 12. Repository
 
 The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop and start-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
+| benches/ | trip, loop, start-up and power-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
 | layout/ | the Magic Tcl abstract generator (lef.tcl) |
+| verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt and trip_attempts.txt are generated, layout.txt is written from the runs it names) |
+| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
 | tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
