@@ -460,7 +460,7 @@ The third round of the Errtrip design review reported four findings on mismatch,
      - Not built. The sink mirror is the next release's block, and the row sink:* of signoff/pending stands for it.
    * - 19
      - The mismatch law must be fitted under both model sets, and each prediction compared only with a Monte Carlo under the same set.
-     - Not built. The row relay:*:mismatch_law of signoff/pending stands for the mismatch stage of errtrip fit and the relay's predicted trip sigma. The relay's kit_trip_sigma is measured under the kit models only (3.28 C in the sign-off run of section 12).
+     - `errtrip mismatch fit` fits the relative current sigma of both devices under each model set apart (data/fit/mismatch.json, doc/reports/mismatch_fit.txt), and `errtrip mismatch check` holds each set's law against a fresh 100-seed Monte Carlo of the same set at two points off the grid (doc/reports/mismatch_check.txt, judged by tests/test_mismatch.py). The relay's predicted trip sigma uses the kit set's law and is compared only with the kit set's 80 samples on the extracted netlist (`errtrip verify --mismatch`, doc/reports/mismatch.txt, judged by tests/test_verify_mismatch.py), because the combined library finds no trip below 200 C. tests/test_trip_sigma.py holds the sensitivities, the root sum of squares and the law at the trip temperature against a fresh Monte Carlo of M3's unit.
    * - 20
      - A sigma from 30 samples can misread a met row, so the sink's mismatch rows need 80 seeds and a margin of 0.85 of the limit.
      - Not built. It concerns the sink's rows, under the row sink:* of signoff/pending.

@@ -4,10 +4,12 @@
 
 import argparse
 import sys
+import time
 
 from . import attempts, bench, draw, figures, fit, kit, model, netlist, picture, predict, resistors, size, sizing, tech, verify, verilog
 from .tech import gds
-from . import datasheet
+from . import datasheet, signoff_run
+from . import mismatch
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -47,6 +49,13 @@ def main(argv=None):
     fitting.add_argument("--workers", type=int)
     fitting.add_argument("--kit", default="sky130")
 
+    spread = commands.add_parser("mismatch", help="fit the drain-current mismatch laws, or check them at off-grid points")
+    spread.add_argument("stage", choices=("fit", "check"))
+    spread.add_argument("--fits", default=mismatch.FIT_OUT, help="the mismatch fit to write (fit) or to check (check)")
+    spread.add_argument("--report", help="the report to write (default: the stage's own)")
+    spread.add_argument("--folder", help="run folder (default: a new temporary one)")
+    spread.add_argument("--workers", type=int, default=mismatch.WORKERS)
+
     forecast = commands.add_parser("predict", help="predict fold, release and hysteresis of a sizing")
     forecast.add_argument("--sizing", default=SIZING)
     forecast.add_argument("--fits", default="data/fit")
@@ -74,6 +83,9 @@ def main(argv=None):
     study.add_argument("--sizing", default=SIZING)
     study.add_argument("--prediction", default=PREDICTION, help="errtrip predict's output for the same sizing")
     study.add_argument("--reuse", action="store_true", help="judge the runs already in the folder, simulating nothing")
+    study.add_argument("--mismatch", action="store_true",
+                       help="run the mismatch study at tt instead: seeds 41 to 80 beside sign-off's 40 samples")
+    study.add_argument("--run", default=signoff_run.RUN, help="sign-off run whose mismatch samples --mismatch reads")
 
     tries = commands.add_parser("attempts", help="size the trip under each model library and the best compromise")
     tries.add_argument("--sizing", default=SIZING)
@@ -106,12 +118,36 @@ def main(argv=None):
         elif arguments.command == "fit":
             libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
             fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
+        elif arguments.command == "mismatch":
+            command = "errtrip " + " ".join(sys.argv[1:] if argv is None else argv)
+            if arguments.stage == "fit":
+                mismatch.fit_stage(arguments.folder, arguments.workers, arguments.fits,
+                                   arguments.report or mismatch.FIT_REPORT, command=command)
+            else:
+                mismatch.check_stage(arguments.fits, arguments.folder, arguments.workers,
+                                     arguments.report or mismatch.CHECK_REPORT, command=command)
+            print(f"errtrip mismatch {arguments.stage}: done")
         elif arguments.command == "predict":
             sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers, report=arguments.report))
         elif arguments.command == "size":
             found = size.run(arguments.target, arguments.limits, arguments.fits, arguments.out, arguments.report,
                              arguments.workers, arguments.folder, benches=not arguments.no_bench)
             print(f"errtrip size: wrote {arguments.out}, crossing spread {found['crossing_spread_c']:.1f} C")
+        elif arguments.command == "verify" and arguments.mismatch:
+
+            # Options left at the crossings' defaults fall back to the mismatch study's own: the
+            # sign-off run's netlist, a new folder outside the repository and its own report.
+            given = {name: getattr(arguments, name) != study.get_default(name) for name in ("netlist", "folder", "report")}
+            report = arguments.report if given["report"] else verify.MISMATCH_REPORT
+            started = time.monotonic()
+            misses, samples, sigmas, folder = verify.run_mismatch(
+                arguments.run, arguments.netlist if given["netlist"] else None, arguments.folder if given["folder"] else None,
+                arguments.workers, arguments.limits, report, arguments.pending, arguments.prediction, arguments.sizing,
+                not arguments.reuse)
+            print(f"errtrip verify: wrote {report} from {len(samples)} samples (runs in {folder}, "
+                  f"{time.monotonic() - started:.0f} s); trip sigma {sigmas['signoff']:.3f} C (sign-off), "
+                  f"{sigmas['study']:.3f} C (study), {sigmas['all']:.3f} C (all); "
+                  f"{len(misses)} misses listed in {arguments.pending}")
         elif arguments.command == "verify":
             misses, errors = verify.run(arguments.netlist, arguments.folder, arguments.workers, arguments.limits,
                                         arguments.report, arguments.pending, arguments.sizing, not arguments.reuse,
@@ -137,7 +173,7 @@ def main(argv=None):
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
             model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, draw.DrawError, tech.TechError,
-            gds.WriteError, picture.PictureError, datasheet.DatasheetError, verilog.VerilogError, OSError) as error:
+            gds.WriteError, picture.PictureError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -60,13 +60,14 @@ class Device:
     l: float
     copies: int = 1
     stack: int = 1
+    scale: float = 1.0
 
     def current(self, vgs, vds, vsb, temp):
-        return self.copies * laws.current(self.law, self.w, self.l, vgs, vds, vsb, temp)
+        return self.scale * self.copies * laws.current(self.law, self.w, self.l, vgs, vds, vsb, temp)
 
     def conductances(self, vgs, vds, vsb, temp):
         gm, gds = laws.conductances(self.law, self.w, self.l, vgs, vds, vsb, temp)
-        return self.copies * gm, self.copies * gds
+        return self.scale * self.copies * gm, self.scale * self.copies * gds
 
 
 @dataclass
@@ -74,9 +75,10 @@ class Resistor:
     entry: dict
     length: float
     segments: int
+    scale: float = 1.0
 
     def value(self, temp):
-        return self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
+        return self.scale * self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
 
 
 def resistor_entry(data, model, size, passive, process="tt"):
@@ -110,6 +112,7 @@ class Relay:
     vdd: float = 3.3
     startup: bool = True
     extra_x: float = 0.0
+    scales: dict = field(default_factory=dict)
     devices: dict = field(init=False)
 
     def __post_init__(self):
@@ -128,15 +131,19 @@ class Relay:
                 law = fit.device_law(self.data, KINDS[model], self.process, size["l"], size["w"], on_supply)
             except fit.FitError as error:
                 raise ModelError(f"{name}: {error}") from None
-            self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"])
+            self.devices[name] = Device(law, size["w"], size["l"], size["copies"], size["stack"],
+                                        self.scales.get(name, 1.0))
         self.r1 = Resistor(resistor_entry(self.data, self.sizes["R1"]["model"], self.sizes["R1"], passive, self.process),
-                           self.sizes["R1"]["l"], self.sizes["R1"]["segments"])
+                           self.sizes["R1"]["l"], self.sizes["R1"]["segments"],
+                           self.scales.get("R1", 1.0))
         self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive, self.process),
-                           self.sizes["R2"]["l"], self.sizes["R2"]["segments"])
+                           self.sizes["R2"]["l"], self.sizes["R2"]["segments"],
+                           self.scales.get("R2", 1.0))
         self.rs = None
         if self.switched:
             self.rs = Resistor(resistor_entry(self.data, self.sizes["RS"]["model"], self.sizes["RS"], passive, self.process),
-                               self.sizes["RS"]["l"], self.sizes["RS"]["segments"])
+                               self.sizes["RS"]["l"], self.sizes["RS"]["segments"],
+                               self.scales.get("RS", 1.0))
 
     # ------------------------------------------------------------------------
     # Branch currents at their nodes

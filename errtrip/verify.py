@@ -7,10 +7,12 @@ import json
 import math
 import re
 import shutil
+import statistics
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, figures, kit, size, sizing
+from . import bench, datasheet, figures, kit, pool, signoff_run, size, sizing
 
 NETLIST = "build/signoff/relay/netlists/relay.spice"
 LIMITS = "signoff/relay.limits.toml"
@@ -20,9 +22,11 @@ SIZING = "data/size/relay.json"
 PREDICTION = "data/predict/relay.json"
 TRIP_DECK = "benches/trip.sp"
 STARTUP_DECK = "benches/startup.sp"
+MISMATCH_REPORT = "doc/reports/mismatch.txt"
 
-# pending rows that the study owns
+# pending rows that each study owns
 KEY = "relay:*:crossings/"
+MISMATCH_KEY = "relay:*:mismatch/"
 
 # start-up points: the supply and temperature ends that favour a dead or a stuck core
 STARTUP_ENDS = ((3.6, -40.0), (3.0, 150.0))
@@ -55,6 +59,24 @@ FIRST_SLICE = {
     "sf": 38.0,
     "fs": -31.0,
 }
+
+
+# mismatch rows of the specification, and the figure of the sign-off report
+SIGMA_ROW = "kit_trip_sigma"
+BAND_ROW = "kit_trip_tt"
+HYSTERESIS_ROW = "kit_hysteresis"
+SIGMA_FIGURE = "spec.kit_trip_sigma"
+PREDICTED_SIGMA = "trip_sigma_c"
+
+# The study draws its own seeds past sign-off's 1 to 40, so that no sample is
+# drawn twice.
+MISMATCH_SEEDS = tuple(range(41, 81))
+
+# largest relative gap of the predicted trip sigma from the measured one
+SIGMA_TOLERANCE = 0.25
+
+# sign-off's recorded sigma against the sigma of its own samples, in C (equal to 3 decimals)
+SIGMA_AGREEMENT = 5e-4
 
 
 class VerifyError(RuntimeError):
@@ -468,15 +490,20 @@ def pending_rows(misses):
 
 def update_pending(path, misses):
     """Replace the study's rows of the pending list with the misses of this run, where the old ones stood."""
+    return replace_rows(path, KEY, pending_rows(misses))
+
+
+def replace_rows(path, key, rows):
+    """Put rows in place of the pending rows keyed key, where the first old one stood; others stay as they are."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise VerifyError(f"{path}: no pending list") from None
-    kept = [line for line in lines if not line.startswith(KEY)]
-    where = next((k for k, line in enumerate(lines) if line.startswith(KEY)), None)
-    where = len(kept) if where is None else sum(1 for line in lines[:where] if not line.startswith(KEY))
-    text = "\n".join(kept[:where] + pending_rows(misses) + kept[where:]) + "\n"
+    kept = [line for line in lines if not line.startswith(key)]
+    where = next((k for k, line in enumerate(lines) if line.startswith(key)), None)
+    where = len(kept) if where is None else sum(1 for line in lines[:where] if not line.startswith(key))
+    text = "\n".join(kept[:where] + rows + kept[where:]) + "\n"
     path.write_text(text)
     return text
 
@@ -519,3 +546,363 @@ def sizing_label(devices, path):
         width = f" w {entry['w']:g}" if "w" in entry else ""
         parts.append(f"{name} {entry['model'].replace('sky130_fd_pr__', '')}{width} l {entry['l']:g} x{entry['segments']}")
     return f"{Path(path).as_posix()}: " + ", ".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch limits
+# ----------------------------------------------------------------------------
+
+def read_mismatch_limits(path=LIMITS):
+    """The tt corner, the trip band, the hysteresis bounds and sign-off's sample count."""
+    data = size.load_limits(path, VerifyError)
+    corners = {entry.get("name"): entry for entry in data.get("corner", []) if isinstance(entry, dict)}
+    corner = corners.get("tt")
+    if corner is None or corner.get("process") != "tt" or corner.get("res", "typ") != "typ" \
+            or corner.get("cap", "typ") != "typ" or not _is_number(corner.get("vdd")):
+        raise VerifyError(f"{path}: no tt corner at typical passives with a number vdd")
+    found = {"vdd": float(corner["vdd"]), "temp": float(corner.get("temp", 27))}
+
+    specs = {entry.get("name"): entry for entry in data.get("spec", []) if isinstance(entry, dict)}
+    for key, name, figure in (("band", BAND_ROW, "trip_c"), ("hysteresis", HYSTERESIS_ROW, "hysteresis_c")):
+        entry = specs.get(name)
+        if entry is None:
+            raise VerifyError(f"{path}: no row {name}")
+        if entry.get("figure") != f"trip_kit.{figure}":
+            raise VerifyError(f"{path}: row {name} judges {entry.get('figure')}, not trip_kit.{figure}")
+        if not (_is_number(entry.get("min")) and _is_number(entry.get("max"))):
+            raise VerifyError(f"{path}: row {name} needs a number min and max")
+        found[key] = (float(entry["min"]), float(entry["max"]))
+
+    entry = specs.get(SIGMA_ROW)
+    samples = None if entry is None else entry.get("samples")
+    if entry is None or entry.get("statistic") != "sigma" or not isinstance(samples, int) or isinstance(samples, bool) \
+            or samples < 2:
+        raise VerifyError(f"{path}: no sigma row {SIGMA_ROW} with two or more samples")
+    if samples >= MISMATCH_SEEDS[0]:
+        raise VerifyError(f"{path}: {SIGMA_ROW} draws seeds 1 to {samples}, which meet the study's "
+                          f"{MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}")
+    found["samples"] = samples
+    return found
+
+
+def read_predicted_sigma(path=PREDICTION, sizing_path=SIZING):
+    """The predicted trip sigma in C, or None where errtrip predict gives none."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        return None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise VerifyError(f"{path}: not a prediction of errtrip predict ({error})") from None
+    if not isinstance(data, dict):
+        raise VerifyError(f"{path}: not a prediction of errtrip predict")
+    if "sizing" in data and Path(str(data["sizing"])).as_posix() != Path(sizing_path).as_posix():
+        raise VerifyError(f"{path}: a prediction of {data['sizing']}, not of {sizing_path}")
+    value = data.get(PREDICTED_SIGMA)
+    if value is None:
+        return None
+    if not _is_number(value) or not math.isfinite(value) or value <= 0:
+        raise VerifyError(f"{path}: {PREDICTED_SIGMA} {value!r} is not a positive number")
+    return float(value)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\S+)\s*$", re.M | re.I)
+SWITCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", re.M | re.I)
+
+
+def deck_seed(path):
+    """The seed that a header or deck sets, which must also switch mismatch on."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise VerifyError(f"{path}: missing, so the sample's seed is unknown") from None
+    seeds, switches = SEED.findall(text), SWITCH.findall(text)
+    if len(seeds) != 1 or not seeds[0].isdigit():
+        raise VerifyError(f"{path}: sets {len(seeds)} seeds, not one whole number")
+    if not switches or any(value != "1" for value in switches):
+        raise VerifyError(f"{path}: mismatch is not switched on (mc_mm_switch {', '.join(switches) or 'unset'})")
+    return int(seeds[0])
+
+
+def sample_figures(folder, vdd):
+    """Trip figures of one mismatch sample; a sample without a trip or a release is an error."""
+    try:
+        found = figures.compute(figures.read(Path(folder) / "trip_up.txt"), figures.read(Path(folder) / "trip_down.txt"), vdd)
+    except figures.FigureError as error:
+        raise VerifyError(f"{folder}: {error}") from None
+    for name, text in (("trip_c", "trip"), ("fall_c", "release")):
+        if name not in found:
+            raise VerifyError(f"{folder}: the sample has no {text} inside the sweep")
+    return found
+
+
+def sample(group, seed, found):
+    return {"set": group, "seed": seed, "trip_c": found["trip_c"], "fall_c": found["fall_c"],
+            "hysteresis_c": found["hysteresis_c"]}
+
+
+def label(entry):
+    return f"{entry['set']} seed {entry['seed']}"
+
+
+def signoff_samples(run, limits):
+    """Sign-off's mismatch samples of row kit_trip_sigma, checked against its recorded sigma."""
+    count, vdd = limits["samples"], limits["vdd"]
+    base = run.folder / "spec" / "trip_kit"
+    folders = [base / f"tt_sample_{number}" for number in range(1, count + 1)]
+    missing = [folder.name for folder in folders if not folder.is_dir()]
+    if missing:
+        raise VerifyError(f"{base}: no folder {', '.join(missing[:4])} of the {count} samples of {SIGMA_ROW}")
+    try:
+        recorded = run.figure(SIGMA_FIGURE)
+        trips = datasheet.sample_trips(run, count, vdd)
+    except (signoff_run.RunError, datasheet.DatasheetError) as error:
+        raise VerifyError(str(error)) from None
+    sigma = statistics.stdev(trips)
+    if abs(sigma - recorded) >= SIGMA_AGREEMENT:
+        raise VerifyError(f"{run.folder}/report.json: {SIGMA_FIGURE} is {recorded:.4f} C, "
+                          f"where its {count} samples give {sigma:.4f} C")
+
+    samples = []
+    for number, folder in enumerate(folders, 1):
+        seed = deck_seed(folder / "header.spice")
+        if seed != number:
+            raise VerifyError(f"{folder}/header.spice: seed {seed}, not {number}")
+        samples.append(sample("sign-off", seed, sample_figures(folder, vdd)))
+    return samples
+
+
+def seed_name(seed):
+    return f"seed_{seed}"
+
+
+def mismatch_header(seed, vdd, temp):
+    lines = kit.models("kit", "tt", "typ", "typ", mismatch=True)
+    return "\n".join(lines) + f"\n* tt, mismatch seed {seed}\n.option seed={seed}\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+
+
+def simulate_mismatch(cell, folder, limits, workers=4):
+    """Bench trip's deck at every seed of the study, one ngspice thread and one folder a run."""
+    cell, deck, folder = Path(cell).resolve(), Path(TRIP_DECK).resolve(), Path(folder).resolve()
+    for seed in MISMATCH_SEEDS:
+        shutil.rmtree(folder / seed_name(seed), ignore_errors=True)
+    jobs = [(seed_name(seed), bench.compose(mismatch_header(seed, limits["vdd"], limits["temp"]), cell, deck,
+                                            title=f"trip at tt, mismatch seed {seed}"))
+            for seed in MISMATCH_SEEDS]
+    try:
+        pool.run(jobs, folder, workers)
+    except bench.BenchError as error:
+        raise VerifyError(str(error)) from None
+
+
+def study_samples(folder, vdd):
+    """The study's own samples from a finished run folder; a missing or failed run is an error."""
+    samples = []
+    for seed in MISMATCH_SEEDS:
+        place = Path(folder) / seed_name(seed)
+        if not place.is_dir():
+            raise VerifyError(f"{place}: no run of seed {seed}")
+        if deck_seed(place / "run.sp") != seed:
+            raise VerifyError(f"{place}/run.sp: not the deck of seed {seed}")
+        try:
+            bench.check_restarts((place / "run.log").read_text())
+        except FileNotFoundError:
+            raise VerifyError(f"{place}: no ngspice log; seed {seed} did not run") from None
+        except bench.BenchError as error:
+            raise VerifyError(f"{place}: {error}") from None
+        samples.append(sample("verify", seed, sample_figures(place, vdd)))
+    return samples
+
+
+# ----------------------------------------------------------------------------
+# Mismatch judgement
+# ----------------------------------------------------------------------------
+
+def trip_sigma(samples):
+    """Sample sigma (ddof 1) of the rising trip."""
+    if len(samples) < 2:
+        raise VerifyError(f"{len(samples)} samples give no sigma")
+    return statistics.stdev(entry["trip_c"] for entry in samples)
+
+
+def hysteresis_range(samples):
+    """The samples of least and greatest hysteresis; the first in order wins a tie."""
+    order = range(len(samples))
+    least = min(order, key=lambda k: (samples[k]["hysteresis_c"], k))
+    greatest = max(order, key=lambda k: (samples[k]["hysteresis_c"], -k))
+    return samples[least], samples[greatest]
+
+
+def outside_band(samples, band):
+    low, high = band
+    return [entry for entry in samples if not low <= entry["trip_c"] <= high]
+
+
+def sigma_gap(predicted, measured):
+    """Relative gap of the prediction from the measured sigma, and whether it lies inside the tolerance."""
+    if predicted is None:
+        return None, False
+    gap = predicted / measured - 1 if measured > 0 else math.inf
+    return gap, abs(gap) <= SIGMA_TOLERANCE + 1e-9
+
+
+def judge_mismatch(samples, limits, predicted, prediction_path=PREDICTION):
+    """Misses of the trip sigma, the hysteresis and the band, by case name."""
+    misses = {}
+    measured = trip_sigma(samples)
+    count = len(samples)
+    gap, met = sigma_gap(predicted, measured)
+    if predicted is None:
+        misses["trip_sigma"] = (f"no prediction ({prediction_path} has no {PREDICTED_SIGMA}); "
+                                f"trip sigma {measured:.3f} C over {count} samples")
+    elif not met:
+        misses["trip_sigma"] = (f"predicted trip sigma {predicted:.3f} C against {measured:.3f} C over {count} samples, "
+                                f"{abs(gap) * 100:.1f} % {'above' if gap > 0 else 'below'} against {SIGMA_TOLERANCE * 100:g} %")
+
+    low, high = limits["hysteresis"]
+    least, greatest = hysteresis_range(samples)
+    if least["hysteresis_c"] < low or greatest["hysteresis_c"] > high:
+        misses["hysteresis"] = (f"{HYSTERESIS_ROW} {least['hysteresis_c']:.2f} C ({label(least)}) to "
+                                f"{greatest['hysteresis_c']:.2f} C ({label(greatest)}) over {count} samples, "
+                                f"against {_bound(low, high, 'C')}")
+
+    outside = outside_band(samples, limits["band"])
+    if outside:
+        listed = ", ".join(f"{label(entry)} at {entry['trip_c']:.2f} C" for entry in outside[:6])
+        more = f" and {len(outside) - 6} more" if len(outside) > 6 else ""
+        misses["band"] = (f"{len(outside)} of {count} samples trip outside {BAND_ROW}'s "
+                          f"{_bound(*limits['band'], 'C')}: {listed}{more}")
+    return misses
+
+
+# ----------------------------------------------------------------------------
+# Mismatch report and pending rows
+# ----------------------------------------------------------------------------
+
+def mismatch_report(samples, limits, misses, source, predicted):
+    signoff = [entry for entry in samples if entry["set"] == "sign-off"]
+    study = [entry for entry in samples if entry["set"] == "verify"]
+    measured = trip_sigma(samples)
+    gap, _ = sigma_gap(predicted, measured)
+    least, greatest = hysteresis_range(samples)
+    outside = outside_band(samples, limits["band"])
+    lowest = min(samples, key=lambda entry: entry["trip_c"])
+    highest = max(samples, key=lambda entry: entry["trip_c"])
+    seeds = f"seeds {MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}"
+    lines = [
+        "Generated by 'errtrip verify --mismatch' (errtrip/verify.py); do not edit.",
+        "",
+        f"Netlist   {source['netlist']} (sha256 {source['sha256']})",
+        f"Sign-off  {source['described']}, run folder {source['run']}, the {len(signoff)} samples of {SIGMA_ROW}, "
+        f"seeds 1 to {len(signoff)}",
+        f"Study     'errtrip verify --mismatch', {seeds}, "
+        + (f"{source['workers']} ngspice runs at a time" if source["workers"] else "read back from the finished folder"),
+        f"Models    the kit's libs.tech/ngspice library at tt, typical passives, mismatch switched on",
+        f"Deck      {TRIP_DECK} at {limits['vdd']:g} V, both sets",
+        "",
+        "1. Summary",
+        "",
+        f"The table below gives the trip sigma of each set and of both together (sample sigma), the hysteresis range",
+        f"and the samples outside the band of {BAND_ROW}. Sign-off's samples are read from its sweeps, and their",
+        f"sigma equals {SIGMA_FIGURE} of its report ({source['recorded']:.3f} C) to 3 decimals.",
+        "",
+        f"{'Figure':<46}{'Value':<44}Limit",
+    ]
+    predicted_text = "no prediction" if predicted is None else f"{predicted:.3f} C ({gap * 100:+.1f} % against all)"
+    rows = [
+        (f"Trip sigma, sign-off, seeds 1 to {len(signoff)}", f"{trip_sigma(signoff):.3f} C", ""),
+        (f"Trip sigma, study, {seeds}", f"{trip_sigma(study):.3f} C", ""),
+        (f"Trip sigma, all {len(samples)} samples", f"{measured:.3f} C", ""),
+        (f"Predicted trip sigma ({PREDICTED_SIGMA})", predicted_text,
+         f"within {SIGMA_TOLERANCE * 100:g} % of the sigma of all"),
+        ("Least hysteresis", f"{least['hysteresis_c']:.2f} C ({label(least)})", _bound(*limits["hysteresis"], "C")),
+        ("Greatest hysteresis", f"{greatest['hysteresis_c']:.2f} C ({label(greatest)})", _bound(*limits["hysteresis"], "C")),
+        ("Least trip", f"{lowest['trip_c']:.2f} C ({label(lowest)})", _bound(*limits["band"], "C")),
+        ("Greatest trip", f"{highest['trip_c']:.2f} C ({label(highest)})", _bound(*limits["band"], "C")),
+        ("Samples outside the band", f"{len(outside)} of {len(samples)}", "none"),
+    ]
+    lines += [f"{name:<46}{value:<44}{limit}".rstrip() for name, value, limit in rows]
+    lines += ["", f"The prediction is read from {source['prediction']}."]
+
+    lines += ["", "2. Samples", "",
+              "Temperatures in C. The release is the falling trip of the down sweep.", "",
+              f"{'Set':<10}{'Seed':>6}{'trip':>10}{'release':>10}{'hyst':>9}  verdict"]
+    low, high = limits["hysteresis"]
+    for entry in samples:
+        faults = []
+        if entry in outside:
+            faults.append("outside the band")
+        if not low <= entry["hysteresis_c"] <= high:
+            faults.append("hysteresis")
+        lines.append(f"{entry['set']:<10}{entry['seed']:>6}{entry['trip_c']:>10.2f}{entry['fall_c']:>10.2f}"
+                     f"{entry['hysteresis_c']:>9.2f}  {', '.join(faults) or 'pass'}")
+
+    lines += ["", "3. Misses", ""]
+    if misses:
+        lines += ["Each miss below is a row of signoff/pending.", ""]
+        lines += [f"{MISMATCH_KEY + name:<34}{text}" for name, text in misses.items()]
+    else:
+        lines.append("The prediction lies within its tolerance, and every sample meets the band and the hysteresis rows.")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_rows(misses, report_path):
+    width = max((len(MISMATCH_KEY + name) for name in misses), default=0) + 2
+    where = Path(report_path).as_posix()
+    return [f"{MISMATCH_KEY + name:<{width}}miss: {text}; extracted netlist, kit models at tt "
+            f"(errtrip verify --mismatch, {where})" for name, text in misses.items()]
+
+
+# ----------------------------------------------------------------------------
+# Mismatch command
+# ----------------------------------------------------------------------------
+
+def run_mismatch(run_folder=signoff_run.RUN, netlist=None, folder=None, workers=4, limits_path=LIMITS,
+                 report_path=MISMATCH_REPORT, pending_path=PENDING, prediction_path=PREDICTION, sizing_path=SIZING,
+                 simulate_points=True, root="."):
+    """The mismatch study: sign-off's samples and the study's own seeds, the report and the pending rows."""
+    limits = read_mismatch_limits(limits_path)
+    predicted = read_predicted_sigma(prediction_path, sizing_path)
+    if not Path(pending_path).is_file():
+        raise VerifyError(f"{pending_path}: no pending list")
+    try:
+        run = signoff_run.load(run_folder)
+        described = signoff_run.describe(run, root)
+    except signoff_run.RunError as error:
+        raise VerifyError(str(error)) from None
+    signoff = signoff_samples(run, limits)
+
+    # the study's seeds must run on the netlist that sign-off's samples ran on
+    own = run.folder / "netlists" / "relay.spice"
+    cell = Path(netlist) if netlist else own
+    try:
+        digest = hashlib.sha256(cell.read_bytes()).hexdigest()
+        expected = hashlib.sha256(own.read_bytes()).hexdigest()
+    except FileNotFoundError as error:
+        raise VerifyError(f"{error.filename}: no netlist; run signoff first, which extracts it") from None
+    if digest != expected:
+        raise VerifyError(f"{cell}: not the extracted netlist of the sign-off run in {run.folder}")
+
+    if folder is None:
+        if not simulate_points:
+            raise VerifyError("a finished run folder is needed to read the seeds without simulating")
+        folder = tempfile.mkdtemp(prefix="errtrip-mismatch-")
+    if simulate_points:
+        simulate_mismatch(cell, folder, limits, workers)
+    samples = signoff + study_samples(folder, limits["vdd"])
+
+    misses = judge_mismatch(samples, limits, predicted, Path(prediction_path).as_posix())
+    source = {"netlist": cell.as_posix(), "sha256": digest, "described": described, "run": run.folder.as_posix(),
+              "folder": Path(folder).as_posix(), "workers": pool.workers(workers) if simulate_points else None,
+              "recorded": run.figure(SIGMA_FIGURE),
+              "prediction": Path(prediction_path).as_posix()}
+    Path(report_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(report_path).write_text(mismatch_report(samples, limits, misses, source, predicted))
+    replace_rows(pending_path, MISMATCH_KEY, mismatch_rows(misses, report_path))
+    sigmas = {"signoff": trip_sigma(signoff), "study": trip_sigma(samples[len(signoff):]), "all": trip_sigma(samples)}
+    return misses, samples, sigmas, Path(folder)

@@ -68,6 +68,12 @@ The table below gives the trip and release under the kit models. The prediction 
 
 The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.37 (the paper's design gave 2.82), and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at any CI corner, and bench loop finds none at tt and ss and one at 197.34 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
 
+### Mismatch
+
+`errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). res_generic_nd__hv (R2) shows no spread under either set, while res_xhigh_po does (0.75 % for the 0.35 um width at 35 um under the kit set).
+
+`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.17 C (4.81 C with the law at 27 C). R1 carries 55.4 % of the variance and M3 41.8 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
+
 ## 5. Sizing
 
 `errtrip size` picks the start-up, R1's width, R2's width and length, the W/L of M1 to M4 and the output leg. With no argument it aims the trip at tt at the middle of the kit_trip_tt band, and it reads every limit from signoff/relay.limits.toml. Its objective is the spread of the predicted trip over the CI corners and the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V). The search runs in three stages, all on the model.
@@ -102,6 +108,8 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 | Trip at sf and fs against tt, typical passives, 3.3 V | +50.0 C and -42.0 C | +38 C and -31 C |
 
 Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at only 5 of the 75 points, because it reads about 1.1 C above the bench at tt, and it overstates the sf points by up to 12.67 C.
+
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 58 s on five ngspice threads). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.17 C, 15.3 % low and inside the 25 % asked. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
 
 ## 7. Planted faults
 
@@ -163,9 +171,9 @@ The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer |
-| data/fit/ | committed fits under both libraries, written by `errtrip fit` |
+| data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
@@ -174,5 +182,5 @@ The folders below hold the flow from sizing to views.
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
+| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
 | tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
