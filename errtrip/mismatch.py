@@ -358,18 +358,22 @@ def fit_law(table, library, kind, own_fit):
 # Resistors
 # ----------------------------------------------------------------------------
 
+def printed_run(folders, name, count):
+    """The count printed values of one finished run; a missing run or log is an error."""
+    if name not in folders:
+        raise MismatchError(f"no run {name}")
+    path = Path(folders[name]) / "run.log"
+    if not path.is_file():
+        raise MismatchError(f"{path}: no log")
+    return read_printed(path.read_text(), count, path)
+
+
 def resistor_spread(folders, library, seeds=RESISTOR_SEEDS):
     """Relative sigma in % of each resistor over both instances of every seed."""
     count = len(RESISTORS) * 2
     samples = []
     for seed in seeds:
-        name = f"resistors_{library}_seed{seed}"
-        if name not in folders:
-            raise MismatchError(f"no run {name}")
-        path = Path(folders[name]) / "run.log"
-        if not path.is_file():
-            raise MismatchError(f"{path}: no log")
-        samples.append(read_printed(path.read_text(), count, path))
+        samples.append(printed_run(folders, f"resistors_{library}_seed{seed}", count))
     samples = np.array(samples)
     out = {}
     for number, (model, w, l) in enumerate(RESISTORS):
@@ -403,13 +407,7 @@ def check_figures(folders, data, seeds=CHECK_SEEDS, libraries=LIBRARIES):
     for library in libraries:
         samples = []
         for seed in seeds:
-            name = f"check_{library}_seed{seed}"
-            if name not in folders:
-                raise MismatchError(f"no run {name}")
-            path = Path(folders[name]) / "run.log"
-            if not path.is_file():
-                raise MismatchError(f"{path}: no log")
-            samples.append(read_printed(path.read_text(), len(CHECK_POINTS), path))
+            samples.append(printed_run(folders, f"check_{library}_seed{seed}", len(CHECK_POINTS)))
         spread = 100 * relative_spread(np.array(samples))
         for number, (kind, w, l, drive) in enumerate(CHECK_POINTS):
             vgs = threshold(kind, w, l) + drive
