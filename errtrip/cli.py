@@ -6,14 +6,27 @@ import argparse
 import sys
 import time
 
-from . import attempts, bench, draw, figures, fit, kit, model, netlist, picture, predict, resistors, size, sizing, tech, verify, verilog
-from .tech import gds
-from . import datasheet, signoff_run
-from . import mismatch
+from . import attempts, bench, datasheet, figures, fit, kit, mismatch, model, netlist, predict, resistors, signoff_run, size, sizing
+from . import verify, verilog
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
 PREDICTION = "data/predict/relay.json"
+
+
+def layout(arguments):
+    """The draw and picture commands, the only ones that import laygo2."""
+    from . import draw, picture, tech
+    from .tech import gds
+    try:
+        if arguments.command == "draw":
+            print(draw.write(arguments.sizing, arguments.out or draw.GDS, arguments.kit))
+        else:
+            print(picture.draw(arguments.gds or picture.GDS, arguments.out or picture.PNG, arguments.kit))
+    except (draw.DrawError, tech.TechError, gds.WriteError, picture.PictureError, sizing.SizingError, OSError) as error:
+        print(f"errtrip: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):
@@ -24,14 +37,14 @@ def main(argv=None):
     write.add_argument("--sizing", default=SIZING)
     write.add_argument("--out", default=CELL)
 
-    layout = commands.add_parser("draw", help="draw the relay layout on laygo2 grids and write its GDS")
-    layout.add_argument("--sizing", default=SIZING)
-    layout.add_argument("--out", default=draw.GDS)
-    layout.add_argument("--kit", default="sky130A")
+    drawing = commands.add_parser("draw", help="draw the relay layout on laygo2 grids and write its GDS")
+    drawing.add_argument("--sizing", default=SIZING)
+    drawing.add_argument("--out", help="GDS to write (default: build/relay/relay.gds)")
+    drawing.add_argument("--kit", default="sky130A")
 
     image = commands.add_parser("picture", help="render a built layout to PNG")
-    image.add_argument("--gds", default=picture.GDS)
-    image.add_argument("--out", default=picture.PNG)
+    image.add_argument("--gds", help="built layout (default: build/relay/relay.gds)")
+    image.add_argument("--out", help="PNG to write (default: doc/relay_layout.png)")
     image.add_argument("--kit", default="sky130A")
 
     figure = commands.add_parser("figures", help="print the trip figures of a finished sweep")
@@ -108,13 +121,11 @@ def main(argv=None):
     views.add_argument("--lef", default=verilog.LEF)
 
     arguments = parser.parse_args(argv)
+    if arguments.command in ("draw", "picture"):
+        return layout(arguments)
     try:
         if arguments.command == "netlist":
             print(netlist.write(arguments.sizing, arguments.out))
-        elif arguments.command == "draw":
-            print(draw.write(arguments.sizing, arguments.out, arguments.kit))
-        elif arguments.command == "picture":
-            print(picture.draw(arguments.gds, arguments.out, arguments.kit))
         elif arguments.command == "fit":
             libraries = ("kit", "combined") if arguments.library == "both" else (arguments.library,)
             fit.run(libraries, arguments.folder, arguments.out, arguments.workers, arguments.report, kit_name=arguments.kit)
@@ -172,8 +183,7 @@ def main(argv=None):
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, draw.DrawError, tech.TechError,
-            gds.WriteError, picture.PictureError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
+            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

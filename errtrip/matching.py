@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .tech import primitives
+from . import primitives
 
 # one placement step, in um
 STEP = primitives.PITCH / 1000

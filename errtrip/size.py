@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, draw, figures, fit, kit, laws, model, netlist, pool, sizing
+from . import bench, figures, fit, floorplan, kit, laws, model, netlist, pool, sizing
 
 LIMITS = "signoff/relay.limits.toml"
 FITS = "data/fit"
@@ -238,8 +238,8 @@ def candidates(data, r1_widths=R1_WIDTHS, r2_widths=R2_WIDTHS, m1_shapes=M1_SHAP
         devices["M4"].update({"w": m3[0], "l": M4_LENGTH, "copies": copies})
         devices["M5"]["w"] = round(max(0.5, min(5.5, m3[0] * copies * M5_RATIO)), 2)
         try:
-            draw.groups(sizing.check({"devices": devices}))
-        except draw.DrawError:
+            floorplan.groups(sizing.check({"devices": devices}))
+        except floorplan.DrawError:
             continue
         found.append(devices)
     return found

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from errtrip import draw, fit, matching, picture, size, sizing, tech
+from errtrip import draw, fit, floorplan, matching, picture, size, sizing, tech
 from errtrip.draw import DrawError
 from errtrip.matching import MatchError, Transistor
 from errtrip.tech import gds
@@ -77,7 +77,7 @@ def test_every_transistor_of_the_sizing_is_drawn_once_a_copy(built, sizes):
     active = [item for group in matching.ringed(transistors, rings) for item in group
               if not item.on(matching.rail(group))]
     expected = sum(sizes[name]["copies"] for name in sizing.DEVICES
-                   if sizing.DEVICES[name] in draw.KINDS and name in sizes)
+                   if sizing.DEVICES[name] in floorplan.KINDS and name in sizes)
     assert len(active) == expected
 
 
@@ -93,7 +93,7 @@ def test_ports_are_labelled_on_metal(built):
 
 def test_mirror_out_of_order_is_caught_from_the_built_layout(tmp_path, sizes, monkeypatch):
     # units in sizing order, not as a palindrome
-    monkeypatch.setattr(draw, "palindrome", lambda devices: [item for units in devices.values() for item in units])
+    monkeypatch.setattr(floorplan, "palindrome", lambda devices: [item for units in devices.values() for item in units])
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({"devices": sizes}))
     with pytest.raises(DrawError, match="centroids lie"):
@@ -102,13 +102,13 @@ def test_mirror_out_of_order_is_caught_from_the_built_layout(tmp_path, sizes, mo
 
 
 def test_group_without_dummies_is_caught_from_the_built_layout(tmp_path, sizes, monkeypatch):
-    monkeypatch.setattr(draw, "dummy", lambda item, rail, short=False: None)
-    original = draw.Group
+    monkeypatch.setattr(floorplan, "dummy", lambda item, rail, short=False: None)
+    original = floorplan.Group
 
     def bare(name, kind, bulk, units, matched=False):
         return original(name, kind, bulk, [item for item in units if item is not None], matched)
 
-    monkeypatch.setattr(draw, "Group", bare)
+    monkeypatch.setattr(floorplan, "Group", bare)
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({"devices": sizes}))
     with pytest.raises(DrawError, match="lacks a dummy"):
@@ -176,17 +176,17 @@ def test_picture_of_the_built_layout(built, tmp_path):
 
 def test_mirror_of_two_widths_is_refused(sizes):
     with pytest.raises(DrawError, match="M3 and M4 must share one unit width"):
-        draw.groups(changed(sizes, M4={"w": sizes["M3"]["w"] + 0.5}))
+        floorplan.groups(changed(sizes, M4={"w": sizes["M3"]["w"] + 0.5}))
 
 
 def test_two_odd_counts_are_refused(sizes):
     with pytest.raises(DrawError, match="M4 3"):
-        draw.groups(changed(sizes, M3={"copies": 1}, M4={"copies": 3}))
+        floorplan.groups(changed(sizes, M3={"copies": 1}, M4={"copies": 3}))
 
 
 def test_stack_is_refused(sizes):
     with pytest.raises(DrawError, match="M6: a stack"):
-        draw.groups(changed(sizes, M6={"stack": 2}))
+        floorplan.groups(changed(sizes, M6={"stack": 2}))
 
 
 def test_resistor_without_template_is_refused(sizes):
@@ -195,7 +195,7 @@ def test_resistor_without_template_is_refused(sizes):
 
 
 def test_unequal_core_nmos_are_drawn_apart_with_short_dummies(sizes):
-    found = {group.name: group for group in draw.groups(changed(sizes, M1={"w": 3.5}, M2={"w": 20.0}))}
+    found = {group.name: group for group in floorplan.groups(changed(sizes, M1={"w": 3.5}, M2={"w": 20.0}))}
     core = found["core_n"]
     assert not core.matched
     assert [item.device for item in (core.units[0], core.units[-1])] == ["dummy", "dummy"]
@@ -210,9 +210,9 @@ def test_unequal_core_nmos_are_drawn_apart_with_short_dummies(sizes):
     ((4, 3), "AABBBAA"),
 ])
 def test_palindrome_order_is_fixed(counts, order):
-    devices = {name: [draw.Unit(name, "pfet", 2.0, 1.0, "D", "X", "VDD") for _ in range(count)]
+    devices = {name: [floorplan.Unit(name, "pfet", 2.0, 1.0, "D", "X", "VDD") for _ in range(count)]
                for name, count in zip(("A", "B"), counts)}
-    assert "".join(item.device for item in draw.palindrome(devices)) == order
+    assert "".join(item.device for item in floorplan.palindrome(devices)) == order
 
 
 def test_search_drops_core_nmos_without_a_centroid():
@@ -224,9 +224,9 @@ def test_search_drops_core_nmos_without_a_centroid():
 
 @pytest.mark.parametrize("counts", [(1, 14), (14, 1), (2, 12), (3, 4)])
 def test_palindrome_centres_every_device(counts):
-    devices = {name: [draw.Unit(name, "pfet", 2.0, 1.0, "D", "X", "VDD") for _ in range(count)]
+    devices = {name: [floorplan.Unit(name, "pfet", 2.0, 1.0, "D", "X", "VDD") for _ in range(count)]
                for name, count in zip(("M3", "M4"), counts)}
-    order = [item.device for item in draw.palindrome(devices)]
+    order = [item.device for item in floorplan.palindrome(devices)]
     assert order == order[::-1]
     for name, count in zip(("M3", "M4"), counts):
         places = [index for index, item in enumerate(order) if item == name]

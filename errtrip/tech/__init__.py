@@ -12,7 +12,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from . import primitives
+from .. import primitives
 
 KITS = ("sky130A",)
 PITCH = primitives.PITCH

@@ -10,7 +10,7 @@ import klayout.db as kdb
 import laygo2.util.transform as transform
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
 
-from . import primitives
+from .. import primitives
 
 # purposes of the labelled pins
 PURPOSES = {"drawing": 0, "pin": 1, "label": 2}
