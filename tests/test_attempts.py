@@ -4,6 +4,7 @@
 
 import copy
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -69,7 +70,7 @@ def test_limits_file_not_text(tmp_path):
 @pytest.mark.parametrize("name", attempts.BAND_ROWS)
 def test_band_row_missing(tmp_path, name):
     text = LIMITS_FILE.read_text()
-    changed = text.replace(f'name    = "{name}"', f'name    = "{name}_old"')
+    changed = re.sub(rf'(name\s*=\s*)"{name}"', rf'\1"{name}_old"', text)
     assert changed != text
     with pytest.raises(AttemptError, match=f"no row {name}"):
         attempts.read_band(limits_copy(tmp_path, changed))
@@ -78,8 +79,8 @@ def test_band_row_missing(tmp_path, name):
 @pytest.mark.parametrize("name", attempts.BAND_ROWS)
 def test_band_row_without_max(tmp_path, name):
     text = LIMITS_FILE.read_text()
-    row = text.index(f'name    = "{name}"')
-    changed = text[:row] + text[row:].replace("max     = 125\n", "", 1)
+    row = re.search(rf'name\s*=\s*"{name}"', text).start()
+    changed = text[:row] + re.sub(r"max\s*=\s*125\n", "", text[row:], count=1)
     assert changed != text
     with pytest.raises(AttemptError, match=f"no row {name}"):
         attempts.read_band(limits_copy(tmp_path, changed))

@@ -2,8 +2,6 @@
 # test_crossings.py : crossing grid and runs that cannot start
 # ----------------------------------------------------------------------------
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,8 +10,6 @@ from errtrip import size, verify
 from errtrip.verify import VerifyError
 
 ROOT = Path(__file__).parents[1]
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice").is_file()
 
 
 def test_grid_covers_every_corner_file_and_supply():
@@ -37,7 +33,7 @@ def test_missing_netlist_stops_the_study(tmp_path):
         verify.simulate(tmp_path / "absent.spice", tmp_path / "run")
 
 
-@pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("run, read, point", [
     (verify.run_trip, lambda place, point: verify.read_trip(place, point[3]), ("tt", "typ", "typ", 3.3)),
     (verify.run_startup, lambda place, point: verify.read_startup(place), ("tt", "typ", "typ", 3.6, -40.0)),

@@ -2,20 +2,18 @@
 # test_faults.py : planted sizing faults and their trip
 # ----------------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+from tools import require
 
 from errtrip import draw, fit, model, size, sizing
 
 ROOT = Path(__file__).parents[1]
 SIZING = "data/size/relay.json"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice").is_file()
 
 SIGNOFF = tomllib.loads((ROOT / "signoff/relay.toml").read_text())
 SPEC = tomllib.loads((ROOT / "signoff/relay.limits.toml").read_text())
@@ -33,6 +31,7 @@ def data():
 
 def patched(folder, name):
     """A copy of the project's sizing under folder with the fault's patch applied; patch's output."""
+    require("patch")
     target = Path(folder) / SIZING
     target.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / SIZING, target)
@@ -106,7 +105,7 @@ def test_fault_moves_model_trip_out_of_band(tmp_path, data, name, side):
 # Bench trip on the patched schematic
 # ----------------------------------------------------------------------------
 
-@pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("name, side", FAULTS.items())
 def test_fault_moves_bench_trip_out_of_band(tmp_path, monkeypatch, name, side):
     target, _ = patched(tmp_path / "copy", name)

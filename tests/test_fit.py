@@ -18,11 +18,7 @@ ROOT = Path(__file__).parents[1]
 COMMITTED = ROOT / "data/fit/kit.json"
 SIZING = ROOT / "data/size/relay.json"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
-LIBRARY = Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice")
 CARD_FILES = Path(PDK_ROOT, "sky130A/libs.ref/sky130_fd_pr/spice")
-
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not LIBRARY.is_file(),
-                               reason="needs ngspice and the sky130A kit")
 
 
 def committed():
@@ -141,7 +137,7 @@ def card_value(block, name):
     return float(found.group(1))
 
 
-@pytest.mark.skipif(not CARD_FILES.is_dir(), reason="needs the sky130A kit")
+@pytest.mark.needs("cards")
 @pytest.mark.parametrize("kind, length", sorted(CARDS))
 def test_card_table_matches_kit_files(kind, length):
     card = CARDS[(kind, length)]
@@ -215,7 +211,7 @@ def test_fresh_points_are_off_the_fit_grid():
         assert not np.isclose(point["vds"] / fit.VD_STEP, round(point["vds"] / fit.VD_STEP)), name
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("name", list(fresh_cases()))
 def test_law_against_fresh_point(fresh_currents, name):
     point = POINTS[name]
@@ -260,7 +256,7 @@ def coefficient_misses(found, kept):
     return misses
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_rerun_matches_committed_law(rerun):
     _, found = rerun
     kept = committed()["transistors"]["nfet"]["tt"][fit.key(RERUN_LENGTH)]
@@ -272,7 +268,7 @@ def test_rerun_matches_committed_law(rerun):
 
 # The switch window holds no weak inversion, so m, n, k_n and the body terms
 # are nearly flat there. The switch law is therefore also compared by its currents.
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_rerun_matches_committed_switch_coefficients(rerun):
     _, found = rerun
     kept = committed()["transistors"]["nfet"]["tt"][fit.key(RERUN_LENGTH)]
@@ -281,7 +277,7 @@ def test_rerun_matches_committed_switch_coefficients(rerun):
         assert not misses, f"W {width}: {', '.join(misses)}"
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_rerun_matches_committed_switch_currents(rerun):
     folders, found = rerun
     kept = committed()["transistors"]["nfet"]["tt"][fit.key(RERUN_LENGTH)]

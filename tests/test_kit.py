@@ -111,6 +111,7 @@ def test_deck_without_title(tmp_path):
         bench.body(deck)
 
 
+@pytest.mark.needs("ngspice")
 def test_failed_simulation_raises(tmp_path):
     text = "* broken\nXA 1 0 nokit_device\n.op\n.end\n"
     with pytest.raises(bench.BenchError, match="ngspice failed"):

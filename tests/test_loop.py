@@ -4,7 +4,6 @@
 
 import json
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -400,7 +399,7 @@ def test_deck_needs_its_sweep_line(tmp_path, header):
         loop.compute(header.read_text(), SCHEMATIC, deck, tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.is_file(), reason="needs ngspice and the sky130A kit")
+@pytest.mark.needs("ngspice", "combined")
 def test_fold_agrees_with_the_trip_bench(tmp_path, header):
     # Both benches run at once, one core each.
     with ThreadPoolExecutor(2) as pool:

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -254,7 +253,7 @@ def test_check_without_a_fit_fails(tmp_path):
     assert cli.main(["mismatch", "check", "--fits", str(tmp_path / "none.json"), "--folder", str(tmp_path)]) == 1
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.needs("ngspice")
 def test_wrong_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert cli.main(["mismatch", "fit", "--folder", str(tmp_path / "runs"), "--fits", str(tmp_path / "out.json"),

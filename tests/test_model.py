@@ -4,8 +4,6 @@
 
 import copy
 import json
-import os
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +12,6 @@ import pytest
 from errtrip import bench, figures, fit, kit, loop, model, pool, predict, sizing
 
 ROOT = Path(__file__).parents[1]
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice").is_file()
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
 
 SIZES = sizing.load(ROOT / "data/size/relay.json")
 FIRST_SLICE = ROOT / "tests/cases/first_slice"
@@ -125,7 +120,7 @@ SWEEP_END_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the model h
                                                        "on the committed sizing at tt")
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 @pytest.mark.parametrize("state, temp", [("cool", 27.0), ("cool", 80.0), ("tripped", 150.0),
                                          pytest.param("tripped", 199.9, marks=SWEEP_END_MISS)])
 def test_nodes_against_trip_bench_at_tt(benches, state, temp):
@@ -145,39 +140,39 @@ RELEASE_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the first sli
                                                      "5.6 C late (134.1 C against 128.55 C on the schematic)")
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 @pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff"])
 def test_trip_against_trip_bench(benches, predictions, name):
     assert predictions[name]["fold_c"] == pytest.approx(benches[name]["figures"]["trip_c"], abs=TRIP_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 @pytest.mark.parametrize("name", ["kit_tt", "kit_ss", "kit_ff"])
 def test_release_against_trip_bench(benches, predictions, name):
     assert predictions[name]["release_c"] == pytest.approx(benches[name]["figures"]["fall_c"], abs=TRIP_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 def test_combined_trip_beyond_sweep_in_both(benches, predictions):
     """Under the combined library R1 is flat, and the sizing's trip at tt lies above the sweep."""
     assert predictions["combined_tt"]["fold_c"] is None
     assert "trip_c" not in benches["combined_tt"]["figures"]
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 def test_first_slice_combined_trip_against_trip_bench(benches, predictions):
     assert predictions["first_combined_tt"]["fold_c"] == pytest.approx(benches["first_combined_tt"]["figures"]["trip_c"],
                                                                       abs=TRIP_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 @RELEASE_MISS
 def test_first_slice_combined_release_against_trip_bench(benches, predictions):
     assert predictions["first_combined_tt"]["release_c"] == pytest.approx(benches["first_combined_tt"]["figures"]["fall_c"],
                                                                          abs=TRIP_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 def test_hysteresis_against_trip_bench(benches, predictions):
     assert predictions["kit_tt"]["hysteresis_c"] == pytest.approx(benches["kit_tt"]["figures"]["hysteresis_c"], abs=TRIP_TOLERANCE)
 
@@ -201,7 +196,7 @@ def test_first_slice_no_release_without_stack(predictions):
     assert predictions["kit_tt_without_stack"]["release_c"] is None
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 def test_bench_without_stack_against_model(benches, predictions):
     simulated, found = benches["kit_tt_without_stack"]["figures"], predictions["kit_tt_without_stack"]
     assert found["fold_c"] == pytest.approx(simulated["trip_c"], abs=TRIP_TOLERANCE)
@@ -212,7 +207,7 @@ def test_bench_without_stack_against_model(benches, predictions):
 # Equation 9 against the loop bench
 # ----------------------------------------------------------------------------
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 def test_middle_gain_against_equation_9(tmp_path):
     header = "\n".join(kit.models("kit", "tt")) + "\n.option seed=1\n.temp 27\n.param vdd=3.3\n"
     cut, _ = loop.cut((ROOT / "cells/relay.spice").read_text())
@@ -359,7 +354,7 @@ def extremes(tmp_path_factory):
                                   EXTREMES[name][3]) for name, place in places.items()}
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit", "combined")
 @EXTREME_MISS
 @pytest.mark.parametrize("name", list(EXTREMES))
 def test_crossing_extreme_against_trip_bench(extremes, name):

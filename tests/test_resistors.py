@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -17,11 +16,6 @@ ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests/cases"
 COMMITTED = ROOT / "data/fit/kit.json"
 REFERENCE = CASES / "resistor_fit_kit.json"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-LIBRARY = Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice")
-
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or not LIBRARY.is_file(),
-                               reason="needs ngspice and the sky130A kit")
 
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 HIGH = "sky130_fd_pr__res_high_po"
@@ -111,7 +105,7 @@ def kit_fit(tmp_path_factory):
     return resistors.fit("kit", folders)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("model, width, length", sorted(CARDS))
 def test_value_at_27_against_card(kit_fit, model, width, length):
     fitted = resistors.resistance(kit_fit[model][width]["typ"], length, 27)
@@ -137,7 +131,7 @@ def fresh_point(model, width, length, temp, folder):
     return V / float(found[0])
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("model, width, length", SEGMENTS)
 def test_law_at_90_against_fresh_point(kit_fit, model, width, length, tmp_path):
     assert length not in resistors.lengths(width)
@@ -161,7 +155,7 @@ def committed_entry(model, width, passive):
         pytest.fail(f"{source} holds no fit for {model} {width} {passive}")
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_rerun_matches_committed_fit(tmp_path):
     model, width, passive = ND_HV, "1", "hh"
     work = resistors.jobs("kit", models=[model], widths=[width], passives=[passive])
@@ -180,12 +174,12 @@ def test_rerun_matches_committed_fit(tmp_path):
 # Decks and reports
 # ----------------------------------------------------------------------------
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_decks_repeat_exactly():
     assert resistors.jobs("combined", passives=["hl"]) == resistors.jobs("combined", passives=["hl"])
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_deck_filters_and_bodies():
     [(name, text)] = resistors.jobs("kit", models=["sky130_fd_pr__res_iso_pw", "sky130_fd_pr__res_generic_po"],
                                     widths=["1", "2.65"], passives=["lh"])

@@ -73,6 +73,7 @@ def test_values_without_header(tmp_path):
         signoff_run.load(folder)
 
 
+@pytest.mark.needs("git")
 def test_describe_names_command_commit_and_hashes(tmp_path):
     run = signoff_run.load(run_folder(tmp_path))
     commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", signoff_run.SIZING], cwd=ROOT,

@@ -4,7 +4,6 @@
 
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -15,8 +14,7 @@ ROOT = Path(__file__).parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 COMBINED = Path(PDK_ROOT, "sky130A/libs.tech/combined/sky130.lib.spice")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.is_file(),
-                                 reason="needs ngspice and the sky130A kit")
+pytestmark = pytest.mark.needs("ngspice", "kit", "combined")
 
 
 @pytest.fixture

@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -15,9 +13,6 @@ from errtrip import bench, figures, fit, kit, model, netlist, sizing
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases/startup"
 SIZING = ROOT / "data/size/relay.json"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice").is_file()
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
 
 VDD = 3.3
 STEP = 0.1
@@ -169,7 +164,7 @@ def states(relay, middle, sweeps):
 # Both states against the bench
 # ----------------------------------------------------------------------------
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 def test_bench_is_bistable_at_the_middle(sweeps, states, middle):
     trip = sweeps["trip"]
     assert "trip_c" in trip and "fall_c" in trip, f"bench trip has no band: {trip}"
@@ -177,25 +172,25 @@ def test_bench_is_bistable_at_the_middle(sweeps, states, middle):
     assert states["tripped"]["bench"]["s"] - states["cool"]["bench"]["s"] > figures.JUMP_S
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("state", ["cool", "tripped"])
 def test_gate_against_bench(states, state):
     assert states[state]["model"]["g"] == pytest.approx(states[state]["bench"]["g"], abs=GATE_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("state", ["cool", "tripped"])
 def test_pullup_against_bench(states, state):
     assert states[state]["model"]["pullup"] == pytest.approx(states[state]["bench"]["pullup"], rel=PULLUP_TOLERANCE)
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("state", ["cool", "tripped"])
 def test_bench_pullup_flows(states, state):
     assert 0 < states[state]["bench"]["pullup"] < PULLUP_CEILING
 
 
-@needs_kit
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("state", ["cool", "tripped"])
 def test_residual_within_budget(committed, states, state):
     limit = RESIDUAL_SHARE * committed[1]

@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -104,8 +102,6 @@ def test_gate_voltages_follow_the_netlist(sizes, data):
 # The law away from its own temperature
 # ----------------------------------------------------------------------------
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice").is_file()
 COUNT = 100
 
 
@@ -126,7 +122,7 @@ def unit_spread(folder, temp, vsg, count=COUNT):
 
 
 # M3's gate voltage at the cool point below the trip, and the trip, of the committed sizing (doc/reports/predict.txt)
-@pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
+@pytest.mark.needs("ngspice", "kit")
 @pytest.mark.parametrize("temp", [27.0, 116.0])
 def test_unit_law_against_a_fresh_monte_carlo(tmp_path, temp):
     law = mismatch.load(ROOT / "data/fit/mismatch.json")

@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from tools import require
 
 from errtrip import bench, verify, verilog
 
@@ -19,12 +20,6 @@ FAULTS = ROOT / "tests/faults"
 TESTBENCH = ROOT / "verilog/tb_relay.v"
 STEPS = CASES / "tb_steps.v"
 RUN = Path(os.environ.get("ERRTRIP_RUN", ROOT / "build/signoff/relay"))
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-
-HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is not None
-HAVE_KIT = shutil.which("ngspice") is not None and Path(PDK_ROOT, "sky130A/libs.tech/ngspice/sky130.lib.spice").is_file()
-needs_icarus = pytest.mark.skipif(not HAVE_ICARUS, reason="needs iverilog and vvp")
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="needs ngspice and the sky130A kit")
 
 # trip and release of the fixture run, in C
 LEVELS = {"tt": (114.95, 89.55), "ss": (119.25, 102.45), "ff": (111.35, 79.45)}
@@ -102,6 +97,7 @@ def outputs(model, folder, steps, corner="tt"):
 
 def planted(model, folder, name):
     """A copy of a generated relay.v with a planted bug applied; the copy and patch's output."""
+    require("patch")
     target = Path(folder) / "verilog/relay.v"
     target.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(model, target)
@@ -332,7 +328,7 @@ def test_lef_gives_every_pin_a_direction():
 # Model in iverilog
 # ----------------------------------------------------------------------------
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("corner", LEVELS)
 def test_sweep_rises_at_trip_and_falls_at_release(model, tmp_path, corner):
     edges = verilog.read_sweep(sweep(model, tmp_path, corner))
@@ -340,14 +336,14 @@ def test_sweep_rises_at_trip_and_falls_at_release(model, tmp_path, corner):
     assert edges == {"out_cold": "0", "rose_c": trip, "out_hot": "1", "fell_c": release}
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 def test_committed_model_sweeps(tmp_path):
     edges = verilog.read_sweep(sweep(ROOT / "verilog/relay.v", tmp_path))
     assert edges["out_cold"] == "0" and edges["out_hot"] == "1"
     assert edges["rose_c"] > edges["fell_c"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("temp", [27.0, 100.0, 150.0])
 def test_out_is_x_without_power(model, tmp_path, temp):
     steps = [(1, 0, temp), (0, 0, temp), (1, 0, temp), (1, 1, temp), (1, 0, temp), ("x", 0, temp),
@@ -357,20 +353,20 @@ def test_out_is_x_without_power(model, tmp_path, temp):
     assert found == [powered, "x", powered, "x", powered, "x", powered, "x", "x"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 def test_temperature_moves_while_unpowered_leave_x(model, tmp_path):
     found = outputs(model, tmp_path, [(0, 0, 27.0), (0, 0, 150.0), (0, 0, 27.0), (1, 0, 27.0)])
     assert found == ["x", "x", "x", "0"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 def test_powerup_inside_the_band_is_x_until_it_leaves(model, tmp_path):
     steps = [(1, 0, 100.0), (1, 0, 110.0), (1, 0, 114.94), (1, 0, 114.95), (1, 0, 100.0),
              (0, 0, 100.0), (1, 0, 100.0), (1, 0, 89.56), (1, 0, 89.55), (1, 0, 100.0)]
     assert outputs(model, tmp_path, steps) == ["x", "x", "x", "1", "1", "x", "x", "x", "0", "0"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("corner", LEVELS)
 def test_powerup_outside_the_band(model, tmp_path, corner):
     trip, release = LEVELS[corner]
@@ -379,7 +375,7 @@ def test_powerup_outside_the_band(model, tmp_path, corner):
     assert outputs(model, tmp_path, steps, corner) == ["0", "x", "0", "x", "1", "x", "1", "x", "x", "x", "x"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("corner", LEVELS)
 def test_levels_just_inside_and_past(model, tmp_path, corner):
     trip, release = LEVELS[corner]
@@ -388,13 +384,13 @@ def test_levels_just_inside_and_past(model, tmp_path, corner):
     assert outputs(model, tmp_path, steps, corner) == ["0", "0", "1", "1", "0", "0", "1", "0"]
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("powerup_c, state", [(-40.0, "0"), (89.55, "0"), (89.6, "x"), (114.9, "x"), (114.95, "1")])
 def test_testbench_powerup_state(model, tmp_path, powerup_c, state):
     assert f"powerup_out = {state}\n" in sweep(model, tmp_path, powerup_c=powerup_c)
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 def test_unknown_corner_stops_the_simulation(model, tmp_path):
     done = simulate(model, TESTBENCH, tmp_path, {"CORNER": '"sf"'})
     assert done.returncode != 0
@@ -496,7 +492,7 @@ def test_patch_applies_cleanly_to_a_copy(model, tmp_path, name):
     assert target.read_text() != model.read_text()
 
 
-@needs_icarus
+@pytest.mark.needs("iverilog", "vvp")
 @pytest.mark.parametrize("name", PLANTED)
 def test_planted_bug_fails_against_the_fixture_levels(model, tmp_path, name):
     target, _ = planted(model, tmp_path / "copy", name)
@@ -567,16 +563,14 @@ def test_committed_views_match_the_run(signed):
 
 
 @pytest.mark.after_signoff
-@needs_icarus
-@needs_kit
+@pytest.mark.needs("iverilog", "vvp", "ngspice", "kit")
 def test_sweep_matches_bench_trip(signed, bench_trip, tmp_path):
     edges = verilog.read_sweep(sweep(signed[0], tmp_path))
     assert verilog.compare(edges, bench_trip, STEP) == []
 
 
 @pytest.mark.after_signoff
-@needs_icarus
-@needs_kit
+@pytest.mark.needs("iverilog", "vvp", "ngspice", "kit")
 @pytest.mark.parametrize("name", PLANTED)
 def test_planted_bug_fails_against_bench_trip(signed, bench_trip, tmp_path, name):
     target, _ = planted(signed[0], tmp_path / "copy", name)
@@ -585,8 +579,7 @@ def test_planted_bug_fails_against_bench_trip(signed, bench_trip, tmp_path, name
 
 
 @pytest.mark.after_signoff
-@needs_icarus
-@needs_kit
+@pytest.mark.needs("iverilog", "vvp", "ngspice", "kit")
 @pytest.mark.parametrize("temp", POWERUP)
 def test_powerup_matches_the_transient(signed, tmp_path, temp):
     output = sweep(signed[0], tmp_path / "sim", powerup_c=temp)
