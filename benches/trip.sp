@@ -13,11 +13,14 @@ XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 * one, so each keeps its own branch through the bistable band. The step is
 * 0.1 C throughout, which keeps the jump between two points. Note that ngspice
 * must run without its hs compatibility mode here, because that mode restarts
-* the operating point at many steps of a temperature sweep.
+* the operating point at many steps of a temperature sweep. The core's inner
+* nodes are written after the five figures' vectors, so that a solution
+* outside the rails is refused by the reader. G is left out, because the
+* first slice and other earlier sizings have no node G.
 .control
 dc temp -40 200 0.1
-wrdata trip_up.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch
+wrdata trip_up.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch v(xdut.x) v(xdut.y) v(xdut.d)
 dc temp 200 -40 -0.1
-wrdata trip_down.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch
+wrdata trip_down.txt v(xdut.s) v(out) v(load) vsup#branch vload#branch v(xdut.x) v(xdut.y) v(xdut.d)
 .endc
 .end

@@ -8,7 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-COLUMNS = ("s", "out", "load", "supply", "load_supply")
+# vectors of bench trip's sweeps, in the order the deck writes them
+COLUMNS = ("s", "out", "load", "supply", "load_supply", "x", "y", "d")
+
+# node voltages of a sweep; the two supply branches are currents
+NODES = ("s", "out", "load", "x", "y", "d")
 
 # rated die range in C
 RATED = (-40.0, 150.0)
@@ -16,12 +20,20 @@ RATED = (-40.0, 150.0)
 # smallest single-step rise of S that counts as the core's jump, in V
 JUMP_S = 0.1
 
-# how far a node may lie outside the rails before the point is not a solution, in V
-RAIL_MARGIN = 0.5
+# how far a node may lie outside the rails before the point is a failed run, in V
+RAIL_MARGIN = 0.3
 
 
 class FigureError(ValueError):
     pass
+
+
+class RailError(FigureError):
+    """A sweep point with a node outside the rails, which is no solution of the circuit."""
+
+    def __init__(self, sweep, temp, node, value):
+        super().__init__(f"{sweep} sweep at {temp:g} C: node {node} at {value:.4g} V lies outside the rails")
+        self.sweep, self.temp, self.node, self.value = sweep, temp, node, value
 
 
 @dataclass
@@ -32,6 +44,9 @@ class Sweep:
     load: list
     supply: list
     load_supply: list
+    x: list
+    y: list
+    d: list
 
 
 def rows(path, count, scale="temperature", error=FigureError):
@@ -68,6 +83,15 @@ def read(path):
     return Sweep(list(columns[0]), *(list(columns[2 * k + 1]) for k in range(len(COLUMNS))))
 
 
+def check_rails(name, sweep, vdd):
+    """Refuse the first point, in sweep order, where a node lies outside the rails."""
+    for k, temp in enumerate(sweep.temp):
+        for node in NODES:
+            values = getattr(sweep, node)
+            if not -RAIL_MARGIN <= values[k] <= vdd + RAIL_MARGIN:
+                raise RailError(name, temp, node, values[k])
+
+
 def jump(temp, s, rising):
     """Index of the point just before the core's jump, or None when S never jumps."""
     steps = [(s[k + 1] - s[k]) * (1 if rising else -1) for k in range(len(s) - 1)]
@@ -94,11 +118,9 @@ def compute(up, down, vdd):
         raise FigureError(f"supply {vdd} V is not positive")
 
     # ngspice can accept a restarted operating point that is no solution
-    for name, sweep in (("up", up), ("down", down)):
-        for values in (sweep.s, sweep.out, sweep.load):
-            for k, value in enumerate(values):
-                if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
-                    raise FigureError(f"{name} sweep at {sweep.temp[k]:g} C: a node at {value:.4g} V lies outside the rails")
+    check_rails("up", up, vdd)
+    check_rails("down", down, vdd)
+
     rise, fall = jump(up.temp, up.s, True), jump(down.temp, down.s, False)
     figures = {}
 

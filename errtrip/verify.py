@@ -22,6 +22,7 @@ SIZING = "data/size/relay.json"
 PREDICTION = "data/predict/relay.json"
 TRIP_DECK = "benches/trip.sp"
 STARTUP_DECK = "benches/startup.sp"
+RAILS_DECK = "benches/rails.sp"
 MISMATCH_REPORT = "doc/reports/mismatch.txt"
 
 # pending rows that each study owns
@@ -42,6 +43,9 @@ TRIP_ROWS = {
 }
 STARTUP_ROWS = {"startup_fast": "vs_fast_v", "startup_slow": "vs_slow_v"}
 SPREAD_GOAL = "kit_trip_spread"
+
+# nodes that the rails deck prints once the supply has settled, by the value it prints
+RAILS_NODES = {"x": "x_end_v", "s": "s_end_v", "out": "out_end_v"}
 
 # gap between the model's trip and the bench's that the report counts as close, in C
 MODEL_CLOSE = 1.0
@@ -130,13 +134,18 @@ def run_startup(point, cell, folder):
     run_point(STARTUP_DECK, startup_name(point), header(*point), cell, Path(folder) / "startup" / startup_name(point))
 
 
+def run_rails(point, temp, cell, folder):
+    run_point(RAILS_DECK, f"{trip_name(point)}, {temp:g} C", header(*point, temp), cell,
+              Path(folder) / "rails" / trip_name(point))
+
+
 def simulate(cell, folder, workers=4):
     """Every trip and start-up point of the grid, one ngspice thread a run."""
     cell = Path(cell).resolve()
     if not cell.is_file():
         raise VerifyError(f"{cell}: no netlist; run signoff first, which extracts it")
     folder = Path(folder).resolve()
-    for group in ("trip", "startup"):
+    for group in ("trip", "startup", "rails"):
         shutil.rmtree(folder / group, ignore_errors=True)
     bench.kit_behaviour(folder / "spiceinit", hs=False)
     jobs = [(run_trip, point) for point in trip_points()] + [(run_startup, point) for point in startup_points()]
@@ -160,7 +169,7 @@ def run_log(place, deck):
 
 
 def read_trip(place, vdd):
-    """Figures of one trip run folder, or {'error': text}."""
+    """Figures of one trip run folder, or {'error': text}. A sweep outside the rails also gives its first bad point."""
     place = Path(place)
     log, failed = run_log(place, "trip")
     if failed:
@@ -168,17 +177,18 @@ def read_trip(place, vdd):
     try:
         found = figures.compute(figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt"), vdd)
         found["restarts"] = bench.check_restarts(log)
+    except figures.RailError as error:
+        return {"error": str(error),
+                "rails": {"sweep": error.sweep, "temp": error.temp, "node": error.node, "value": error.value}}
     except (figures.FigureError, bench.BenchError) as error:
         return {"error": str(error)}
     return found
 
 
-def read_startup(place):
-    log, failed = run_log(place, "startup")
-    if failed:
-        return failed
+def printed(log, names):
+    """Values that a log prints once each, by name, or {'error': text}."""
     found = {}
-    for name in STARTUP_ROWS.values():
+    for name in names:
         values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
         if len(values) != 1:
             return {"error": f"{name} printed {len(values)} times, not once"}
@@ -191,6 +201,47 @@ def read_startup(place):
     return found
 
 
+def read_startup(place):
+    log, failed = run_log(place, "startup")
+    if failed:
+        return failed
+    return printed(log, STARTUP_ROWS.values())
+
+
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.M | re.I)
+
+
+def read_rails(place, vdd, temp):
+    """Settled nodes of one rails run folder and those outside the rails, or {'error': text}."""
+    place = Path(place)
+    log, failed = run_log(place, "rails")
+    if failed:
+        return failed
+
+    # a folder read back must hold the run at this temperature, not an older one
+    try:
+        temps = TEMP_LINE.findall((place / "rails.sp").read_text())
+    except FileNotFoundError:
+        return {"error": "no rails deck in the run folder"}
+    if len(temps) != 1 or not _same_temp(temps[0], temp):
+        return {"error": f"the rails deck is set to {', '.join(temps) or 'no'} C, not {temp:g} C"}
+
+    values = printed(log, RAILS_NODES.values())
+    if "error" in values:
+        return values
+    found = {node: values[name] for node, name in RAILS_NODES.items()}
+    found["outside"] = [node for node, value in found.items()
+                        if not -figures.RAIL_MARGIN <= value <= vdd + figures.RAIL_MARGIN]
+    return found
+
+
+def _same_temp(text, temp):
+    try:
+        return abs(float(text) - temp) < 1e-3
+    except ValueError:
+        return False
+
+
 def collect(folder):
     """Figures of every point of a finished run folder, by name."""
     folder = Path(folder)
@@ -199,6 +250,21 @@ def collect(folder):
     trips = {trip_name(point): read_trip(folder / "trip" / trip_name(point), point[3]) for point in trip_points()}
     starts = {startup_name(point): read_startup(folder / "startup" / startup_name(point)) for point in startup_points()}
     return {"trip": trips, "startup": starts}
+
+
+def check_rails(trips, cell, folder, workers=4, simulate_points=True):
+    """Run the rails deck at every point refused for a node outside the rails, at its first bad point, and read it."""
+    refused = [point for point in trip_points() if "rails" in trips.get(trip_name(point), {})]
+    if simulate_points and refused:
+        cell = Path(cell).resolve()
+        bench.kit_behaviour(Path(folder).resolve() / "spiceinit", hs=False)
+        with ThreadPoolExecutor(max(1, workers)) as threads:
+            list(threads.map(lambda point: run_rails(point, trips[trip_name(point)]["rails"]["temp"], cell, folder),
+                             refused))
+    for point in refused:
+        found = trips[trip_name(point)]
+        found["transient"] = read_rails(Path(folder) / "rails" / trip_name(point), point[3], found["rails"]["temp"])
+    return refused
 
 
 def read_prediction(path, sizing_path):
@@ -288,8 +354,26 @@ def row_misses(found, rows, names):
     return missed
 
 
+def rails_text(found):
+    """The first point of a sweep outside the rails, and where the rails deck settled at its temperature."""
+    rails = found["rails"]
+    text = (f"the {rails['sweep']} sweep settled outside the rails at {rails['temp']:g} C "
+            f"with {rails['node']}={rails['value']:.3f} V")
+    transient = found.get("transient")
+    if transient is None:
+        return text + f"; {RAILS_DECK} was not run"
+    if "error" in transient:
+        return text + f"; {RAILS_DECK} at {rails['temp']:g} C did not run: {transient['error']}"
+    nodes = ", ".join(f"{node}={transient[node]:.3f} V" for node in RAILS_NODES)
+    verdict = (f"outside the rails ({', '.join(transient['outside'])})" if transient["outside"]
+               else "inside the rails")
+    return text + f"; {RAILS_DECK} at {rails['temp']:g} C settled at {nodes}, {verdict}"
+
+
 def trip_misses(found, rows):
     """Why one trip point misses, as a list of text; empty when it passes."""
+    if "rails" in found:
+        return [f"failed run: {rails_text(found)}"]
     if "error" in found:
         return [f"did not run: {found['error']}"]
     missed = []
@@ -400,7 +484,9 @@ def _points(points, misses, width, cells):
     """One line a point, with its verdict, or the reason it did not run."""
     lines = []
     for name, found in points.items():
-        if "error" in found:
+        if "rails" in found:
+            lines.append(f"{name:<{width}}  failed run: {rails_text(found)}")
+        elif "error" in found:
             lines.append(f"{name:<{width}}  did not run: {found['error'][:90]}")
         else:
             lines.append(f"{name:<{width}}{cells(name, found)}  {'miss' if name in misses else 'pass'}")
@@ -420,7 +506,8 @@ def report(results, limits, misses, source, predicted=None):
         f"Netlist  {source['netlist']} (sha256 {source['sha256'][:16]})",
         f"Sizing   {source['sizing']}",
         f"Models   the kit's libs.tech/ngspice library, seed 1",
-        f"Decks    {TRIP_DECK} at every trip point, {STARTUP_DECK} at every start-up point",
+        f"Decks    {TRIP_DECK} at every trip point, {STARTUP_DECK} at every start-up point,",
+        f"         {RAILS_DECK} at every point whose sweep left the rails",
         "",
         "1. Summary",
         "",
@@ -457,7 +544,10 @@ def report(results, limits, misses, source, predicted=None):
 
     lines += ["", "2. Trip points", "",
               "Temperatures in C, currents in uA. A dash is a figure that the sweep did not give. The model column",
-              f"is the trip that errtrip predict gives ({PREDICTION}).", "",
+              f"is the trip that errtrip predict gives ({PREDICTION}). A sweep with a node more than",
+              f"{figures.RAIL_MARGIN:g} V outside the rails is a failed run. Its point is run again with {RAILS_DECK}, a",
+              "supply ramp held at the temperature of the first bad point, and the settled nodes are given beside it.",
+              "",
               f"{'Point':<22}{'trip':>9}{'model':>9}{'release':>9}{'hyst':>8}{'jump V':>8}{'idd low':>9}{'idd high':>9}"
               f"{'cool':>9}{'hot':>9}{'solves':>8}  verdict"]
     lines += _points(trips, misses, 22, lambda name, found: (
@@ -528,6 +618,7 @@ def run(netlist=NETLIST, folder=None, workers=4, limits_path=LIMITS, report_path
     if simulate_points:
         simulate(cell, folder, workers)
     results = collect(folder)
+    check_rails(results["trip"], cell, folder, workers, simulate_points)
     misses = judge(results, limits)
     source = {"netlist": Path(netlist).as_posix(), "sha256": digest, "sizing": sizing_label(devices, sizing_path)}
     Path(folder, "results.json").write_text(json.dumps(results, indent=1) + "\n")

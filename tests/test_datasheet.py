@@ -270,7 +270,7 @@ def test_short_sweep_row_fails(run, tmp_path):
     lines[2] = " ".join(lines[2].split()[:6])
     path.write_text("\n".join(lines) + "\n")
 
-    assert_fails_and_writes_nothing(run, tmp_path / "doc", "6 columns, not 10")
+    assert_fails_and_writes_nothing(run, tmp_path / "doc", "6 columns, not 16")
 
 
 GARBLES = {

@@ -4,6 +4,8 @@
 
 from pathlib import Path
 
+import re
+
 import pytest
 
 from errtrip import figures
@@ -28,7 +30,8 @@ def sweeps(trip=115.0, release=105.0, step=0.5, jump_s=0.5, idd_cool=10e-6, idd_
         out = branch(ts, edge, out_cool, out_hot)
         load = [VDD if value < 1.5 else 0.0 for value in out]
         supply = [-value for value in branch(ts, edge, idd_cool, idd_hot)]
-        return Sweep(list(ts), s, out, load, supply, [-1e-8] * len(ts))
+        x, y, d = branch(ts, edge, 2.2, 1.6), branch(ts, edge, 2.2, 3.1), branch(ts, edge, 2.8, 3.3)
+        return Sweep(list(ts), s, out, load, supply, [-1e-8] * len(ts), x, y, d)
 
     return sweep(temps, trip), sweep(down_temps, release)
 
@@ -169,18 +172,57 @@ def test_out_sagging_before_release_fails_hot_interface():
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("value", [VDD + figures.RAIL_MARGIN + 0.01, -figures.RAIL_MARGIN - 0.01])
-def test_point_outside_rails_fails(value):
+# a node may lie up to 0.3 V outside either rail
+RAILS = {"low": -0.3, "high": VDD + 0.3}
+
+# step past or short of a rail's margin, in V
+NEAR = 1e-3
+
+
+@pytest.mark.parametrize("node", ["s", "out", "x"])
+@pytest.mark.parametrize("rail", sorted(RAILS))
+def test_point_just_outside_rails_fails(node, rail):
     up, down = sweeps()
-    down.s[300] = value
-    with pytest.raises(FigureError, match="outside the rails"):
+    value = RAILS[rail] + (NEAR if rail == "high" else -NEAR)
+    getattr(down, node)[300] = value
+    words = f"down sweep at {down.temp[300]:g} C: node {node} at {value:.4g} V lies outside the rails"
+    with pytest.raises(figures.RailError, match=re.escape(words)) as refused:
         figures.compute(up, down, VDD)
+    assert (refused.value.sweep, refused.value.node) == ("down", node)
+    assert refused.value.temp == down.temp[300] and refused.value.value == value
 
 
-def test_point_just_inside_rails_passes():
+@pytest.mark.parametrize("node", ["out", "x", "d"])
+@pytest.mark.parametrize("rail", sorted(RAILS))
+def test_point_just_inside_rails_passes(node, rail):
     up, down = sweeps()
-    down.out[300] = VDD + figures.RAIL_MARGIN - 0.01
-    figures.compute(up, down, VDD)
+    expected = figures.compute(up, down, VDD)
+    getattr(up, node)[0] = RAILS[rail] + (-NEAR if rail == "high" else NEAR)
+    assert figures.compute(up, down, VDD) == expected
+
+
+def test_sweep_without_the_inner_nodes_fails(tmp_path):
+    # a sweep of the five vectors that the deck wrote before it wrote X, Y and D
+    rows = [" ".join(line.split()[:10]) for line in (CASES / "sweep_good.txt").read_text().splitlines()]
+    (tmp_path / "trip_up.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(FigureError, match="10 columns, not 16"):
+        figures.read(tmp_path / "trip_up.txt")
+
+
+def test_first_bad_point_is_named():
+    up, down = sweeps()
+    down.y[100], down.x[200] = VDD + 1.0, -0.78
+    up.d[400] = -0.5
+    with pytest.raises(figures.RailError) as refused:
+        figures.compute(up, down, VDD)
+    assert (refused.value.sweep, refused.value.temp, refused.value.node) == ("up", up.temp[400], "d")
+
+
+def test_recorded_sweep_outside_rails_gives_no_figure():
+    up, down = figures.read(CASES / "rails/trip_up.txt"), figures.read(CASES / "rails/trip_down.txt")
+    with pytest.raises(figures.RailError, match="down sweep at 130 C: node x at -0.78 V") as refused:
+        figures.compute(up, down, 3.3)
+    assert refused.value.temp == 130.0 and refused.value.value == -0.78
 
 
 def test_missing_file():
@@ -196,6 +238,47 @@ def test_missing_file():
 def test_garbled_files(name, words):
     with pytest.raises(FigureError, match=words):
         figures.read(CASES / name)
+
+
+def test_sweep_reads_every_vector():
+    good = figures.read(CASES / "sweep_good.txt")
+    assert good.s == [1.2, 1.1] and good.x == [2.2, 2.2] and good.d == [2.8, 2.8]
+    new = figures.read(CASES / "rails/trip_up.txt")
+    assert len(new.x) == len(new.y) == len(new.d) == len(new.temp) == 120
+    assert new.x[0] == pytest.approx(2.14138459)
+
+
+def rails_rows(tmp_path, change):
+    lines = (CASES / "rails/trip_up.txt").read_text().splitlines()
+    path = tmp_path / "trip_up.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def drop_last_vector(lines):
+    lines[5] = " ".join(lines[5].split()[:-2])
+    return lines
+
+
+def every_row_short(lines):
+    return [" ".join(line.split()[:-4]) for line in lines]
+
+
+def garble_x(lines):
+    words = lines[5].split()
+    words[11] = "2.1e+0O"
+    lines[5] = " ".join(words)
+    return lines
+
+
+@pytest.mark.parametrize("change, words", [
+    (drop_last_vector, "14 columns, not 16"),
+    (every_row_short, "12 columns, not 16"),
+    (garble_x, "not a row of numbers"),
+])
+def test_garbled_new_layout(tmp_path, change, words):
+    with pytest.raises(FigureError, match=words):
+        figures.read(rails_rows(tmp_path, change))
 
 
 def test_sweeps_in_wrong_direction():

@@ -56,18 +56,18 @@ def results(trips, starts=None):
 # Run folder writers
 # ----------------------------------------------------------------------------
 
-COOL = {"s": 1.0, "out": 0.2, "idd": 10e-6}
-HOT = {"s": 1.5, "idd": 18e-6}
+COOL = {"s": 1.0, "out": 0.2, "idd": 10e-6, "x": 2.2, "y": 2.2, "d": 2.8}
+HOT = {"s": 1.5, "idd": 18e-6, "x": 1.6, "y": 3.1, "d": 3.2}
 TEMPS = list(range(-40, 201))
 
 
 def sweep_text(temps, hot, vdd):
     lines = []
     for temp, tripped in zip(temps, hot):
-        s, out = (HOT["s"], vdd - 0.1) if tripped else (COOL["s"], COOL["out"])
+        state = HOT if tripped else COOL
+        out = vdd - 0.1 if tripped else COOL["out"]
         load = 0.0 if tripped else vdd
-        idd = HOT["idd"] if tripped else COOL["idd"]
-        values = (s, out, load, -idd, -1e-10)
+        values = (state["s"], out, load, -state["idd"], -1e-10, state["x"], state["y"], state["d"])
         lines.append(" ".join(f"{temp: .8e} {value: .8e}" for value in values))
     return "\n".join(lines) + "\n"
 
@@ -100,6 +100,23 @@ def write_startup(folder, point, fast=1.02, slow=1.01):
     (place / "startup.log").write_text(
         f"\n  Measurements for Transient Analysis\n\nvs_fast_v           =  {fast:.6e}\n"
         f"vs_slow_v           =  {slow:.6e}\n\nTotal analysis time (seconds) = 21.006\n")
+    return place
+
+
+def write_rails(folder, point, temp, x=1.6, s=1.6, out=3.2):
+    """A finished run of the rails deck, as ngspice prints its measures."""
+    place = Path(folder) / "rails" / verify.trip_name(point)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "rails.sp").write_text(f"* rails at {verify.trip_name(point)}\n.temp {temp:g}\n.param vdd={point[3]:g}\n.end\n")
+    measures = "".join(f"{name:<20}=  {value:.6e}\n" for name, value in zip(verify.RAILS_NODES.values(), (x, s, out)))
+    (place / "rails.log").write_text(f"\n  Measurements for Transient Analysis\n\n{measures}\n")
+    return place
+
+
+def copy_rails_case(folder, point=POINT):
+    place = Path(folder) / "trip" / verify.trip_name(point)
+    shutil.rmtree(place, ignore_errors=True)
+    shutil.copytree(CASES / "rails", place)
     return place
 
 
@@ -392,6 +409,73 @@ def test_startup_value_just_below_limit(run_folder):
 
 
 # ----------------------------------------------------------------------------
+# Sweeps outside the rails
+# ----------------------------------------------------------------------------
+
+OUTSIDE = "the down sweep settled outside the rails at 130 C with x=-0.780 V"
+
+
+def test_recorded_sweep_outside_rails_is_a_miss(run_folder):
+    copy_rails_case(run_folder)
+    found = verify.collect(run_folder)
+    point = found["trip"][NAME]
+    assert point["rails"] == {"sweep": "down", "temp": 130.0, "node": "x", "value": -0.78}
+    assert "trip_c" not in point and "fall_c" not in point
+    missed = verify.judge(found, LIMITS)
+    assert missed[NAME] == [f"failed run: {OUTSIDE}; {verify.RAILS_DECK} was not run"]
+    assert missed["spread"][0].startswith("at least 0.0 C")
+    assert verify.extremes(found["trip"])[2] == [NAME]
+
+
+@pytest.mark.parametrize("x, verdict", [(1.626, "inside the rails"), (-0.31, "outside the rails (x)")])
+def test_transient_check_is_read_beside_the_miss(run_folder, x, verdict):
+    copy_rails_case(run_folder)
+    write_rails(run_folder, POINT, 130.0, x=x, s=1.582, out=3.207)
+    found = verify.collect(run_folder)
+    assert verify.check_rails(found["trip"], None, run_folder, simulate_points=False) == [POINT]
+    assert found["trip"][NAME]["transient"]["outside"] == ([] if x > 0 else ["x"])
+    assert "trip_c" not in found["trip"][NAME]
+    missed = verify.judge(found, LIMITS)
+    assert missed[NAME] == [f"failed run: {OUTSIDE}; {verify.RAILS_DECK} at 130 C settled at "
+                            f"x={x:.3f} V, s=1.582 V, out=3.207 V, {verdict}"]
+
+
+def garble_rails_log(place):
+    log = place / "rails.log"
+    log.write_text(log.read_text() + "x_end_v             =  1.000000e+00\n")
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda place: (place / "rails.log").unlink(), "no ngspice log"),
+    (lambda place: (place / "rails.sp").write_text(".temp 27\n"), "set to 27 C, not 130 C"),
+    (garble_rails_log, "x_end_v printed 2 times"),
+    (lambda place: (place / "error.txt").write_text("ngspice failed on rails.sp: Timestep too small\n"), "Timestep too small"),
+])
+def test_spoiled_transient_check_did_not_run(run_folder, spoil, words):
+    copy_rails_case(run_folder)
+    spoil(write_rails(run_folder, POINT, 130.0))
+    found = verify.collect(run_folder)
+    verify.check_rails(found["trip"], None, run_folder, simulate_points=False)
+    assert set(found["trip"][NAME]["transient"]) == {"error"}
+    missed = verify.judge(found, LIMITS)[NAME]
+    assert missed[0].startswith(f"failed run: {OUTSIDE}; {verify.RAILS_DECK} at 130 C did not run: ")
+    assert words in missed[0]
+
+
+@pytest.mark.needs("ngspice", "kit")
+def test_transient_check_at_a_normal_point(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "")
+    bench.kit_behaviour(tmp_path / "spiceinit", hs=False)
+    verify.run_rails(POINT, 27.0, ROOT / "cells/relay.spice", tmp_path)
+    found = verify.read_rails(tmp_path / "rails" / NAME, POINT[3], 27.0)
+    assert "error" not in found
+    assert found["outside"] == []
+    for node in verify.RAILS_NODES:
+        assert -0.3 <= found[node] <= POINT[3] + 0.3
+
+
+# ----------------------------------------------------------------------------
 # Pending rows
 # ----------------------------------------------------------------------------
 
@@ -563,6 +647,24 @@ def test_study_writes_report_and_rows(tmp_path, run_folder):
     assert rows[0].startswith("relay:*:laygo2")
     assert [row.split()[0] for row in rows[1:]] == [verify.KEY + "sf-typ-typ-3.3", verify.KEY + "spread"]
     assert "40.0 C, from 110.50 C" in report.read_text()
+
+
+def test_study_reports_sweep_outside_rails(tmp_path, run_folder):
+    netlist = tmp_path / "relay.spice"
+    netlist.write_text(".subckt relay VDD VSS OUT\n.ends relay\n")
+    copy_rails_case(run_folder)
+    write_rails(run_folder, POINT, 130.0)
+    (misses, errors), pending, report = study(tmp_path, run_folder, netlist)
+    assert errors == [NAME]
+    text = f"{OUTSIDE}; {verify.RAILS_DECK} at 130 C settled at x=1.600 V, s=1.600 V, out=3.200 V, inside the rails"
+    assert misses[NAME] == [f"failed run: {text}"]
+    row = next(row for row in pending.read_text().splitlines() if row.startswith(verify.KEY + NAME + " "))
+    assert f"miss: failed run: {text}; extracted netlist" in row
+    lines = report.read_text().splitlines()
+    assert any(line.startswith(NAME) and line.endswith(f"failed run: {text}") for line in lines)
+    results = json.loads((run_folder / "results.json").read_text())
+    assert "trip_c" not in results["trip"][NAME]
+    assert results["trip"][NAME]["transient"]["outside"] == []
 
 
 def test_study_without_netlist_writes_nothing(tmp_path, run_folder):
