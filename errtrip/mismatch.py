@@ -52,8 +52,21 @@ RESISTORS = (
     ("sky130_fd_pr__res_xhigh_po_5p73", None, 35.0),
     ("sky130_fd_pr__res_generic_nd__hv", 2.0, 100.0),
 )
-RESISTOR_SEEDS = tuple(range(1, 9))
+RESISTOR_SEEDS = tuple(range(1, 41))
+RESISTOR_COPIES = 6
 RESISTOR_VOLTS = 1.0
+
+# Card area terms: a resistor's relative sigma is the coefficient (um) over the
+# root of W L mult. Families that are not listed carry no mismatch term.
+CARD_TERMS = {
+    "sky130_fd_pr__res_xhigh_po": {
+        "kit":      ("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice", "body_pelgrom"),
+        "combined": ("libs.tech/combined/continuous/models_global.spice", "sw_mm_sky130_fd_pr__res_xhigh_po"),
+    },
+}
+
+# standard errors of a sample sigma allowed between a resistor's spread and its card
+CARD_ERRORS = 3
 
 # committed transistor fits: the threshold of the gate drive and each set's own law
 THRESHOLD_FIT = "data/fit/kit.json"
@@ -162,16 +175,17 @@ def check_deck(library, seed, root=None):
 
 
 def resistor_deck(library, seed, root=None):
-    """Two of each resistor, so that a spread shows within a seed as well as across seeds."""
+    """RESISTOR_COPIES of each resistor, each copy drawing its own sample."""
     lines = [f"* errtrip mismatch resistors {library} seed {seed}",
              *kit.models(library, PROCESS, mismatch=True, root=root), f".temp {TEMP:g}", f".option seed={seed}"]
     probes = []
-    for number, (model, w, l) in enumerate(RESISTORS * 2):
+    for number, (model, w, l) in enumerate(RESISTORS * RESISTOR_COPIES):
         shape = (f" w={w:g}" if w is not None else "") + f" l={l:g}"
         lines += [f"VR{number} R{number} 0 {RESISTOR_VOLTS:g}", f"XR{number} R{number} M{number} 0 {model}{shape}",
                   f"VM{number} M{number} 0 0"]
         probes.append(f"i(vm{number})")
-    control = [".control", "op", f"print {' '.join(probes)}", ".endc", ".end"]
+    prints = [f"print {' '.join(probes[start:start + len(RESISTORS)])}" for start in range(0, len(probes), len(RESISTORS))]
+    control = [".control", "op", *prints, ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -368,18 +382,85 @@ def printed_run(folders, name, count):
     return read_printed(path.read_text(), count, path)
 
 
-def resistor_spread(folders, library, seeds=RESISTOR_SEEDS):
-    """Relative sigma in % of each resistor over both instances of every seed."""
-    count = len(RESISTORS) * 2
+def resistor_spread(folders, library, seeds=RESISTOR_SEEDS, copies=RESISTOR_COPIES):
+    """Relative sigma in % of each resistor over every copy of every seed."""
+    count = len(RESISTORS) * copies
     samples = []
     for seed in seeds:
         samples.append(printed_run(folders, f"resistors_{library}_seed{seed}", count))
     samples = np.array(samples)
     out = {}
     for number, (model, w, l) in enumerate(RESISTORS):
-        both = np.concatenate([samples[:, number], samples[:, number + len(RESISTORS)]])
-        out[model] = {"w_um": w, "l_um": l, "samples": int(both.size), "sigma_pct": float(100 * relative_spread(both))}
+        every = samples[:, number::len(RESISTORS)].ravel()
+        out[model] = {"w_um": w, "l_um": l, "samples": int(every.size), "sigma_pct": float(100 * relative_spread(every))}
     return out
+
+
+def card_coefficient(library, family, root=None):
+    """The area coefficient in um that a family's card names under one model set, or None for no term."""
+    if family not in CARD_TERMS:
+        return None
+    if library not in CARD_TERMS[family]:
+        raise MismatchError(f"unknown model set {library!r}; use {' or '.join(LIBRARIES)}")
+    relative, name = CARD_TERMS[family][library]
+    path = Path(kit.library(root).parents[1], relative)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MismatchError(f"{path}: no card") from None
+    found = re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
+    if len(found) != 1:
+        raise MismatchError(f"{path}: {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
+def card_width(model, w):
+    """Drawn width in um: the instance's own, or the one that a fixed-width card's name gives."""
+    if w is not None:
+        return w
+    found = re.search(r"_(\d+)p(\d+)$", model)
+    if not found:
+        raise MismatchError(f"{model}: no width given and none in the name")
+    return float(f"{found[1]}.{found[2]}")
+
+
+def card_sigma(model, w, l, library, root=None, mult=1):
+    """A resistor's relative sigma in % from its card's own area term; 0 where the card has none."""
+    family = next((name for name in CARD_TERMS if model.startswith(name)), None)
+    coefficient = card_coefficient(library, family, root)
+    if coefficient is None:
+        return 0.0
+    return 100 * coefficient / math.sqrt(card_width(model, w) * l * mult)
+
+
+def card_tolerance(samples, errors=CARD_ERRORS):
+    """Relative tolerance of a sample sigma against a true one: a count of its standard errors."""
+    if samples < 2:
+        raise MismatchError("a spread needs two samples or more")
+    return errors / math.sqrt(2 * (samples - 1))
+
+
+def against_card(measured_pct, card_pct, samples):
+    """(relative error, tolerance, inside) of a measured spread against the card's term."""
+    tolerance = card_tolerance(samples)
+    if not (math.isfinite(measured_pct) and measured_pct >= 0 and math.isfinite(card_pct) and card_pct >= 0):
+        raise MismatchError(f"spread {measured_pct!r} % or card {card_pct!r} % is not a figure")
+    if card_pct == 0:
+        return (0.0 if measured_pct <= NO_SPREAD_PCT else math.inf), tolerance, measured_pct <= NO_SPREAD_PCT
+    error = measured_pct / card_pct - 1
+    return error, tolerance, abs(error) <= tolerance
+
+
+def card_rows(spreads, root=None):
+    """Each resistor of each set beside its card's term, with the check's verdict."""
+    rows = []
+    for library, by_model in spreads.items():
+        for model, row in by_model.items():
+            card = card_sigma(model, row["w_um"], row["l_um"], library, root)
+            error, tolerance, inside = against_card(row["sigma_pct"], card, row["samples"])
+            rows.append({"library": library, "model": model, "measured_pct": row["sigma_pct"], "card_pct": card,
+                         "samples": row["samples"], "error": error, "tolerance": tolerance, "inside": inside})
+    return rows
 
 
 # Relative sigmas below this are read as no spread at all (ngspice prints seven digits).
@@ -515,13 +596,26 @@ def fit_text(data):
                 lines.append(f"{kind:5s} {w:6.2f} {l:6.2f} {drive:8.2f} {cells[0][0]:9.3f} {cells[0][1]:9.3f}"
                              f" {cells[1][0]:13.3f} {cells[1][1]:13.3f}")
     lines += ["", "3. Resistors", "",
-              f"The table below gives the relative sigma in % of each resistor at {RESISTOR_VOLTS:g} V, two instances in each",
-              f"of {len(RESISTOR_SEEDS)} seeds with the mismatch switch on (runs resistors_<set>_seed<N> in {folder}).", "",
-              "model                               W um    L um   kit %   combined %"]
+              f"The table below gives the relative sigma in % of each resistor at {RESISTOR_VOLTS:g} V, {RESISTOR_COPIES} copies in each",
+              f"of {len(RESISTOR_SEEDS)} seeds with the mismatch switch on (runs resistors_<set>_seed<N> in {folder}), beside",
+              "the card's own area term (its coefficient over the root of W L mult, read from the card). A sample sigma",
+              f"of n values moves by 1 / sqrt(2 (n - 1)) from sampling alone, and the check allows {CARD_ERRORS} such errors.", "",
+              "model                               W um    L um   kit %    card %  combined %    card %  samples  tolerance"]
+    cards = {(row["library"], row["model"]): row for row in data["resistor_card"]}
     for model, w, l in RESISTORS:
-        kit_row, combined_row = (data["resistors"][library][model] for library in LIBRARIES)
+        kit_row, combined_row = (cards[library, model] for library in LIBRARIES)
         width = f"{w:g}" if w is not None else "fixed"
-        lines.append(f"{model:34s} {width:>6s} {l:7.1f} {kit_row['sigma_pct']:7.3f} {combined_row['sigma_pct']:12.3f}")
+        lines.append(f"{model:34s} {width:>6s} {l:7.1f} {kit_row['measured_pct']:7.3f} {kit_row['card_pct']:9.3f}"
+                     f" {combined_row['measured_pct']:11.3f} {combined_row['card_pct']:9.3f} {kit_row['samples']:8d}"
+                     f" {100 * kit_row['tolerance']:9.1f} %")
+    outside = [row for row in data["resistor_card"] if not row["inside"]]
+    lines += [""]
+    if outside:
+        lines += ["These spreads lie outside the tolerance of their card's term: " +
+                  ", ".join(f"{row['model'].replace('sky130_fd_pr__', '')} ({row['library']}, {100 * row['error']:+.1f} %)"
+                            for row in outside) + "."]
+    else:
+        lines += ["Every spread lies within the tolerance of its card's term under both sets."]
     finding = data["resistor_finding"]
     silent = sorted(set(finding["kit"]["no_spread"]) & set(finding["combined"]["no_spread"]))
     spread = sorted(set(finding["kit"]["spread"]) | set(finding["combined"]["spread"]))
@@ -567,6 +661,7 @@ def fit_stage(folder=None, workers=WORKERS, out=FIT_OUT, report=FIT_REPORT, simu
         "threshold_fit": THRESHOLD_FIT,
         "own_fit": dict(OWN_FIT),
         "conditions": {"process": PROCESS, "temp_c": TEMP, "drain_v": DRAIN, "seeds": [SEEDS[0], SEEDS[-1]],
+                       "resistor_seeds": [RESISTOR_SEEDS[0], RESISTOR_SEEDS[-1]], "resistor_copies": RESISTOR_COPIES,
                        "drives_v": [DRIVE_LOW, DRIVE_HIGH, DRIVE_STEP], "grid_um": GRID,
                        "threshold_rule": "|Vt| at 27 C of the committed kit law at the nearest fitted length, "
                                          "width held inside the fitted span"},
@@ -580,6 +675,7 @@ def fit_stage(folder=None, workers=WORKERS, out=FIT_OUT, report=FIT_REPORT, simu
                 table_key(w, l): [round(100 * float(value), 4) for value in values] for (w, l), values in table.items()}
         data["resistors"][library] = resistor_spread(folders, library)
     data["resistor_finding"] = resistor_finding(data["resistors"])
+    data["resistor_card"] = card_rows(data["resistors"], root)
     data["seconds"] = round(time.time() - start, 1)
     fit.write(data, out)
     if report:
