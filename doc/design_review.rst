@@ -467,3 +467,50 @@ The third round of the Errtrip design review reported four findings on mismatch,
    * - 21
      - The Verilog model's thresholds are the kit rows, so its check must be held against bench trip_kit and not against bench trip, which finds no trip below 200 C under signoff's models.
      - errtrip verilog takes the trip and release at each corner from the kit rows of the sign-off run (kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_hysteresis). tests/test_verilog.py: test_sweep_matches_bench_trip runs the iverilog sweep in 0.05 C steps against a fresh run of bench trip's deck under the kit models on the extracted netlist at tt, within the bench's 0.1 C step, and test_planted_bug_fails_against_bench_trip applies three planted bugs (trip and release swapped, OUT inverted, the ss figures at tt) to a copy of the model, each of which must fail it. test_powerup_matches_the_transient compares the model's power-up state at 60 C and 150 C with a 20 us supply ramp of the extracted netlist. These run in CI after the sign-off run.
+
+14. Findings of the fourth round
+================================
+
+The fourth round of the Errtrip design review reported four findings on the release route, the sink mirror's reference cascode, the sink's first sizing and the resistor mismatch law. The table gives what covers each one in this project, or the open item of signoff/pending that stands for it while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Covered by
+   * - 22
+     - Under the combined library every res_xhigh_po width moves 15 % at ss and ff, where the kit's fixed-width cards move 0p35 by 7.8 % and 2p85 by 1.0 %, so no R1 width meets kit_trip_spread and trip_spread together with a measured combined trip. R1 keeps the 0p35 piece and grows as a series-parallel array.
+     - Not built. It belongs to the relay resize, whose sizing report is to give the trip spread under each library for each R1 width and arrangement, with bench checks at ss and ff on the best 2p85 candidate. Until then the tool: rows of signoff/pending (trip_tt, hysteresis, jump, idd_high, interface_hot, goals:trip_spread and stretch/trip_sigma) stand for it.
+   * - 23
+     - The sink's reference cascode MC0 with its bulk on VSS carries a body effect that RB cannot correct, and the gain at 1 uA reads 1.12 to 1.16 against 0.97 to 1.03.
+     - Not built. The sink mirror is the next release's block, and the row sink:* of signoff/pending stands for it.
+   * - 24
+     - A first sink sizing that holds only mismatch_full lands mismatch_low at 0.99 to 1.36 of its limit, and the single reference unit (about 1.1 % sigma) makes one of 80 samples leave gain_every_sample with about 47 % chance.
+     - Not built. It concerns the sink's first sizing, under the row sink:* of signoff/pending.
+   * - 25
+     - The mismatch stage read res_xhigh_po_0p35 at 35 um as 0.75 % (kit set) and 1.13 % (combined set), where the card's own area term gives 0.99 % and 1.33 %, so the predicted trip sigma passed the 25 % comparison with a 24 % error in its largest term.
+     - The cause was the sample count. The stage ran two copies of each resistor under 8 seeds, and a sigma of 16 samples moves by about 18 % from sampling alone. Re-cutting the new runs to those 16 samples gives 0.765 % under the kit set, and 16-sample groups of them spread from 0.64 % to 1.29 %. The stage now runs 6 copies under 40 seeds (240 samples) and holds each resistor against its card's coefficient over the root of W L mult, read from the card, within three standard errors of a 240-sample sigma (13.7 %). Every width lies within 5.9 % of its card under both sets, and 0p35 reads 0.998 % and 1.366 % against 0.991 % and 1.326 % (`errtrip mismatch fit --folder build/mismatch/stage --workers 4`, doc/reports/mismatch_fit.txt). tests/test_resistor_mismatch.py holds the card terms against a hand calculation, cases just inside and just past the tolerance on both sides, a missing or garbled card, and the committed spreads, and shows that the old 16-sample readings fall outside the tolerance at the committed count. The predicted trip sigma rose from 3.17 C to 3.77 C (R1's share from 55.4 % to 68.5 %), against 3.745 C over the 80 kit-library samples of the extracted netlist, so the gap went from -15.3 % to +0.8 % (`errtrip predict`, `errtrip verify --mismatch`, doc/reports/predict.txt and doc/reports/mismatch.txt).
+
+15. Faults found by a fresh install
+===================================
+
+Three more faults were found when the project was installed and run as a new user would, and when the plan's planning study was read again. Each is mended, and each fix names the test that would have caught it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Fault and failing case
+     - Fix and cover
+   * - F1
+     - In a new virtual environment `pip install -e .` succeeded, and `errtrip predict` then stopped on a missing PyYAML, because laygo2 0.6.9 imports it without declaring it and every command imported the layout stage. `make signoff` failed the same way. CI passed only because the machine's own Python had PyYAML.
+     - PyYAML is declared beside matplotlib, which laygo2 also imports without declaring it. The transistor grouping that the sizing search checks moved to errtrip/floorplan.py and the primitive devices to errtrip/primitives.py, so that only `errtrip draw` and `errtrip picture` import laygo2. .ci/run makes a fresh virtual environment under build/ and runs the README's commands from it. tests/test_install.py holds every package that errtrip imports, and every package loaded by the layout stage, against the declared ones and what they require, and runs every other command with laygo2 blocked.
+   * - F2
+     - The Verilog tests skipped every check when iverilog or vvp was absent, and the fit, model, loop, resistor, simulation, start-up, trip-sigma, crossings and fault tests skipped without ngspice or a kit file. .ci/run neither installed nor checked iverilog.
+     - The marker `needs` (tests/conftest.py, tests/tools.py) fails a test at its set-up with every missing tool or kit file named, and no test skips. .ci/run installs iverilog where it is absent and checks every tool that the flow and the tests run. tests/test_tools.py holds the failure with the made-up tool name nokit-sim, a missing kit file and a missing PDK_ROOT, and runs a marked test through pytester to show that it is reported as an error at its set-up and never as a skip.
+   * - F3
+     - The planning study of the plan found two crossing points whose 0.1 C sweep settled at X = -0.78 V and never released. The trip sweeps did not carry X, and the readers allowed 0.5 V outside the rails on the nodes they had, so such a sweep could be read as figures.
+     - benches/trip.sp writes X, Y and D beside S, OUT and the load, and a sweep with any node more than 0.3 V outside the rails is a failed run, never a figure. A sweep without the inner nodes is refused. `errtrip verify` runs such a point again with benches/rails.sp (a supply ramp held at the temperature of the first bad point) and reports where it settles beside the miss. tests/test_figures.py holds values just past and just inside each rail on S, OUT, X and D, and a recorded sweep with X at -0.78 V (tests/cases/rails), which must fail. tests/test_verify.py holds the miss, the pending row and the rails deck, run once at tt, 3.3 V and 27 C on the committed schematic.

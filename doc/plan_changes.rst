@@ -27,7 +27,7 @@ R2 is sky130_fd_pr__res_generic_nd__hv (1 um wide, 870 um in eight series segmen
 3. Figures over whole branches
 ==============================
 
-Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst over the whole cool branch inside -40 C to 150 C, and every tripped-state figure (idd_high_ua, load_hot_margin) the worst over the whole tripped branch. The points on either side of the jump and of the release always count, wherever they lie. The jump is the one step of the up sweep on which S rises by 0.1 V or more, and the release the one step of the down sweep on which it falls by as much. trip_c and fall_c are the middle of the steps on S, and jump_v is OUT after the step less OUT before it. A sweep with any node more than 0.5 V outside the rails is refused and gives no figure.
+Every cool-state figure of bench trip (idd_low_ua, load_cool_frac) is the worst over the whole cool branch inside -40 C to 150 C, and every tripped-state figure (idd_high_ua, load_hot_margin) the worst over the whole tripped branch. The points on either side of the jump and of the release always count, wherever they lie. The jump is the one step of the up sweep on which S rises by 0.1 V or more, and the release the one step of the down sweep on which it falls by as much. trip_c and fall_c are the middle of the steps on S, and jump_v is OUT after the step less OUT before it. The sweeps also carry the core's inner nodes X, Y and D, and a sweep with any node more than 0.3 V outside the rails is a failed run that gives no figure. The crossings study runs such a point again as a supply ramp held at the temperature of the first bad point (benches/rails.sp) and reports where it settles beside the miss.
 
 4. Output leg and start-up
 ==========================

@@ -70,9 +70,9 @@ The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.3
 
 ### Mismatch
 
-`errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). res_generic_nd__hv (R2) shows no spread under either set, while res_xhigh_po does (0.75 % for the 0.35 um width at 35 um under the kit set).
+`errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). Each resistor candidate runs in 6 copies under each of 40 fixed seeds. res_generic_nd__hv (R2) shows no spread under either set, and its cards carry no mismatch term. res_xhigh_po does spread, and every width lies within 5.9 % of its card's own area term (the coefficient over the root of W L mult) under both sets, against a tolerance of three standard errors of a 240-sample sigma (13.7 %). The 0.35 um width at 35 um reads 0.998 % under the kit set and 1.366 % under the combined set, against 0.991 % and 1.326 % from the cards. The stage first ran two copies under 8 seeds and read 0.754 % and 1.126 %, because a 16-sample sigma moves by about 18 % from sampling alone (Errtrip design review, fourth round, finding 25). tests/test_resistor_mismatch.py holds every committed spread against its card.
 
-`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.17 C (4.81 C with the law at 27 C). R1 carries 55.4 % of the variance and M3 41.8 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
+`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.77 C (5.23 C with the law at 27 C), and it was 3.17 C before the resistor refit. R1 carries 68.5 % of the variance and M3 29.5 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
 
 ## 5. Sizing
 
@@ -94,7 +94,7 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
 The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 10 minutes on six ngspice threads) with the first slice's crossings run.
 
@@ -109,7 +109,7 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 
 Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at only 5 of the 75 points, because it reads about 1.1 C above the bench at tt, and it overstates the sf points by up to 12.67 C.
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 58 s on five ngspice threads). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.17 C, 15.3 % low and inside the 25 % asked. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 58 s on five ngspice threads). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.77 C, 0.8 % high and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
 
 ## 7. Planted faults
 
@@ -151,7 +151,11 @@ The relay's figures are gathered in its datasheet, doc/relay.rst, with plots und
 
 ## 11. Set-up
 
-The flow needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. `pip install -e .` brings the Python packages that the package imports: NumPy, SciPy, laygo2 0.6.9, matplotlib (which laygo2 imports) and the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The flow needs ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), the sky130A kit under PDK_ROOT and the sign-off command `signoff`, which is the project's sign-off. `pip install -e .` brings every Python package that the package imports: NumPy, SciPy, laygo2 0.6.9, the klayout module, and matplotlib and PyYAML, which are there for laygo2 because it imports both without declaring them. Only `errtrip draw` and `errtrip picture` import laygo2. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+The commands below run from a fresh virtual environment, as CI runs them, so that a package the code imports without declaring it fails at once.
+
+    python3 -m venv build/venv && . build/venv/bin/activate
 
 Build the relay's netlist and layout and sign it off, on the committed sizing:
 
@@ -165,19 +169,21 @@ Run the project's tests and the sign-off, as CI does:
 
     pip install -e ".[test]" && make test
 
+A test that needs a tool or a kit file fails with the missing name when it is absent, and never skips.
+
 ## 12. Repository
 
 The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout generator (draw.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
-| errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
+| errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer, over the primitives of errtrip/primitives.py |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop, start-up and power-up decks, the trip_kit and loop_kit commands, the first sizing sweep |
+| benches/ | trip, loop, start-up, power-up and rails decks, the trip_kit and loop_kit commands, the first sizing sweep |
 | layout/ | the Magic Tcl abstract generator (lef.tcl) |
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
