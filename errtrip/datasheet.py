@@ -274,6 +274,7 @@ def sample_trips(run, count, vdd):
 
 POINTS_SECTION = "2. Trip points"
 POINT = re.compile(r"^((tt|ss|ff|sf|fs)-(typ|high|low)-(typ|high|low)-(\d\.\d))\s+(\S+)\s")
+FAILED_POINT = re.compile(r"^(failed run|did not run):")
 SUMMARY = {
     "netlist": re.compile(r"^Netlist\s+(\S+) \(sha256 ([0-9a-f]{8,64})\)\s*$"),
     "least": re.compile(r"^Least trip\s+(-?\d+(?:\.\d+)?) C \(([\w.-]+)\)"),
@@ -304,6 +305,9 @@ def read_crossings(path=CROSSINGS):
             point, trip = match.group(1), match.group(6)
             if point in trips:
                 raise DatasheetError(f"{path}:{line_number}: point {point} appears twice")
+            failed = FAILED_POINT.match(line[match.start(6):])
+            if failed:
+                raise DatasheetError(f"{path}:{line_number}: {point} {failed.group(1)}, so it has no trip to plot")
             try:
                 trips[point] = None if trip == "-" else float(trip)
             except ValueError:

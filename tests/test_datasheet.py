@@ -281,6 +281,12 @@ GARBLES = {
     "least": (lambda text: text.replace("Least trip        58.40 C", "Least trip        fifty C"), "no least line"),
     "netlist": (lambda text: text.replace("(sha256 0123456789abcdef)", "(sha 0123)"), "no netlist line"),
     "empty": (lambda text: "", "no netlist, least, greatest, spread line"),
+    "rails": (lambda text: text.replace("tt-typ-typ-3.3            115.00  pass",
+                                        "tt-typ-typ-3.3            failed run: the down sweep settled outside the rails "
+                                        "at 130 C with x=-0.780 V"), "tt-typ-typ-3.3 failed run, so it has no trip"),
+    "silent": (lambda text: text.replace("tt-typ-typ-3.3            115.00  pass",
+                                         "tt-typ-typ-3.3            did not run: ngspice failed on trip.sp"),
+               "tt-typ-typ-3.3 did not run, so it has no trip"),
 }
 
 
