@@ -513,4 +513,4 @@ Three more faults were found when the project was installed and run as a new use
      - The marker `needs` (tests/conftest.py, tests/tools.py) fails a test at its set-up with every missing tool or kit file named, and no test skips. .ci/run installs iverilog where it is absent and checks every tool that the flow and the tests run. tests/test_tools.py holds the failure with the made-up tool name nokit-sim, a missing kit file and a missing PDK_ROOT, and runs a marked test through pytester to show that it is reported as an error at its set-up and never as a skip.
    * - F3
      - The planning study of the plan found two crossing points whose 0.1 C sweep settled at X = -0.78 V and never released. The trip sweeps did not carry X, and the readers allowed 0.5 V outside the rails on the nodes they had, so such a sweep could be read as figures.
-     - benches/trip.sp writes X, Y and D beside S, OUT and the load, and a sweep with any node more than 0.3 V outside the rails is a failed run, never a figure. A sweep without the inner nodes is refused. `errtrip verify` runs such a point again with benches/rails.sp (a supply ramp held at the temperature of the first bad point) and reports where it settles beside the miss. tests/test_figures.py holds values just past and just inside each rail on S, OUT, X and D, and a recorded sweep with X at -0.78 V (tests/cases/rails), which must fail. tests/test_verify.py holds the miss, the pending row and the rails deck, run once at tt, 3.3 V and 27 C on the committed schematic.
+     - benches/trip.sp writes X, Y and D beside S, OUT and the load, and a sweep with any node more than 0.3 V outside the rails is a failed run, never a figure. A sweep without the inner nodes is refused. `errtrip verify` runs such a point again with benches/rails.sp (a supply ramp held at the temperature of the first bad point) and reports where it settles beside the miss. tests/test_figures.py holds values just past and just inside each rail on S, OUT, X and D, and a recorded sweep with X at -0.78 V (tests/cases/rails), which must fail. tests/test_verify.py holds the miss, the pending row and the rails deck, run once at tt, 3.3 V and 27 C on the committed schematic. The crossings study of section 10 ran before the inner nodes were written, so its 75 points were held inside the rails on S, OUT and the load only, and it has not been run again.

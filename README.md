@@ -94,7 +94,7 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. The run of this sizing in the table below was made before the sweeps carried X, Y and D, so its points were held inside the rails on S, OUT and the load gate's output only, with 0.5 V of margin. The study has not been run again with the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
 The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 10 minutes on six ngspice threads) with the first slice's crossings run.
 
@@ -109,7 +109,7 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 
 Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at only 5 of the 75 points, because it reads about 1.1 C above the bench at tt, and it overstates the sf points by up to 12.67 C.
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 58 s on five ngspice threads). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.77 C, 0.8 % high and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 55 s on five ngspice threads in its last run, after the resistor refit). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.77 C, 0.8 % high and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
 
 ## 7. Planted faults
 
