@@ -26,6 +26,9 @@ S_LOW = 0.3
 
 BISECTIONS = 32
 
+# points across a grid step at the end of the feasible range
+EDGE_POINTS = 33
+
 # figures kept at a closed-loop point
 POINT = ("s", "x", "y", "d", "g", "i1", "i2", "ir2", "sense", "ipu")
 
@@ -79,6 +82,10 @@ class Resistor:
 
     def value(self, temp):
         return self.scale * self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
+
+    def leak(self, temp):
+        """Current lost to the body along the whole resistor, in A."""
+        return self.segments * resistors.leak(self.entry, self.length / self.segments, temp)
 
 
 def resistor_entry(data, model, size, passive, process="tt"):
@@ -202,30 +209,51 @@ class Relay:
     # ------------------------------------------------------------------------
 
     def open_loop(self, temp, s=None):
+        """Node voltages along the loop cut at M3's gate, on the S grid or at given S.
+
+        The tripped point can sit within one grid step of the curve's end,
+        where M2 or M3 runs out of drain voltage and g falls steeply, so every
+        step that leaves the feasible range is split into finer ones."""
+        if s is not None:
+            return self._open_loop(temp, s)
+        coarse = np.arange(S_LOW, self.vdd - 0.2, S_STEP)
+        curve = self._open_loop(temp, coarse)
+        ok = curve["feasible"]
+        ends = np.flatnonzero(ok[:-1] & ~ok[1:])
+        if not len(ends):
+            return curve
+        fine = np.concatenate([np.linspace(coarse[k], coarse[k + 1], EDGE_POINTS)[1:-1] for k in ends])
+        extra = self._open_loop(temp, fine)
+        order = np.argsort(np.concatenate([coarse, fine]), kind="stable")
+        return {name: np.concatenate([value, extra[name]])[order] if isinstance(value, np.ndarray) else value
+                for name, value in curve.items()}
+
+    def _open_loop(self, temp, s):
         """Node voltages along the loop cut at M3's gate, one point a value of S.
 
         For each S the right branch carries S/R1 through M2, M4 and R2 set X,
         M2 sets Y, M1 sets the left-branch current, and M3 needs gate voltage g
-        to carry it. Closed-loop points are those with g equal to X."""
-        if s is None:
-            s = np.arange(S_LOW, self.vdd - 0.2, S_STEP)
+        to carry it. Closed-loop points are those with g equal to X.
+
+        R2's body junctions leak along its length to VSS. M4 supplies the leak
+        as well, and R2 drops as if half of it passed the whole resistor."""
         s = np.asarray(s, dtype=float)
         m1, m2, m3, m4 = (self.devices[name] for name in ("M1", "M2", "M3", "M4"))
-        r1, r2 = self.r1.value(temp), self.r2.value(temp)
+        r1, r2, leak = self.r1.value(temp), self.r2.value(temp), self.r2.leak(temp)
         i2 = s / r1
         gate = self.sense_gate(s, temp)
 
         def m4_surplus(vx):
             through = i2 + self.startup_current(vx, temp, gate)
-            vsd = np.maximum(self.vdd - vx - through * r2, 0.0)
-            return m4.current(self.vdd - vx, vsd, 0.0, temp) - through
+            vsd = np.maximum(self.vdd - vx - (through + leak / 2) * r2, 0.0)
+            return m4.current(self.vdd - vx, vsd, 0.0, temp) - through - leak
 
         # M4's current grows as X falls, so the surplus falls with X
-        top = self.vdd - i2 * r2
+        top = self.vdd - (i2 + leak / 2) * r2
         x = _bisect(lambda v: -m4_surplus(v), s, np.maximum(top, s))
         feasible = (top > s) & (m4_surplus(s) >= 0)
         through = i2 + self.startup_current(x, temp, gate)
-        d = x + through * r2
+        d = x + (through + leak / 2) * r2
 
         y = _bisect(lambda v: m2.current(v - s, x - s, s, temp) - i2, s, s + self.vdd + 1.0)
         feasible &= m2.current(s + self.vdd + 1.0, x - s, s, temp) > i2
@@ -235,7 +263,7 @@ class Relay:
         vsd3 = np.maximum(self.vdd - y, 0.0)
         g = _bisect(lambda v: i1 - m3.current(self.vdd - v, vsd3, 0.0, temp), np.full_like(s, -1.0), np.full_like(s, self.vdd))
         feasible &= m3.current(self.vdd + 1.0, vsd3, 0.0, temp) > i1
-        return {"s": s, "x": x, "y": y, "d": d, "g": g, "i1": i1, "i2": i2, "ir2": through, "feasible": feasible,
+        return {"s": s, "x": x, "y": y, "d": d, "g": g, "i1": i1, "i2": i2, "ir2": through + leak, "feasible": feasible,
                 "r1": r1, "r2": r2, "sense": gate, "ipu": self.pullup_current(gate, temp)}
 
     def gain(self, curve):
@@ -261,7 +289,11 @@ class Relay:
         return found
 
     def states(self, temp):
-        """Stable points at one temperature: (cool, tripped), either None where absent."""
+        """Stable points at one temperature: (cool, tripped), either None where absent.
+
+        A lone stable point is the cool one when M3 is saturated. M4 cannot
+        tell the two apart, because at fs it leaves saturation in the cool
+        state already, where M3 keeps five times its saturation voltage."""
         stable = [point for point in self.roots(temp) if point["gain"] < 1]
         if not stable:
             return None, None
@@ -270,9 +302,9 @@ class Relay:
         return stable[0], stable[-1]
 
     def _saturated(self, point, temp):
-        m4 = self.devices["M4"]
-        vsd = self.vdd - point["d"]
-        return vsd > laws.saturation_edge(m4.law, self.vdd - point["x"], 0.0, temp)
+        m3 = self.devices["M3"]
+        vsd = self.vdd - point["y"]
+        return vsd > laws.saturation_edge(m3.law, self.vdd - point["g"], 0.0, temp)
 
     def bistable(self, temp):
         stable = [point for point in self.roots(temp) if point["gain"] < 1]

@@ -50,6 +50,20 @@ HEAD_LIMIT = 0.01
 # and it is taken off. The generic poly card has no body terminal.
 LOW, SUPPLY, NONE = "low", "supply", "none"
 
+# Junction leakage. The n-diffusion cards carry a diode from the body to each
+# end, whose reverse current reaches 0.2 uA on the relay's R2 at 180 C. A third
+# instance with both ends at LEAK_VOLTS reads it. The p-well resistor's twin
+# above already reads its junction to the deep n-well, which flows into the
+# resistor, so its leak counts negative.
+LEAKY = ("sky130_fd_pr__res_generic_nd", "sky130_fd_pr__res_generic_nd__hv")
+LEAK_VOLTS = 2.5
+
+# temperatures of the leakage law, in C, and its reference
+LEAK_FROM = 100
+LEAK_REFERENCE = 150
+BOLTZMANN_EV = 8.617333e-5
+KELVIN = 273.15
+
 
 class FitError(ValueError):
     pass
@@ -131,6 +145,9 @@ def _instance(number, model, width, w, body, length):
     if body == SUPPLY:
         lines += [f"xz{number} 0 z{number} supply {model}{shape}", f"vz{number} z{number} 0 0"]
         probes.append(f"i(vz{number})")
+    if model in LEAKY:
+        lines += [f"vk{number} k{number} 0 {LEAK_VOLTS}", f"xk{number} k{number} k{number} 0 {model}{shape}"]
+        probes.append(f"i(vk{number})")
     return lines, probes
 
 
@@ -190,9 +207,10 @@ def jobs(library, root=None, models=None, widths=None, passives=None, process=PR
 
 TITLE = re.compile(r"^\* errtrip resistors (\w+) (\w+)$")
 ENTRY = re.compile(r"^\* resistor (\d+) (\S+) (\S+) (\S+)$")
-PROBE = re.compile(r"^\s*i\((vm|vz)(\d+)\)\s*=\s*(\S+)\s*$")
+PROBE = re.compile(r"^\s*i\((vm|vz|vk)(\d+)\)\s*=\s*(\S+)\s*$")
 MARK = re.compile(r"^temperature = (\S+)\s*$")
 TWIN = re.compile(r"^vz(\d+) ")
+LEAK_TWIN = re.compile(r"^vk(\d+) ")
 
 
 def read_run(folder):
@@ -216,8 +234,9 @@ def read_run(folder):
     if not table:
         raise FitError(f"{deck_path}: the deck lists no resistor")
     twins = {int(found[1]) for found in map(TWIN.match, lines) if found}
+    leak_twins = {int(found[1]) for found in map(LEAK_TWIN.match, lines) if found}
 
-    currents, leaks, temperature = {}, {}, None
+    currents, leaks, junctions, temperature = {}, {}, {}, None
     for line in log_path.read_text().splitlines():
         mark = MARK.match(line)
         if mark:
@@ -227,7 +246,7 @@ def read_run(folder):
                 raise FitError(f"{log_path}: garbled temperature line {line!r}") from None
             if temperature in currents:
                 raise FitError(f"{log_path}: temperature {mark[1]} appears twice")
-            currents[temperature], leaks[temperature] = {}, {}
+            currents[temperature], leaks[temperature], junctions[temperature] = {}, {}, {}
             continue
         probe = PROBE.match(line)
         if probe:
@@ -239,21 +258,22 @@ def read_run(folder):
                 raise FitError(f"{log_path}: garbled current line {line!r}") from None
             if not math.isfinite(current):
                 raise FitError(f"{log_path}: garbled current line {line!r}")
-            (currents if probe[1] == "vm" else leaks)[temperature][int(probe[2])] = current
+            {"vm": currents, "vz": leaks, "vk": junctions}[probe[1]][temperature][int(probe[2])] = current
 
     expected = [float(t) for t in TEMPERATURES]
     if sorted(currents) != expected:
         raise FitError(f"{log_path}: the log holds temperatures {sorted(currents)}, not {expected}")
     for temperature, values in currents.items():
-        missing = (set(table) - set(values)) or (twins - set(leaks[temperature]))
+        missing = (set(table) - set(values)) or (twins - set(leaks[temperature])) or (leak_twins - set(junctions[temperature]))
         if missing:
             raise FitError(f"{log_path}: no current for resistor {min(missing)} at {temperature:g} C")
+        junctions[temperature] = {number: -current for number, current in junctions[temperature].items()}
         for number in twins & set(table):
             values[number] -= leaks[temperature][number]
         for number, current in values.items():
             if current <= 0:
                 raise FitError(f"{log_path}: resistor {number} carries {current:g} A at {temperature:g} C")
-    return title[1], title[2], table, currents
+    return title[1], title[2], table, currents, junctions
 
 
 # ----------------------------------------------------------------------------
@@ -313,9 +333,9 @@ def fit(library, folders):
     if not folders:
         raise FitError("no run folders to fit")
     temperatures = [float(t) for t in TEMPERATURES]
-    gathered = {}
+    gathered, leaked = {}, {}
     for name, folder in sorted(folders.items()):
-        run_library, passive, table, currents = read_run(folder)
+        run_library, passive, table, currents, junctions = read_run(folder)
         if run_library != library:
             raise FitError(f"{folder}: run {name} is under the {run_library} library, not {library}")
         if passive not in PASSIVES:
@@ -326,6 +346,10 @@ def fit(library, folders):
             if length in slot:
                 raise FitError(f"{folder}: {model} {width} {passive} at L {length:g} appears in two runs")
             slot[length] = series
+            if any(number in junctions[t] for t in temperatures):
+                floor = junctions[min(temperatures)][number]
+                leaked.setdefault(model, {}).setdefault(width, {}).setdefault(passive, {})[length] = \
+                    [junctions[t][number] - floor for t in temperatures]
 
     # One width carries its own head law in every passive file once any file needs it.
     fits = {}
@@ -342,7 +366,62 @@ def fit(library, folders):
             fits.setdefault(model, {})[width] = {
                 passive: _finish(apart if separate else together, found[passive], temperatures)
                 for passive, (together, apart, _) in done.items()}
+            for passive, entry in fits[model][width].items():
+                series = leaked.get(model, {}).get(width, {}).get(passive)
+                if series:
+                    try:
+                        entry.update(_leak_law(series, temperatures))
+                    except FitError as error:
+                        raise FitError(f"{model} {width} {passive}: {error}") from None
     return fits
+
+
+def _leak_law(points, temperatures):
+    """Leak terms of one entry from {length: [amps at each temperature]}.
+
+    The reverse current of a junction goes as T^3 exp(-E/kT). Each
+    temperature's currents are split into a part a um of length and a part a
+    segment, and one activation energy is fitted to the length part above
+    LEAK_FROM. The reading at the coldest temperature, where the junction
+    carries nothing, is ngspice's gmin across the diodes and is taken off
+    every reading first."""
+    spans = sorted(points)
+    if len(spans) < 2:
+        raise FitError("a leak law needs at least two lengths")
+    basis = numpy.column_stack([spans, numpy.ones(len(spans))])
+    hot = [k for k, t in enumerate(temperatures) if t >= LEAK_FROM]
+    slopes, heads = [], []
+    for k in hot:
+        (slope, intercept), *_ = numpy.linalg.lstsq(basis, [points[length][k] for length in spans], rcond=None)
+        slopes.append(slope)
+        heads.append(intercept)
+    if min(slopes) <= 0:
+        raise FitError(f"the junction leak per length is {min(slopes):g} A/um, not positive")
+    kelvin = numpy.array([temperatures[k] for k in hot]) + KELVIN
+    reference = LEAK_REFERENCE + KELVIN
+    shape = 3 * numpy.log(kelvin / reference)
+    basis = numpy.column_stack([numpy.ones(len(hot)), -(1 / kelvin - 1 / reference) / BOLTZMANN_EV])
+    (level, energy), *_ = numpy.linalg.lstsq(basis, numpy.log(slopes) - shape, rcond=None)
+    growth = numpy.exp(shape - energy * (1 / kelvin - 1 / reference) / BOLTZMANN_EV)
+    entry = {"leak_len": float(numpy.exp(level)), "leak_head": float(numpy.mean(numpy.array(heads) / growth)),
+             "leak_ev": float(energy)}
+    entry = {key: _rounded(value) for key, value in entry.items()}
+    misfit = max(abs(leak(entry, length, temperatures[k]) / points[length][k] - 1) for length in spans for k in hot)
+    entry["leak_misfit_pct"] = _rounded(100 * misfit, 3)
+    return entry
+
+
+def leak(entry, length_um, temp_c):
+    """Amps that one segment of drawn length length_um loses to its body at temp_c; 0 without a leak law."""
+    if "leak_len" not in entry:
+        return 0.0
+    try:
+        per_length, head, energy = (float(entry[key]) for key in ("leak_len", "leak_head", "leak_ev"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"not a leak law: {error}") from None
+    kelvin, reference = temp_c + KELVIN, LEAK_REFERENCE + KELVIN
+    growth = (kelvin / reference) ** 3 * math.exp(-energy * (1 / kelvin - 1 / reference) / BOLTZMANN_EV)
+    return (per_length * length_um + head) * growth
 
 
 def resistance(entry, length_um, temp_c):
@@ -375,7 +454,7 @@ def report(fits):
     if unknown:
         raise FitError(f"unknown library {sorted(unknown)[0]!r} in the fits")
     columns = ["model", "W um", "L um", "library", "R27 kOhm", "k_r 1/K", "k_rr 1/K2", "k_head 1/K",
-               *(f"{key} %" for key in MOVES)]
+               *(f"{key} %" for key in MOVES), f"leak {LEAK_REFERENCE} C pA/um", "E eV"]
     rows = []
     models = sorted({model for library in fits.values() for model in library})
     for model in models:
@@ -394,7 +473,9 @@ def report(fits):
                 head = entries["typ"].get("k_head")
                 rows.append([model.removeprefix("sky130_fd_pr__"), width, f"{length:g}", library,
                              f"{typical / 1e3:.4g}", f"{entries['typ']['k_r']:+.3e}",
-                             f"{entries['typ']['k_rr']:+.2e}", "" if head is None else f"{head:+.2e}", *moves])
+                             f"{entries['typ']['k_rr']:+.2e}", "" if head is None else f"{head:+.2e}", *moves,
+                             f"{entries['typ']['leak_len'] * 1e12:.2f}" if "leak_len" in entries["typ"] else "",
+                             f"{entries['typ']['leak_ev']:.3f}" if "leak_ev" in entries["typ"] else ""])
     sizes = [max(len(row[k]) for row in [columns] + rows) for k in range(len(columns))]
     left = 4
 
@@ -404,7 +485,8 @@ def report(fits):
 
     text = [f"Resistor candidates at {REPORT_TEMPERATURE} C, process {PROCESS}, {SEGMENT_VOLTS:g} V a segment, "
             f"typical file. k_r and k_rr are the body's law about 25 C, and k_head is given where the heads "
-            f"carry a law of their own. Moves are against the typical file.",
+            f"carry a law of their own. Moves are against the typical file. The n-diffusions lose a junction "
+            f"leak to their body, given per um of length at {LEAK_REFERENCE} C with its activation energy E.",
             "", line(columns), line(["-" * size for size in sizes])]
     text += [line(row) for row in rows]
     return "\n".join(text) + "\n"

@@ -135,7 +135,7 @@ def test_r2_one_segment_long_leaves_band(data):
 # A milder shrink than the planted one, near the 20 um of 27.5 um that was
 # probed on the previous sizing. Seven units and M3's one are both odd, so the
 # layout cannot draw it, and it was run on the schematic only.
-@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 7 of its 10 units trips at 106.32 C in the model, inside the band")
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 7 of its 10 units trips at 106.26 C in the model, inside the band")
 def test_m4_with_seven_units_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
     devices["M4"] = {**devices["M4"], "copies": 7}
@@ -143,7 +143,7 @@ def test_m4_with_seven_units_leaves_band(data):
 
 
 # The mildest shrink that the layout can draw (108.65 C on its extracted netlist)
-@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 8 of its 10 units trips at 110.04 C in the model, inside the band")
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 8 of its 10 units trips at 109.96 C in the model, inside the band")
 def test_m4_with_eight_units_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
     devices["M4"] = {**devices["M4"], "copies": 8}

@@ -114,10 +114,10 @@ def bench_nodes(rows, temp):
     return float(rows[k, 0]), {name: float(rows[k, 2 * number + 1]) for number, name in enumerate(NODES)}
 
 
-# On the 10-unit M4 the model's tripped point runs into its own edge (X down
-# to S) at 199.8 C, where bench trip's deck still holds the tripped state.
-SWEEP_END_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the model has no tripped point above 199.7 C "
-                                                       "on the committed sizing at tt")
+# At the end of the sweep M2 and M3 sit in deep triode, M2 with 30 mV across
+# it, below the fit's least drain voltage of 0.1 V.
+SWEEP_END_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at 199.9 C the model's tripped Y is 3.105 V "
+                                                       "against 3.151 V from bench trip's deck at tt, 46 mV apart")
 
 
 @pytest.mark.needs("ngspice", "kit", "combined")
@@ -130,6 +130,39 @@ def test_nodes_against_trip_bench_at_tt(benches, state, temp):
     assert found is not None, f"the model has no {state} point at {at:g} C"
     for name in NODES:
         assert found[name] == pytest.approx(simulated[name], abs=NODE_TOLERANCE), name
+
+
+def test_tripped_point_to_the_sweep_end():
+    tt = relay("kit_tt")
+    for temp in (199.7, 199.9, model.SWEEP[1]):
+        assert tt.states(temp)[1] is not None, f"no tripped point at {temp:g} C"
+
+
+def test_tripped_point_one_grid_step_from_the_curve_end():
+    # at ff, high resistors, low capacitors, 3.6 V and 140 C the tripped point
+    # lies between the last feasible grid point and the next one
+    ff = model.Relay(SIZES, FITS["kit"], "ff", "high", "low", 3.6)
+    _, tripped = ff.states(140.0)
+    assert tripped is not None and tripped["s"] == pytest.approx(1.716, abs=0.002)
+
+
+@pytest.mark.parametrize("temp, state", [(50.0, "cool"), (100.0, "tripped")])
+def test_lone_stable_point_named_by_m3(temp, state):
+    # fs, high resistors, low capacitors, 3.0 V: at 50 C M4 is in triode in
+    # the cool state, which a test on M4 took for the tripped one
+    fs = model.Relay(SIZES, FITS["kit"], "fs", "high", "low", 3.0)
+    stable = [point for point in fs.roots(temp) if point["gain"] < 1]
+    assert len(stable) == 1
+    cool, tripped = fs.states(temp)
+    found = cool if state == "cool" else tripped
+    assert found is not None and found["s"] == stable[0]["s"]
+
+
+def test_fold_by_bisection_matches_band_at_fs():
+    fs = model.Relay(SIZES, FITS["kit"], "fs", "high", "low", 3.0)
+    release, fold = fs.band()
+    assert fs.fold(0.02) == pytest.approx(fold, abs=0.05)
+    assert fs.release(0.02, fold + 0.02) == pytest.approx(release, abs=0.05)
 
 
 # ----------------------------------------------------------------------------
@@ -326,38 +359,38 @@ def test_unknown_passive_file():
 
 
 # ----------------------------------------------------------------------------
-# Crossing extremes against the trip bench
+# Skew points against the trip bench
 # ----------------------------------------------------------------------------
 
-# the two ends of the model's crossing grid for the committed sizing
-EXTREMES = {
-    "sf_low_high": ("sf", "low", "high", 3.0),
-    "fs_high_low": ("fs", "high", "low", 3.0),
+# The two ends of the crossing grid and the worst skew point of each edge at
+# 3.6 V in the benchmark record
+SKEWS = {
+    "sf_low_high_3v0": ("sf", "low", "high", 3.0),
+    "fs_high_low_3v0": ("fs", "high", "low", 3.0),
+    "sf_low_high_3v6": ("sf", "low", "high", 3.6),
+    "fs_low_high_3v6": ("fs", "low", "high", 3.6),
 }
-
-EXTREME_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at the crossings the model overstates the transistor "
-                                                     "shifts; on the schematic bench trip's deck gives 179.85 C at sf with "
-                                                     "low resistors and high capacitors, 3.0 V, against 191.81 C from the "
-                                                     "model, and 60.05 C at fs, high resistors, low capacitors, 3.0 V, "
-                                                     "against 45.39 C")
+SKEW_TOLERANCE = 3.0
 
 
 @pytest.fixture(scope="module")
-def extremes(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extremes")
+def skews(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("skews")
+    bench.kit_behaviour(folder / "spiceinit", hs=False)
     jobs = []
-    for name, (process, res, cap, vdd) in EXTREMES.items():
+    for name, (process, res, cap, vdd) in SKEWS.items():
         header = "\n".join(kit.models("kit", process, res, cap)) + f"\n.option seed=1\n.temp 27\n.param vdd={vdd}\n"
         jobs.append((name, bench.compose(header, ROOT / "cells/relay.spice", ROOT / "benches/trip.sp")))
     places = pool.run(jobs, folder, count=2, progress=None)
     return {name: figures.compute(figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt"),
-                                  EXTREMES[name][3]) for name, place in places.items()}
+                                  SKEWS[name][3]) for name, place in places.items()}
 
 
 @pytest.mark.needs("ngspice", "kit", "combined")
-@EXTREME_MISS
-@pytest.mark.parametrize("name", list(EXTREMES))
-def test_crossing_extreme_against_trip_bench(extremes, name):
-    process, res, cap, vdd = EXTREMES[name]
-    found = model.Relay(SIZES, FITS["kit"], process, res, cap, vdd).fold()
-    assert found == pytest.approx(extremes[name]["trip_c"], abs=TRIP_TOLERANCE)
+@pytest.mark.parametrize("name", list(SKEWS))
+def test_skew_point_against_trip_bench(skews, name):
+    process, res, cap, vdd = SKEWS[name]
+    skew = model.Relay(SIZES, FITS["kit"], process, res, cap, vdd)
+    fold = skew.fold(0.02)
+    assert fold == pytest.approx(skews[name]["trip_c"], abs=SKEW_TOLERANCE)
+    assert skew.release(0.02, fold + 0.02) == pytest.approx(skews[name]["fall_c"], abs=SKEW_TOLERANCE)

@@ -210,11 +210,15 @@ def test_resistance_of_separate_heads():
 # Bad input
 # ----------------------------------------------------------------------------
 
+def copied_run(tmp_path, case):
+    folder = tmp_path / "resistors_kit_typ"
+    shutil.copytree(CASES / case, folder)
+    return folder
+
+
 @pytest.fixture
 def good_run(tmp_path):
-    folder = tmp_path / "resistors_kit_typ"
-    shutil.copytree(CASES / "resistor_run", folder)
-    return folder
+    return copied_run(tmp_path, "resistor_run")
 
 
 def test_case_run_fits(good_run):
@@ -301,3 +305,84 @@ def test_bad_entry_or_length():
         resistors.resistance({"r_len": 1.0}, 10, 25)
     with pytest.raises(FitError, match="positive"):
         resistors.resistance({"r_len": 1.0, "r_head": 0.0, "k_r": 0.0, "k_rr": 0.0}, 0, 25)
+
+
+# ----------------------------------------------------------------------------
+# Junction leak of the n-diffusion
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def leak_run(tmp_path):
+    return copied_run(tmp_path, "resistor_leak_run")
+
+
+def twin_readings(folder):
+    """{temperature: {instance: amps into the twin}} read straight from a case log."""
+    found, temp = {}, None
+    for line in (folder / "run.log").read_text().splitlines():
+        if line.startswith("temperature = "):
+            temp = float(line.split("=")[1])
+            found[temp] = {}
+        for number, value in re.findall(r"i\(vk(\d+)\) = (\S+)", line):
+            found[temp][int(number)] = -float(value)
+    return found
+
+
+def test_leak_law_of_case_run(leak_run):
+    entry = resistors.fit("kit", {"run": leak_run})[ND_HV]["1"]["typ"]
+    readings = twin_readings(leak_run)
+    assert 0.7 < entry["leak_ev"] < 0.9
+    for number, length in ((1, 10.0), (2, 40.0), (3, 160.0)):
+        for temp in (160.0, 180.0, 200.0):
+            measured = readings[temp][number] - readings[-40.0][number]
+            assert resistors.leak(entry, length, temp) == pytest.approx(measured, rel=0.02), f"{length} um at {temp:g} C"
+
+
+def test_leak_grows_about_tenfold_in_35_degrees(leak_run):
+    entry = resistors.fit("kit", {"run": leak_run})[ND_HV]["1"]["typ"]
+    ratio = resistors.leak(entry, 100.0, 185.0) / resistors.leak(entry, 100.0, 150.0)
+    assert 6 < ratio < 14
+
+
+def test_leak_twin_without_reading(leak_run):
+    log = leak_run / "run.log"
+    log.write_text(re.sub(r"(?m)^i\(vk2\) = \S+\n", "", log.read_text(), count=1))
+    with pytest.raises(FitError, match="no current for resistor 2"):
+        resistors.fit("kit", {"run": leak_run})
+
+
+def test_leak_of_the_wrong_sign(leak_run):
+    log = leak_run / "run.log"
+    log.write_text(re.sub(r"i\(vk(\d)\) = -", r"i(vk\1) = ", log.read_text()))
+    with pytest.raises(FitError, match="not positive"):
+        resistors.fit("kit", {"run": leak_run})
+
+
+def test_no_leak_without_a_law():
+    assert resistors.leak({"r_len": 1.0, "r_head": 0.0, "k_r": 0.0, "k_rr": 0.0}, 10, 150) == 0.0
+    with pytest.raises(FitError, match="not a leak law"):
+        resistors.leak({"leak_len": 1e-12, "leak_head": "x", "leak_ev": 0.8}, 10, 150)
+
+
+@pytest.mark.needs("ngspice", "kit")
+def test_relay_r2_leak_against_its_own_chain(tmp_path):
+    from errtrip import fit, model, sizing
+
+    sizes = sizing.load(ROOT / "data/size/relay.json")
+    relay = model.Relay(sizes, fit.load(COMMITTED))
+    r2 = sizes["R2"]
+    count, piece = r2["segments"], r2["l"] / r2["segments"]
+    lines = ["* relay R2 alone", *kit.models("kit", "tt"), "vd d 0 2.9", "vx x 0 2.05"]
+    for number in range(1, count + 1):
+        top = "d" if number == 1 else f"n{number - 1}"
+        bottom = "x" if number == count else f"n{number}"
+        lines.append(f"xr{number} {top} {bottom} 0 {r2['model']} w={r2['w']:g} l={piece:g}")
+    lines += [".control", "foreach t 150 180", "option temp=$t", "op", 'echo "temperature = $t"',
+              "print i(vd) i(vx)", "end", ".endc", ".end"]
+    bench.kit_behaviour(tmp_path / "spiceinit", hs=False)
+    log = bench.simulate("\n".join(lines) + "\n", tmp_path / "chain", "chain")
+    into = [float(value) for value in re.findall(r"(?m)^i\(vd\) = (\S+)", log)]
+    out = [float(value) for value in re.findall(r"(?m)^i\(vx\) = (\S+)", log)]
+    assert len(into) == len(out) == 2, log[-2000:]
+    for temp, drawn, left in zip((150.0, 180.0), into, out):
+        assert relay.r2.leak(temp) == pytest.approx(-(drawn + left), rel=0.03), f"{temp:g} C"
