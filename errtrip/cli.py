@@ -7,7 +7,7 @@ import sys
 import time
 
 from . import attempts, bench, datasheet, figures, fit, kit, mismatch, model, netlist, predict, resistors, signoff_run, size, sizing
-from . import verify, verilog
+from . import benchmark, lawstudy, verify, verilog
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -76,6 +76,20 @@ def main(argv=None):
     forecast.add_argument("--workers", type=int)
     forecast.add_argument("--report", default="doc/reports/predict.txt")
 
+    forecast.add_argument("--benchmark", default=benchmark.OUT, help="errtrip benchmark's record of the same sizing")
+
+    narrow = commands.add_parser("lawstudy", help="refit the transistor law on narrower windows at the fresh points")
+    narrow.add_argument("--fits", default="data/fit/kit.json")
+    narrow.add_argument("--report", default=lawstudy.REPORT)
+    narrow.add_argument("--folder", help="run folder (default: a new temporary one)")
+    narrow.add_argument("--workers", type=int, default=4)
+
+    reference = commands.add_parser("benchmark", help="run bench trip at the crossings and bench loop at the CI corners")
+    reference.add_argument("--netlist", default=benchmark.NETLIST)
+    reference.add_argument("--out", default=benchmark.OUT)
+    reference.add_argument("--folder", default="build/benchmark", help="run folder, one subfolder a point")
+    reference.add_argument("--workers", type=int, default=4)
+
     search = commands.add_parser("size", help="size the relay for a trip at target over the corners and crossings")
     search.add_argument("--target", type=float, help="trip at tt in C (default: the middle of the kit_trip_tt band)")
     search.add_argument("--limits", default=size.LIMITS)
@@ -139,7 +153,20 @@ def main(argv=None):
                                      arguments.report or mismatch.CHECK_REPORT, command=command)
             print(f"errtrip mismatch {arguments.stage}: done")
         elif arguments.command == "predict":
-            sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers, report=arguments.report))
+            sys.stdout.write(predict.run(arguments.sizing, arguments.fits, arguments.out, arguments.workers, report=arguments.report,
+                                         benchmark_path=arguments.benchmark))
+        elif arguments.command == "lawstudy":
+            lawstudy.run(arguments.report, arguments.folder, arguments.workers, arguments.fits)
+            print(f"errtrip lawstudy: wrote {arguments.report}")
+        elif arguments.command == "benchmark":
+            started = time.monotonic()
+            record = benchmark.run(arguments.netlist, arguments.out, arguments.folder, arguments.workers)
+            failed = [name for name, found in {**record["trip"], **record["loop"]}.items() if "error" in found]
+            print(f"errtrip benchmark: wrote {arguments.out} ({time.monotonic() - started:.0f} s on "
+                  f"{arguments.workers} threads); {len(failed)} runs failed")
+            if failed:
+                print(f"errtrip benchmark: failed: {', '.join(failed[:6])}", file=sys.stderr)
+                return 1
         elif arguments.command == "size":
             found = size.run(arguments.target, arguments.limits, arguments.fits, arguments.out, arguments.report,
                              arguments.workers, arguments.folder, benches=not arguments.no_bench)
@@ -183,7 +210,7 @@ def main(argv=None):
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
+            model.ModelError, size.SizeError, benchmark.BenchmarkError, lawstudy.StudyError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0
