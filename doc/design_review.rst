@@ -514,3 +514,33 @@ Three more faults were found when the project was installed and run as a new use
    * - F3
      - The planning study of the plan found two crossing points whose 0.1 C sweep settled at X = -0.78 V and never released. The trip sweeps did not carry X, and the readers allowed 0.5 V outside the rails on the nodes they had, so such a sweep could be read as figures.
      - benches/trip.sp writes X, Y and D beside S, OUT and the load, and a sweep with any node more than 0.3 V outside the rails is a failed run, never a figure. A sweep without the inner nodes is refused. `errtrip verify` runs such a point again with benches/rails.sp (a supply ramp held at the temperature of the first bad point) and reports where it settles beside the miss. tests/test_figures.py holds values just past and just inside each rail on S, OUT, X and D, and a recorded sweep with X at -0.78 V (tests/cases/rails), which must fail. tests/test_verify.py holds the miss, the pending row and the rails deck, run once at tt, 3.3 V and 27 C on the committed schematic. The crossings study of section 10 ran before the inner nodes were written, so its 75 points were held inside the rails on S, OUT and the load only, and it has not been run again.
+
+16. Findings while mending the model at the skew corners
+========================================================
+
+The model missed bench trip by up to 11.97 C at sf and called the cool state at fs tripped. Runs of bench trip's deck on the schematic at the 75 crossing points (errtrip benchmark, data/predict/benchmark.json) and device operating points at the bench's own node voltages found three causes and one limit. Each case names what was seen and what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - J
+     - res_generic_nd__hv carries a diode from its body to each end. On the relay's R2 (2 x 2705.5 um in 25 pieces) the diodes draw 36 nA at 150 C and 185 nA at 180 C from the branch, which the model left out. At sf, low resistors, high capacitors, 3.0 V and 179 C the bench's X lay 10.6 mV below the model's at the same S, and the model tripped 11.97 C late. At the bench's node voltages there the laws of M1, M3 and M4 missed by less than 2 % and the resistor values by less than 0.05 %. M2's law missed by 6 %, but 5 % less current in M2 moved the model's trip by 0.01 C, because the Wilson mirror's feedback takes M2 out of the loop gain.
+     - The fit reads the leak from a twin of every n-diffusion piece with both ends at 2.5 V, takes off the reading at -40 C (ngspice's gmin), and fits T^3 exp(-E/kT) from 100 C (E = 0.788 eV and 13.3 pA/um at 150 C for 2 um). The model lets M4 supply the leak and R2 drop half of it. tests/test_resistors.py holds the law against the twin readings of a recorded run (tests/cases/resistor_leak_run) and the committed R2 against its own 25-piece chain in ngspice (3 %), and a missing twin reading or a leak of the wrong sign fails the fit.
+   * - K
+     - The model named a lone stable point by M4's saturation. At fs, high resistors, low capacitors, 3.0 V, M4 leaves saturation in the cool state from 45.4 C, so the model found no cool point there, and the fold by bisection (which the sizing search uses) read 45.39 C against 61.61 C from the same model's band and 60.05 C from the bench.
+     - A lone stable point is named by M3's saturation. Over every kit corner of the grid at every 20 C with two stable points, M3's drain voltage was at least 5.87 times its saturation voltage in the cool state and at most 0.92 times in the tripped one. tests/test_model.py holds the fs point at 50 C and 100 C and the fold by bisection against the band.
+   * - L
+     - The tripped point can sit within one 2 mV step of S from the end of the open-loop curve, where M2 or M3 runs out of drain voltage and g falls steeply. The model then found no tripped point at ff, high resistors, low capacitors, 3.6 V from 140 C to 180 C, and none above 199.7 C at tt.
+     - Every step of S that leaves the feasible range is split into 32. tests/test_model.py holds the tripped point at ff and 140 C, and at tt to 200 C. At 199.9 C the tripped Y still lies 46 mV below the bench's (M2 has 30 mV across it, below the fit's least drain voltage of 0.1 V), which is a listed miss.
+   * - M
+     - The transistor law misses the fresh points at 90 C by up to -3.9 % against 1 %.
+     - Refitted to gates of 0.75 V to 1.65 V and 50 C to 150 C alone, the same law form still misses M3 by -1.3 %, the 27.5/1.05 um pfet by -2.9 % and the 2/1.05 um unit by -2.1 %, and the sweep points next to them by as much (errtrip lawstudy, doc/reports/law_study.txt). The misses stay listed. With the leak and the two mends above, the model's trip and release lie within 3 C of the bench at all 75 points (largest 2.75 C, doc/reports/predict.txt), which tests/test_benchmark.py holds point by point.
+   * - N
+     - Both kit libraries draw res_generic_pd__hv with its two diodes on the same end (t1 to the body twice), where res_generic_nd__hv puts one diode on each end. The kit's model files are not the project's to change.
+     - res_generic_pd__hv is no R2 candidate, and the fit takes a leak law only for the n-diffusions, so no figure of the relay depends on it. A sizing that adds the p-diffusion must first read its leak from both ends.
+
+The crossings study of section 10 was run again on the sign-off netlist with X, Y and D in the sweeps (errtrip verify, doc/reports/crossings.txt). No point left the rails, and every bench figure equals that of its first run.

@@ -56,23 +56,48 @@ Both trip benches run ngspice without its hs compatibility mode, because that mo
 
 Errtrip fits the paper's second-order temperature laws (appendix, equations 11 to 17) from ngspice sweeps of the kit and solves the relay from them. `errtrip fit` sweeps both thick-oxide devices at every length and width that a sizing may use, at tt, ss, ff, sf and fs, from -40 C to 200 C, in weak inversion, triode and saturation and (nfet) at three body biases, and every resistor candidate at several widths in each of the kit's five passive files and at each process corner. The laws go to data/fit/kit.json and data/fit/combined.json, and doc/reports/fits.txt tables them. Each transistor law gives the paper's square law in strong inversion and joins weak inversion, triode and saturation without a seam. Devices gated by the supply (M6) use a second law fitted to gates from 2.4 V to 3.6 V.
 
-`errtrip predict` cuts the loop at the gate of M3, as the loop bench does, and finds the relay's cool, middle and tripped points at each temperature. The fold (the trip) is the last temperature with a cool point, the release the first with a tripped one, and equation 9 is evaluated at the middle of the jump. It covers 3.0 V, 3.3 V and 3.6 V, every process corner and passive file, under both libraries, and writes data/predict/relay.json and doc/reports/predict.txt. The loop benches read that file, and the row kit_fold_error holds each corner's loop fold within 3 C of it.
+`errtrip predict` cuts the loop at the gate of M3, as the loop bench does, and finds the relay's cool, middle and tripped points at each temperature. The fold (the trip) is the last temperature with a cool point, the release the first with a tripped one, and a lone stable point is the cool one while M3 is saturated. The model carries the junction leak of R2: res_generic_nd__hv has a diode from its body to each end, which on the relay's R2 draws 36 nA at 150 C and 185 nA at 180 C. `errtrip fit` reads that leak from a twin of every n-diffusion piece with both ends at 2.5 V and fits it as T^3 exp(-E/kT) from 100 C (E = 0.788 eV for 2 um). The prediction covers 3.0 V, 3.3 V and 3.6 V, every process corner and passive file, under both libraries, and writes data/predict/relay.json and doc/reports/predict.txt. The loop benches read that file, and the row kit_fold_error holds each corner's loop fold within 3 C of it.
 
-The table below gives the trip and release under the kit models. The prediction is the committed data/predict/relay.json. The extracted figures are trip_kit and loop_kit from the sign-off run of section 3, and the schematic figures are bench trip's deck on cells/relay.spice as `errtrip size` ran it for its check of the corrected sizing (doc/reports/size.txt).
+The table below gives the trip and release under the kit models. The prediction is the committed data/predict/relay.json. The extracted figures are trip_kit and loop_kit from the sign-off run of section 3, and the schematic figures are bench trip's deck on cells/relay.spice from `errtrip benchmark` (data/predict/benchmark.json).
 
 | Corner | Predicted trip | Predicted release | trip_kit trip, extracted | loop_kit fold, extracted | trip_kit release, extracted | Schematic trip | Schematic release |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V | 116.04 C | 91.79 C | 114.95 C | 114.92 C | 89.55 C | 114.95 C | 89.55 C |
-| ss, 3.0 V, high passives | 120.87 C | 104.28 C | 119.25 C | 119.26 C | 102.45 C | 119.25 C | 102.45 C |
-| ff, 3.6 V, low passives | 112.96 C | 82.05 C | 111.35 C | 111.34 C | 79.45 C | 111.35 C | 79.45 C |
+| tt, 3.3 V | 115.91 C | 91.77 C | 114.95 C | 114.92 C | 89.55 C | 114.95 C | 89.55 C |
+| ss, 3.0 V, high passives | 120.67 C | 104.24 C | 119.25 C | 119.26 C | 102.45 C | 119.25 C | 102.45 C |
+| ff, 3.6 V, low passives | 112.86 C | 82.04 C | 111.35 C | 111.34 C | 79.45 C | 111.35 C | 79.45 C |
 
-The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.37 (the paper's design gave 2.82), and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at any CI corner, and bench loop finds none at tt and ss and one at 197.34 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.37, and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at any CI corner, and bench loop finds none at tt and ss and one at 197.34 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+
+### Open-loop gain
+
+errtrip/equations.py codes the paper's equations 1 to 9 (section III): the first-stage gain and its approximation, the Wilson mirror's input resistance and current gain, M4's modified-diode output resistance, the second-stage gain in both forms and the toggle condition. The paper prints equation 7 without the minus sign of equation 4, and the code keeps the sign. With the paper's design example (section IV: gm1 3.5 uA/V, gm3 17.9 uA/V, gm4 124 uA/V, rds4 2.72 kOhm, R1 80.4 kOhm, R2 56.5 kOhm) equation 9 gives 2.817, the paper's 2.82 (tests/test_equations.py). `errtrip predict` evaluates every equation at the model's middle point of each CI corner. The table below is taken from doc/reports/predict.txt of this release, beside the model's own gain dX/dg and bench loop's gain_middle on the schematic from the same recorded `errtrip benchmark` run.
+
+| Figure | tt, 3.3 V | ss, 3.0 V | ff, 3.6 V |
+|---|---|---|---|
+| gm1 | 7.19 uA/V | 5.25 uA/V | 9.21 uA/V |
+| gm3 | 10.72 uA/V | 7.77 uA/V | 13.81 uA/V |
+| gm4 | 12.69 uA/V | 14.70 uA/V | 11.48 uA/V |
+| rds4 | 3.28 kOhm | 4.85 kOhm | 2.41 kOhm |
+| R1, R2 | 178.5, 171.8 kOhm | 191.8, 190.2 kOhm | 164.6, 154.8 kOhm |
+| R_o4, equation 6 | 168.1 kOhm | 182.1 kOhm | 153.0 kOhm |
+| A_v1, equation 1 | -0.222 | -0.155 | -0.250 |
+| A_v2, equation 4 | -6.30 | -9.04 | -5.55 |
+| A_v1 A_v2, equation 8 | 1.400 | 1.400 | 1.388 |
+| toggle quantity, equation 9 | 1.405 | 1.404 | 1.394 |
+| model dX/dg | 1.357 | 1.348 | 1.344 |
+| bench loop gain_middle | 1.365 | 1.357 | 1.350 |
+
+Equation 9 lies 3.5 % to 4.2 % above the model's numeric gain, which solves the whole loop, and the model lies 0.4 % to 0.7 % below the bench. gm4 rds4 is only 0.03 to 0.07 at the middle point (0.34 in the paper's example), so R_o4 lies within 4.3 % of R2 and the gain follows gm3/gm1 and R2/R1.
+
+### Crossings against the bench
+
+`errtrip benchmark` runs bench trip's deck on the schematic at the 75 points of the crossing grid and bench loop at the three CI corners, under the kit models (122 s on six ngspice threads), and writes data/predict/benchmark.json with the schematic's sha256. doc/reports/predict.txt tables the model against it, largest miss first. In the recorded run the model's trip and release lie within 3 C of the bench at all 75 points: the trips lie 0.66 C to 2.30 C above the bench and the releases 0.81 C to 2.75 C above it, and the largest gap is the release at fs, low resistors, high capacitors, 3.6 V. tests/test_benchmark.py holds every point, and tests/test_model.py runs the bench again at both ends of the grid (sf, low resistors, high capacitors, and fs, high resistors, low capacitors, at 3.0 V) and at the worst skew point of each edge at 3.6 V. The transistor law itself misses fresh points at 90 C by up to -3.9 % against 1 %, and `errtrip lawstudy` shows that the same law form refitted to the relay's gate and temperature range alone still misses by up to -2.9 % (doc/reports/law_study.txt), so that miss stays listed.
 
 ### Mismatch
 
 `errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). Each resistor candidate runs in 6 copies under each of 40 fixed seeds. res_generic_nd__hv (R2) shows no spread under either set, and its cards carry no mismatch term. res_xhigh_po does spread, and every width lies within 5.9 % of its card's own area term (the coefficient over the root of W L mult) under both sets, against a tolerance of three standard errors of a 240-sample sigma (13.7 %). The 0.35 um width at 35 um reads 0.998 % under the kit set and 1.366 % under the combined set, against 0.991 % and 1.326 % from the cards. The stage first ran two copies under 8 seeds and read 0.754 % and 1.126 %, because a 16-sample sigma moves by about 18 % from sampling alone (Errtrip design review, fourth round, finding 25). tests/test_resistor_mismatch.py holds every committed spread against its card.
 
-`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.77 C (5.23 C with the law at 27 C), and it was 3.17 C before the resistor refit. R1 carries 68.5 % of the variance and M3 29.5 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
+`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.73 C (5.17 C with the law at 27 C). It was 3.17 C before the resistor refit and 3.77 C before the model carried R2's junction leak. R1 carries 68.5 % of the variance and M3 29.5 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
 
 ## 5. Sizing
 
@@ -94,9 +119,9 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. The run of this sizing in the table below was made before the sweeps carried X, Y and D, so its points were held inside the rails on S, OUT and the load gate's output only, with 0.5 V of margin. The study has not been run again with the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. The run of this sizing in the table below carried X, Y and D, and no point left the rails. Its bench figures equal those of the sizing's first run, which predated the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
-The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 10 minutes on six ngspice threads) with the first slice's crossings run.
+The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 9 minutes on six ngspice threads) with the first slice's crossings run.
 
 | Figure | This sizing | First slice |
 |---|---|---|
@@ -107,9 +132,9 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 | Trip at tt, 3.3 V, over the passive files | 100.45 C to 130.05 C | 61.7 C to 167.1 C |
 | Trip at sf and fs against tt, typical passives, 3.3 V | +50.0 C and -42.0 C | +38 C and -31 C |
 
-Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at only 5 of the 75 points, because it reads about 1.1 C above the bench at tt, and it overstates the sf points by up to 12.67 C.
+Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 10 of the 75 points and at most 3.03 C above it (sf, res low and cap high, 3.0 V), where the extracted netlist trips 0.7 C below the schematic. Before the model carried R2's junction leak it overstated the sf points by up to 12.67 C (section 4).
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 55 s on five ngspice threads in its last run, after the resistor refit). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.77 C, 0.8 % high and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 57 s on five ngspice threads in its last run). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.735 C, 0.3 % low and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
 
 ## 7. Planted faults
 
@@ -177,10 +202,10 @@ The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, prediction, sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer, over the primitives of errtrip/primitives.py |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
-| data/predict/ | committed prediction of the committed sizing, written by `errtrip predict` |
+| data/predict/ | committed prediction of the committed sizing, written by `errtrip predict`, and the bench record it is compared with, written by `errtrip benchmark` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
 | benches/ | trip, loop, start-up, power-up and rails decks, the trip_kit and loop_kit commands, the first sizing sweep |
@@ -188,5 +213,5 @@ The folders below hold the flow from sizing to views.
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
+| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
 | tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
