@@ -532,7 +532,7 @@ The model missed bench trip by up to 11.97 C at sf and called the cool state at 
      - The fit reads the leak from a twin of every n-diffusion piece with both ends at 2.5 V, takes off the reading at -40 C (ngspice's gmin), and fits T^3 exp(-E/kT) from 100 C (E = 0.788 eV and 13.3 pA/um at 150 C for 2 um). The model lets M4 supply the leak and R2 drop half of it. tests/test_resistors.py holds the law against the twin readings of a recorded run (tests/cases/resistor_leak_run) and the committed R2 against its own 25-piece chain in ngspice (3 %), and a missing twin reading or a leak of the wrong sign fails the fit.
    * - K
      - The model named a lone stable point by M4's saturation. At fs, high resistors, low capacitors, 3.0 V, M4 leaves saturation in the cool state from 45.4 C, so the model found no cool point there, and the fold by bisection (which the sizing search uses) read 45.39 C against 61.61 C from the same model's band and 60.05 C from the bench.
-     - A lone stable point is named by M3's saturation. Over every kit corner of the grid at every 20 C with two stable points, M3's drain voltage was at least 5.87 times its saturation voltage in the cool state and at most 0.92 times in the tripped one. tests/test_model.py holds the fs point at 50 C and 100 C and the fold by bisection against the band.
+     - A lone stable point is named by M3's saturation. Over every kit corner of the grid at every 20 C with two stable points (a run on the fits before the leak law), M3's drain voltage was at least 5.87 times its saturation voltage in the cool state and at most 0.92 times in the tripped one. tests/test_model.py holds the fs point at 50 C and 100 C and the fold by bisection against the band.
    * - L
      - The tripped point can sit within one 2 mV step of S from the end of the open-loop curve, where M2 or M3 runs out of drain voltage and g falls steeply. The model then found no tripped point at ff, high resistors, low capacitors, 3.6 V from 140 C to 180 C, and none above 199.7 C at tt.
      - Every step of S that leaves the feasible range is split into 32. tests/test_model.py holds the tripped point at ff and 140 C, and at tt to 200 C. At 199.9 C the tripped Y still lies 46 mV below the bench's (M2 has 30 mV across it, below the fit's least drain voltage of 0.1 V), which is a listed miss.

@@ -78,10 +78,12 @@ def run(netlist=NETLIST, out=OUT, folder="build/benchmark", workers=4):
         found = verify.read_trip(folder / "trip" / verify.trip_name(point), point[3])
         missing = [name for name in TRIP_FIGURES if found.get(name) is None]
         if "error" in found:
-            found = {"error": found["error"]}
+            kept = {"error": found["error"]}
         elif missing:
-            found = {"error": f"bench trip gave no {', '.join(missing)} inside the sweep"}
-        trips[verify.trip_name(point)] = {name: found[name] for name in TRIP_FIGURES} if "error" not in found else found
+            kept = {"error": f"bench trip gave no {', '.join(missing)} inside the sweep"}
+        else:
+            kept = {name: found[name] for name in TRIP_FIGURES}
+        trips[verify.trip_name(point)] = kept
     record = {"command": "errtrip benchmark", "netlist": Path(netlist).as_posix(), "sha256": digest(cell),
               "models": "kit", "seed": 1, "trip_deck": verify.TRIP_DECK, "loop_deck": LOOP_DECK,
               "trip": trips, "loop": loops}

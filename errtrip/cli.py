@@ -75,7 +75,6 @@ def main(argv=None):
     forecast.add_argument("--out", default=PREDICTION)
     forecast.add_argument("--workers", type=int)
     forecast.add_argument("--report", default="doc/reports/predict.txt")
-
     forecast.add_argument("--benchmark", default=benchmark.OUT, help="errtrip benchmark's record of the same sizing")
 
     narrow = commands.add_parser("lawstudy", help="refit the transistor law on narrower windows at the fresh points")

@@ -150,7 +150,7 @@ def evaluate(values):
 
 
 def from_model(relay, point, temp):
-    """SmallSignal of an errtrip.model.Relay at one open-loop point, biased as in Relay.equation9."""
+    """SmallSignal of an errtrip.model.Relay at one open-loop point."""
     m1, m3, m4 = relay.devices["M1"], relay.devices["M3"], relay.devices["M4"]
     gm1, gds1 = m1.conductances(point["s"], point["y"], 0.0, temp)
     gm3, gds3 = m3.conductances(relay.vdd - point["g"], relay.vdd - point["y"], 0.0, temp)

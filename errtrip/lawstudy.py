@@ -108,8 +108,7 @@ def study_one(name, sweep_folder, fresh_log, data):
     if not near.any():
         raise StudyError(f"{name}: the sweep holds no grid point next to the fresh point")
     laws_found = {
-        "committed": (fit.device_law(data, kind, "tt", length, width), full),
-        "refit on this device": (refit(kind, width, length, points, measured, full), full),
+        "committed, whole window": (fit.device_law(data, kind, "tt", length, width), full),
         f"gate {GATE[0]:g} to {GATE[1]:g} V": (refit(kind, width, length, points, measured, window), window),
         f"and {HOT[0]:g} to {HOT[1]:g} C": (refit(kind, width, length, points, measured, hot), hot),
     }

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import fit, laws, resistors, sizing
+from . import equations, fit, laws, resistors, sizing
 
 KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet"}
 PASSIVE_FILES = {("typ", "typ"): "typ", ("high", "high"): "hh", ("low", "low"): "ll",
@@ -368,12 +368,11 @@ class Relay:
 
     def equation9(self, point, temp):
         """The paper's toggle quantity gm3/gm1 (rds4 + R2)/R1 / (1 + gm4 rds4) at a point."""
-        m1, m3, m4 = self.devices["M1"], self.devices["M3"], self.devices["M4"]
-        gm1, _ = m1.conductances(point["s"], point["y"], 0.0, temp)
-        gm3, _ = m3.conductances(self.vdd - point["g"], self.vdd - point["y"], 0.0, temp)
-        gm4, gds4 = m4.conductances(self.vdd - point["x"], self.vdd - point["d"], 0.0, temp)
-        rds4 = 1 / gds4
-        return float(gm3 / gm1 * (rds4 + self.r2.value(temp)) / self.r1.value(temp) / (1 + gm4 * rds4))
+        try:
+            values = equations.from_model(self, point, temp)
+        except ValueError as error:
+            raise ModelError(f"no small-signal figures at {temp:.2f} C: {error}") from None
+        return equations.toggle_quantity(values.gm1, values.gm3, values.gm4, values.rds4, values.r1, values.r2)
 
     def point_at_gate(self, temp, g):
         """The open-loop point whose M3 gate voltage is g."""

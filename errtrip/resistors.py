@@ -52,9 +52,8 @@ LOW, SUPPLY, NONE = "low", "supply", "none"
 
 # Junction leakage. The n-diffusion cards carry a diode from the body to each
 # end, whose reverse current reaches 0.2 uA on the relay's R2 at 180 C. A third
-# instance with both ends at LEAK_VOLTS reads it. The p-well resistor's twin
-# above already reads its junction to the deep n-well, which flows into the
-# resistor, so its leak counts negative.
+# instance with both ends at LEAK_VOLTS reads it. The kit library draws the
+# p-well resistor without a junction, so it gets no leak law.
 LEAKY = ("sky130_fd_pr__res_generic_nd", "sky130_fd_pr__res_generic_nd__hv")
 LEAK_VOLTS = 2.5
 

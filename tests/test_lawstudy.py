@@ -66,7 +66,7 @@ def test_garbled_sweep_fails(tmp_path):
 def report_rows():
     rows, device = {}, None
     for line in REPORT.read_text().splitlines():
-        found = re.match(r"^(M\S*(?: \w+)?)?\s+(committed|refit on this device|gate .*? V|and .*? C)\s+(\S+)\s+(\S+) to\s+(\S+)\s+(\S+)\s+(within|miss)$", line)
+        found = re.match(r"^(M\S*(?: \w+)?)?\s+(committed, whole window|gate .*? V|and .*? C)\s+(\S+)\s+(\S+) to\s+(\S+)\s+(\S+)\s+(within|miss)$", line)
         if found:
             device = found[1] or device
             rows[(device, found[2])] = [float(value) for value in found.group(3, 4, 5, 6)]
@@ -75,9 +75,9 @@ def report_rows():
 
 def test_committed_law_rows_repeat_the_listed_misses():
     rows = report_rows()
-    assert len(rows) == 4 * len(lawstudy.POINTS)
+    assert len(rows) == 3 * len(lawstudy.POINTS)
     for name, miss in LISTED.items():
-        assert rows[(name, "committed")][3] == pytest.approx(miss, abs=0.05), name
+        assert rows[(name, "committed, whole window")][3] == pytest.approx(miss, abs=0.05), name
 
 
 def test_narrowest_refit_still_misses_the_pfet_points():
