@@ -544,3 +544,25 @@ The model missed bench trip by up to 11.97 C at sf and called the cool state at 
      - res_generic_pd__hv is no R2 candidate, and the fit takes a leak law only for the n-diffusions, so no figure of the relay depends on it. A sizing that adds the p-diffusion must first read its leak from both ends.
 
 The crossings study of section 10 was run again on the sign-off netlist with X, Y and D in the sweeps (errtrip verify, doc/reports/crossings.txt). No point left the rails, and every bench figure equals that of its first run.
+
+17. Repairs: transient integration and the random draw
+=======================================================
+
+Two faults were reported against the transient decks and the sizing's fault cover. Each case names what was seen and what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - O
+     - Under the kit's libs.tech/ngspice models res_xhigh_po's resistance depends on the voltage across it. With ngspice's default trapezoidal rule, a 3 ms run of the start-up deck's fast ramp on cells/relay.spice at ff, -40 C and typical passives rang from about 350 us after the ramp: G reached 120.67 V and OUT ended at 3.236 V (tripped), with 0.885 V across R1. With gear integration G stayed at 1.70 V and OUT at 0.052 V (cool), with 0.949 V across R1. benches/startup.sp, benches/powerup.sp and benches/rails.sp used the default method, and the start-up deck read S at 220 us, before the ringing.
+     - Every transient deck names gear integration. `errtrip integration` runs benches/rails.sp at tt, ss and ff and at -40 C, 27 C and 150 C under both libraries with each method (doc/reports/integration.txt): only the trapezoidal run under the kit models at ff and -40 C leaves the rails (G 20.83 V above the supply at 952.5 us, OUT 3.227 V), and the other 17 pairs settle in the same state. That run is kept as tests/cases/ringing, and tests/test_transient.py holds the rails guard refusing it, the gear deck at ff and -40 C inside the rails with OUT low over 3 ms, and every deck with a .tran line naming gear.
+   * - P
+     - The start-up study read only the voltage across R1 at 220 us and 11 ms, and no node of a transient was held against the rails, so a run that rang outside them or settled in a false state could pass.
+     - Both relays of the start-up deck are held inside the rails over the whole 12 ms run (each node's greatest rise above its supply and least voltage, from the deck's own measures). The study also reads the voltage across R1 and the load gate's state at 12 ms, with each supply steady for at least 2 ms, and the state must be one that the trip sweep at the same process, passives and supply allows at that temperature. tests/test_transient.py holds each node just past and at either rail for both ramps, a missing or garbled measure, and the state at the interface rows' fractions. tests/test_verify.py holds the settled voltage just below its row, a state the sweep does not allow at either end, either state inside the band, no state, and a start-up point without its trip point, each of which is a miss. After the sign-off run the same checks are run on signoff's own start-up runs at tt, ss and ff under its models. The study was run again on the sign-off netlist (doc/reports/crossings.txt): no point left the rails, and every ramp settled in an allowed state.
+   * - Q
+     - A random draw (a score, not a gate) scaled one device or resistor of cells/relay.spice by 0.5, 0.7, 1.4 or 2.0, fourteen times. Six mutants passed every kit row at the CI corners: M2 at 0.5 (drawn twice), MT at 0.5 and 1.4, and RS at 1.4 and 2.0.
+     - Each distinct survivor is a patch under tests/cases/mutants, written and run by `errtrip mutants` (doc/reports/mutants.txt): bench trip's deck at tt, ss, ff and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic. No specification row fails under any of them. M2 at half its width moves the trip by 0.2 C at most and the release by up to 2.0 C, which equation 9 agrees with, since it has no term in M2. MT and RS move neither, because the start-up is off once the core runs. Each survivor stands in signoff/pending as relay:*:mutants/NAME with its figures. No design was weakened for them. tests/test_mutants.py holds the patches against the netlist, the judgement just past the band and the spread goal in either order, a point that did not run, the recorded verdicts against the pending rows, and each patched copy at tt against its recorded trip and release.

@@ -7,7 +7,7 @@ import sys
 import time
 
 from . import attempts, bench, datasheet, figures, fit, kit, mismatch, model, netlist, predict, resistors, signoff_run, size, sizing
-from . import benchmark, lawstudy, verify, verilog
+from . import benchmark, integration, lawstudy, mutants, verify, verilog
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -113,6 +113,17 @@ def main(argv=None):
                        help="run the mismatch study at tt instead: seeds 41 to 80 beside sign-off's 40 samples")
     study.add_argument("--run", default=signoff_run.RUN, help="sign-off run whose mismatch samples --mismatch reads")
 
+    survivors = commands.add_parser("mutants", help="run the survivors of the random draw of sizing faults, outside CI")
+    survivors.add_argument("--folder", default="build/mutants", help="run folder, one subfolder a variant")
+    survivors.add_argument("--workers", type=int, default=4)
+    survivors.add_argument("--report", default=mutants.REPORT)
+    survivors.add_argument("--pending", default=verify.PENDING)
+
+    methods = commands.add_parser("integration", help="run the rails deck under gear and trapezoidal integration")
+    methods.add_argument("--folder", default="build/integration", help="run folder, one subfolder a point")
+    methods.add_argument("--workers", type=int, default=4)
+    methods.add_argument("--report", default=integration.REPORT)
+
     tries = commands.add_parser("attempts", help="size the trip under each model library and the best compromise")
     tries.add_argument("--sizing", default=SIZING)
     tries.add_argument("--fits", default="data/fit")
@@ -193,6 +204,22 @@ def main(argv=None):
             if errors:
                 print(f"errtrip verify: {len(errors)} points did not run: {', '.join(errors[:6])}", file=sys.stderr)
                 return 1
+        elif arguments.command == "mutants":
+            started = time.monotonic()
+            record = mutants.run(arguments.folder, arguments.workers, report_path=arguments.report,
+                                 pending_path=arguments.pending)
+            caught = [name for name in mutants.SURVIVORS if record[name]["missed"]]
+            print(f"errtrip mutants: wrote {arguments.report} ({time.monotonic() - started:.0f} s on {arguments.workers} "
+                  f"threads); {len(caught)} of {len(mutants.SURVIVORS)} mutants miss a row, and each is listed in {arguments.pending}")
+            if record[mutants.BASE]["missed"]:
+                print(f"errtrip mutants: the unmutated netlist misses: {'; '.join(record[mutants.BASE]['missed'])}", file=sys.stderr)
+                return 1
+        elif arguments.command == "integration":
+            results = integration.run(arguments.folder, arguments.workers, report_path=arguments.report)
+            failed = [name for name, found in results.items() if "error" in found]
+            print(f"errtrip integration: wrote {arguments.report}; {len(failed)} runs failed")
+            if failed:
+                return 1
         elif arguments.command == "attempts":
             attempts.run(arguments.sizing, arguments.fits, arguments.limits, arguments.report, arguments.folder,
                          arguments.records)
@@ -209,7 +236,7 @@ def main(argv=None):
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, benchmark.BenchmarkError, lawstudy.StudyError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, OSError) as error:
+            model.ModelError, size.SizeError, benchmark.BenchmarkError, lawstudy.StudyError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, mutants.MutantError, integration.IntegrationError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

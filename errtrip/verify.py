@@ -12,7 +12,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, datasheet, figures, kit, pool, signoff_run, size, sizing
+from . import bench, datasheet, figures, kit, pool, signoff_run, size, sizing, transient
 
 NETLIST = "build/signoff/relay/netlists/relay.spice"
 LIMITS = "signoff/relay.limits.toml"
@@ -43,6 +43,15 @@ TRIP_ROWS = {
 }
 STARTUP_ROWS = {"startup_fast": "vs_fast_v", "startup_slow": "vs_slow_v"}
 SPREAD_GOAL = "kit_trip_spread"
+
+# the start-up row that each ramp's settled voltage across R1 is held to
+SETTLED_ROWS = {"fast": "startup_fast", "slow": "startup_slow"}
+
+# rows whose fractions name the load gate's state
+STATE_ROWS = ("kit_interface_cool", "kit_interface_hot")
+
+# time at which the start-up deck reads the settled state, in ms
+SETTLED_MS = 12
 
 # nodes that the rails deck prints once the supply has settled, by the value it prints
 RAILS_NODES = {"x": "x_end_v", "s": "s_end_v", "out": "out_end_v"}
@@ -202,10 +211,16 @@ def printed(log, names):
 
 
 def read_startup(place):
+    """Figures of one start-up run folder, or {'error': text}; a node outside the rails also gives 'left'."""
     log, failed = run_log(place, "startup")
     if failed:
         return failed
-    return printed(log, STARTUP_ROWS.values())
+    try:
+        return transient.startup(log)
+    except transient.TransientRailError as error:
+        return {"error": str(error), "left": True}
+    except figures.FigureError as error:
+        return {"error": str(error)}
 
 
 TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.M | re.I)
@@ -226,13 +241,13 @@ def read_rails(place, vdd, temp):
     if len(temps) != 1 or not _same_temp(temps[0], temp):
         return {"error": f"the rails deck is set to {', '.join(temps) or 'no'} C, not {temp:g} C"}
 
-    values = printed(log, RAILS_NODES.values())
-    if "error" in values:
-        return values
-    found = {node: values[name] for node, name in RAILS_NODES.items()}
-    found["outside"] = [node for node, value in found.items()
-                        if not -figures.RAIL_MARGIN <= value <= vdd + figures.RAIL_MARGIN]
-    return found
+    try:
+        values = transient.rails(log)
+    except transient.TransientRailError as error:
+        return {"left": str(error)}
+    except figures.FigureError as error:
+        return {"error": str(error)}
+    return {node: values[name] for node, name in RAILS_NODES.items()}
 
 
 def _same_temp(text, temp):
@@ -359,15 +374,15 @@ def rails_text(found):
     rails = found["rails"]
     text = (f"the {rails['sweep']} sweep settled outside the rails at {rails['temp']:g} C "
             f"with {rails['node']}={rails['value']:.3f} V")
-    transient = found.get("transient")
-    if transient is None:
+    settled = found.get("transient")
+    if settled is None:
         return text + f"; {RAILS_DECK} was not run"
-    if "error" in transient:
-        return text + f"; {RAILS_DECK} at {rails['temp']:g} C did not run: {transient['error']}"
-    nodes = ", ".join(f"{node}={transient[node]:.3f} V" for node in RAILS_NODES)
-    verdict = (f"outside the rails ({', '.join(transient['outside'])})" if transient["outside"]
-               else "inside the rails")
-    return text + f"; {RAILS_DECK} at {rails['temp']:g} C settled at {nodes}, {verdict}"
+    if "error" in settled:
+        return text + f"; {RAILS_DECK} at {rails['temp']:g} C did not run: {settled['error']}"
+    if "left" in settled:
+        return text + f"; {RAILS_DECK} at {rails['temp']:g} C left the rails too ({settled['left']})"
+    nodes = ", ".join(f"{node}={settled[node]:.3f} V" for node in RAILS_NODES)
+    return text + f"; {RAILS_DECK} at {rails['temp']:g} C settled at {nodes}, inside the rails over the whole run"
 
 
 def trip_misses(found, rows):
@@ -391,12 +406,52 @@ def trip_misses(found, rows):
     return missed
 
 
-def startup_misses(found, rows):
+def settled_states(found, rows, vdd):
+    """The state in which each ramp settled, cool, tripped or None, by ramp."""
+    cool, hot = (rows[name][1] for name in STATE_ROWS)
+    return {ramp: transient.state(found[transient.SETTLED[ramp][1]], vdd, cool, hot) for ramp in transient.RAMPS}
+
+
+def allowed_text(trip):
+    if "trip_c" not in trip:
+        return "no trip inside the sweep"
+    release = f"release {trip['fall_c']:.2f} C" if "fall_c" in trip else "no release"
+    return f"trip {trip['trip_c']:.2f} C, {release}"
+
+
+def startup_misses(found, rows, trip=None, temp=None, vdd=None):
+    """Why one start-up point misses: its rows, the voltage across R1 once settled, and the settled state
+    against the states that the trip sweep at the same process, passives and supply allows at its temperature."""
+    if found.get("left"):
+        return [f"failed run: {found['error']}"]
     if "error" in found:
         return [f"did not run: {found['error']}"]
     missed = row_misses(found, rows, STARTUP_ROWS)
     missed += [f"no {figure} for {name}" for name, figure in STARTUP_ROWS.items() if figure not in found]
+    for ramp, row in SETTLED_ROWS.items():
+        name = transient.SETTLED[ramp][0]
+        low = rows[row][1]
+        if name not in found:
+            missed.append(f"no {name}")
+        elif found[name] < low:
+            missed.append(f"{name} {_figure(found[name])} V against at least {low:g} V, {SETTLED_MS} ms after the start")
+    if trip is None or "error" in trip:
+        missed.append("settled state not judged: the trip point at the same supply did not run")
+        return missed
+    allowed = transient.expected(temp, trip)
+    for ramp, settled in settled_states(found, rows, vdd).items():
+        if settled is None:
+            load = found[transient.SETTLED[ramp][1]]
+            missed.append(f"{ramp} ramp settled in neither state (load gate at {load:.3f} V at {SETTLED_MS} ms)")
+        elif settled not in allowed:
+            missed.append(f"{ramp} ramp settled {settled} at {temp:g} C, where the trip sweep allows "
+                          f"{' or '.join(sorted(allowed))} ({allowed_text(trip)})")
     return missed
+
+
+def startup_trip(results, point):
+    """The trip point of a start-up point's process, passives and supply, or None."""
+    return results["trip"].get(trip_name(point[:4]))
 
 
 def extremes(trips):
@@ -426,8 +481,12 @@ def judge(results, limits):
     for name, found in results["trip"].items():
         if missed := trip_misses(found, limits["rows"]):
             misses[name] = missed
-    for name, found in results["startup"].items():
-        if missed := startup_misses(found, limits["rows"]):
+    for point in startup_points():
+        name = startup_name(point)
+        if name not in results["startup"]:
+            continue
+        trip = startup_trip(results, point)
+        if missed := startup_misses(results["startup"][name], limits["rows"], trip, point[4], point[3]):
             misses[name] = missed
     value, bounded, met = spread(results["trip"], limits["spread"])
     if not met:
@@ -480,12 +539,22 @@ def _signed(value):
     return "-" if value is None else f"{value:+.1f} C"
 
 
+def _states(found, rows, vdd):
+    """Settled state of each ramp for the report, a dash where the run gave none."""
+    try:
+        return {ramp: state or "neither" for ramp, state in settled_states(found, rows, vdd).items()}
+    except KeyError:
+        return {ramp: "-" for ramp in transient.RAMPS}
+
+
 def _points(points, misses, width, cells):
     """One line a point, with its verdict, or the reason it did not run."""
     lines = []
     for name, found in points.items():
         if "rails" in found:
             lines.append(f"{name:<{width}}  failed run: {rails_text(found)}")
+        elif found.get("left"):
+            lines.append(f"{name:<{width}}  failed run: {found['error'][:90]}")
         elif "error" in found:
             lines.append(f"{name:<{width}}  did not run: {found['error'][:90]}")
         else:
@@ -557,10 +626,19 @@ def report(results, limits, misses, source, predicted=None):
         f"{_number(found.get('load_cool_frac'), 4):>9}{_number(found.get('load_hot_margin'), 4):>9}"
         f"{found.get('restarts', '-'):>8}"))
 
+    states = {startup_name(point): _states(starts.get(startup_name(point), {}), limits["rows"], point[3])
+              for point in startup_points()}
     lines += ["", "3. Start-up points", "",
-              "Voltage across R1 in V, 200 us after a 20 us ramp (fast) and 1 ms after a 10 ms ramp (slow).", "",
-              f"{'Point':<34}{'fast':>8}{'slow':>8}  verdict"]
-    lines += _points(starts, misses, 34, lambda name, found: f"{_number(found.get('vs_fast_v'), 3):>8}{_number(found.get('vs_slow_v'), 3):>8}")
+              "Voltage across R1 in V, 200 us after a 20 us ramp (fast) and 1 ms after a 10 ms ramp (slow), then both",
+              f"at {SETTLED_MS} ms, once each supply has been steady for at least 2 ms, with the state that the load gate",
+              "reads there. The deck runs with gear integration, and every node is held inside the rails over the",
+              "whole run. The state must be one that the trip sweep at the same process, passives and supply allows",
+              "at the point's temperature.", "",
+              f"{'Point':<34}{'fast':>8}{'slow':>8}{'fast end':>10}{'slow end':>10}{'fast state':>12}{'slow state':>12}  verdict"]
+    lines += _points(starts, misses, 34, lambda name, found: (
+        f"{_number(found.get('vs_fast_v'), 3):>8}{_number(found.get('vs_slow_v'), 3):>8}"
+        f"{_number(found.get('vs_fast_end_v'), 3):>10}{_number(found.get('vs_slow_end_v'), 3):>10}"
+        f"{states[name]['fast']:>12}{states[name]['slow']:>12}"))
 
     lines += ["", "4. Misses", ""]
     if misses:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from errtrip import bench, verify
+from errtrip import bench, figures, transient, verify
 from errtrip.verify import VerifyError
 
 ROOT = Path(__file__).parents[1]
@@ -44,12 +44,21 @@ def good_trip(trip=115.0):
     return found
 
 
-def good_startup():
-    return {figure: inside(name) for name, figure in verify.STARTUP_ROWS.items()}
+START_POINT = (*POINT[:3], *verify.STARTUP_ENDS[0])
+START_TRIP = verify.trip_name(START_POINT[:4])
+
+
+def good_startup(load=START_POINT[3]):
+    found = {figure: inside(name) for name, figure in verify.STARTUP_ROWS.items()}
+    for ramp, row in verify.SETTLED_ROWS.items():
+        found[f"vs_{ramp}_end_v"] = inside(row)
+        found[f"load_{ramp}_end_v"] = load
+    return found
 
 
 def results(trips, starts=None):
-    return {"trip": trips, "startup": {START: good_startup()} if starts is None else starts}
+    """Trip points, and start-up points only where a test names them."""
+    return {"trip": trips, "startup": starts or {}}
 
 
 # ----------------------------------------------------------------------------
@@ -94,22 +103,44 @@ def write_trip(folder, point, trip=110.5, release=90.5, restarts=2):
     return place
 
 
-def write_startup(folder, point, fast=1.02, slow=1.01):
+def measure_lines(values):
+    """Measures as ngspice prints them, with the time of a greatest or least value."""
+    return "".join(f"{name:<20}=  {value:.6e}" + (" at=  1.000000e-04\n" if name.endswith(("_top_v", "_bottom_v")) else "\n")
+                   for name, value in values.items())
+
+
+def rail_values(prefix="", **changed):
+    values = {name: 0.0 for name in transient.rail_names(prefix)}
+    values.update({prefix + name: value for name, value in changed.items()})
+    return values
+
+
+def startup_log(fast=1.02, slow=1.01, load=3.6, end=1.0, **rails):
+    values = {"vs_fast_v": fast, "vs_slow_v": slow, "vs_fast_end_v": end, "vs_slow_end_v": end,
+              "load_fast_end_v": load, "load_slow_end_v": load}
+    for ramp in transient.RAMPS:
+        values.update(rail_values(f"{ramp}_", **{name[len(ramp) + 1:]: value for name, value in rails.items()
+                                                 if name.startswith(ramp + "_")}))
+    return f"\n  Measurements for Transient Analysis\n\n{measure_lines(values)}\nTotal analysis time (seconds) = 21.006\n"
+
+
+def write_startup(folder, point, fast=1.02, slow=1.01, load=None, **rails):
+    """A finished start-up run; by default each ramp settles in the state that write_trip's sweep gives."""
     place = Path(folder) / "startup" / verify.startup_name(point)
     place.mkdir(parents=True, exist_ok=True)
-    (place / "startup.log").write_text(
-        f"\n  Measurements for Transient Analysis\n\nvs_fast_v           =  {fast:.6e}\n"
-        f"vs_slow_v           =  {slow:.6e}\n\nTotal analysis time (seconds) = 21.006\n")
+    if load is None:
+        load = 0.0 if point[4] > 110.5 else point[3]
+    (place / "startup.log").write_text(startup_log(fast, slow, load, **rails))
     return place
 
 
-def write_rails(folder, point, temp, x=1.6, s=1.6, out=3.2):
+def write_rails(folder, point, temp, x=1.6, s=1.6, out=3.2, **rails):
     """A finished run of the rails deck, as ngspice prints its measures."""
     place = Path(folder) / "rails" / verify.trip_name(point)
     place.mkdir(parents=True, exist_ok=True)
     (place / "rails.sp").write_text(f"* rails at {verify.trip_name(point)}\n.temp {temp:g}\n.param vdd={point[3]:g}\n.end\n")
-    measures = "".join(f"{name:<20}=  {value:.6e}\n" for name, value in zip(verify.RAILS_NODES.values(), (x, s, out)))
-    (place / "rails.log").write_text(f"\n  Measurements for Transient Analysis\n\n{measures}\n")
+    values = {"x_end_v": x, "s_end_v": s, "out_end_v": out, "out_peak_v": out, **rail_values(**rails)}
+    (place / "rails.log").write_text(f"\n  Measurements for Transient Analysis\n\n{measure_lines(values)}\n")
     return place
 
 
@@ -275,9 +306,9 @@ def test_startup_row_just_below_its_limit(name, figure):
     bound = ROWS[name]["min"]
     found = good_startup()
     found[figure] = bound
-    assert verify.startup_misses(found, LIMITS["rows"]) == []
+    assert verify.startup_misses(found, LIMITS["rows"], good_trip(), START_POINT[4], START_POINT[3]) == []
     found[figure] = bound - PAST * max(abs(bound), 1.0)
-    missed = verify.judge(results({NAME: good_trip()}, {START: found}), LIMITS)
+    missed = verify.judge(results({NAME: good_trip(), START_TRIP: good_trip()}, {START: found}), LIMITS)
     assert list(missed) == [START]
     assert missed[START][0].startswith(name + " ")
 
@@ -310,7 +341,9 @@ def test_full_run_folder_passes(run_folder):
     assert len(found["startup"]) == len(verify.startup_points())
     assert found["trip"][NAME]["trip_c"] == pytest.approx(110.5)
     assert found["trip"][NAME]["fall_c"] == pytest.approx(90.5)
-    assert found["startup"][START] == {"vs_fast_v": pytest.approx(1.02), "vs_slow_v": pytest.approx(1.01)}
+    assert found["startup"][START] == {"vs_fast_v": pytest.approx(1.02), "vs_slow_v": pytest.approx(1.01),
+                                       "vs_fast_end_v": pytest.approx(1.0), "vs_slow_end_v": pytest.approx(1.0),
+                                       "load_fast_end_v": pytest.approx(3.6), "load_slow_end_v": pytest.approx(3.6)}
     assert verify.judge(found, LIMITS) == {}
 
 
@@ -409,6 +442,100 @@ def test_startup_value_just_below_limit(run_folder):
 
 
 # ----------------------------------------------------------------------------
+# Start-up: rails over the run and the settled state
+# ----------------------------------------------------------------------------
+
+HOT_POINT = (*POINT[:3], *verify.STARTUP_ENDS[1])
+
+
+def startup_judged(found, trip=None, point=START_POINT):
+    """Misses of one start-up point alone, beside its trip point."""
+    trips = {verify.trip_name(point[:4]): good_trip() if trip is None else trip}
+    name = verify.startup_name(point)
+    return verify.judge(results(trips, {name: found}), LIMITS).get(name, [])
+
+
+@pytest.mark.parametrize("ramp, row", list(verify.SETTLED_ROWS.items()))
+def test_settled_voltage_just_below_its_row(ramp, row):
+    bound = ROWS[row]["min"]
+    found = good_startup()
+    found[f"vs_{ramp}_end_v"] = bound
+    assert startup_judged(found) == []
+    found[f"vs_{ramp}_end_v"] = bound - PAST
+    assert startup_judged(found) == [f"vs_{ramp}_end_v {bound - PAST:.4f} V against at least {bound:g} V, "
+                                     f"{verify.SETTLED_MS} ms after the start"]
+
+
+@pytest.mark.parametrize("point, load, allowed", [(START_POINT, 0.0, "cool"), (HOT_POINT, HOT_POINT[3], "tripped")])
+def test_settled_in_a_state_the_sweep_does_not_allow(point, load, allowed):
+    assert startup_judged(good_startup(load=point[3] - load), point=point) == []
+    missed = startup_judged(good_startup(load=load), point=point)
+    wrong = "tripped" if allowed == "cool" else "cool"
+    assert missed == [f"{ramp} ramp settled {wrong} at {point[4]:g} C, where the trip sweep allows {allowed} "
+                      f"(trip 115.00 C, release {115.0 - inside('kit_hysteresis'):.2f} C)" for ramp in transient.RAMPS]
+
+
+@pytest.mark.parametrize("load", [0.0, HOT_POINT[3]])
+def test_either_state_inside_the_band(load):
+    trip = good_trip(HOT_POINT[4] + 5.0)
+    assert trip["fall_c"] < HOT_POINT[4] < trip["trip_c"]
+    assert startup_judged(good_startup(load=load), trip, HOT_POINT) == []
+
+
+def test_cool_state_allowed_without_a_trip():
+    trip = {"idd_low_ua": 8.0, "load_cool_frac": 1.0}
+    assert startup_judged(good_startup(load=HOT_POINT[3]), trip, HOT_POINT) == []
+    assert startup_judged(good_startup(load=0.0), trip, HOT_POINT)[0].startswith("fast ramp settled tripped")
+
+
+@pytest.mark.parametrize("fraction", [ROWS["kit_interface_cool"]["min"] - PAST, 1 - ROWS["kit_interface_hot"]["min"] + PAST])
+def test_settled_in_neither_state(fraction):
+    found = good_startup(load=fraction * START_POINT[3])
+    assert startup_judged(found)[0].startswith("fast ramp settled in neither state")
+
+
+def test_settled_state_needs_its_trip_point():
+    trips = {NAME: good_trip()}
+    missed = verify.judge(results(trips, {START: good_startup()}), LIMITS)
+    assert missed[START] == ["settled state not judged: the trip point at the same supply did not run"]
+    missed = verify.judge(results({START_TRIP: {"error": "no ngspice log"}}, {START: good_startup()}), LIMITS)
+    assert missed[START] == ["settled state not judged: the trip point at the same supply did not run"]
+
+
+@pytest.mark.parametrize("rails, words", [
+    ({"fast_g_top_v": 0.301}, "fast ramp: node g rose 0.301 V above its supply at 100.0 us, outside the rails"),
+    ({"slow_x_bottom_v": -0.301}, "slow ramp: node x fell to -0.301 V at 100.0 us, outside the rails"),
+])
+def test_startup_that_left_the_rails_is_a_failed_run(run_folder, rails, words):
+    write_startup(run_folder, START_POINT, **rails)
+    found = verify.collect(run_folder)
+    assert found["startup"][START] == {"error": words, "left": True}
+    assert verify.judge(found, LIMITS) == {START: [f"failed run: {words}"]}
+    report = verify.report(found, LIMITS, verify.judge(found, LIMITS), SOURCE)
+    assert any(line.startswith(START) and line.endswith(f"failed run: {words}") for line in report.splitlines())
+
+
+def test_startup_at_the_rail_margin_passes(run_folder):
+    write_startup(run_folder, START_POINT, fast_out_top_v=0.3, slow_load_bottom_v=-0.3)
+    assert verify.judge(verify.collect(run_folder), LIMITS) == {}
+
+
+def test_startup_log_with_garbled_rail_measure(run_folder):
+    log = run_folder / "startup" / START / "startup.log"
+    log.write_text(re.sub(r"(slow_d_top_v\s*=\s*)\S+", r"\1ringing", log.read_text()))
+    assert verify.judge(verify.collect(run_folder), LIMITS) == {START: ["did not run: slow_d_top_v = ringing at= 1.000000e-04 is not a number"]}
+
+
+def test_report_gives_the_settled_states(run_folder):
+    found = verify.collect(run_folder)
+    lines = verify.report(found, LIMITS, {}, SOURCE).splitlines()
+    cold = next(line for line in lines if line.startswith(START + " "))
+    hot = next(line for line in lines if line.startswith(verify.startup_name((*START_POINT[:3], 3.0, 150.0)) + " "))
+    assert cold.split()[-3:] == ["cool", "cool", "pass"]
+    assert hot.split()[-3:] == ["tripped", "tripped", "pass"]
+
+
+# ----------------------------------------------------------------------------
 # Sweeps outside the rails
 # ----------------------------------------------------------------------------
 
@@ -427,17 +554,27 @@ def test_recorded_sweep_outside_rails_is_a_miss(run_folder):
     assert verify.extremes(found["trip"])[2] == [NAME]
 
 
-@pytest.mark.parametrize("x, verdict", [(1.626, "inside the rails"), (-0.31, "outside the rails (x)")])
-def test_transient_check_is_read_beside_the_miss(run_folder, x, verdict):
+def test_transient_check_is_read_beside_the_miss(run_folder):
     copy_rails_case(run_folder)
-    write_rails(run_folder, POINT, 130.0, x=x, s=1.582, out=3.207)
+    write_rails(run_folder, POINT, 130.0, x=1.626, s=1.582, out=3.207)
     found = verify.collect(run_folder)
     assert verify.check_rails(found["trip"], None, run_folder, simulate_points=False) == [POINT]
-    assert found["trip"][NAME]["transient"]["outside"] == ([] if x > 0 else ["x"])
     assert "trip_c" not in found["trip"][NAME]
     missed = verify.judge(found, LIMITS)
     assert missed[NAME] == [f"failed run: {OUTSIDE}; {verify.RAILS_DECK} at 130 C settled at "
-                            f"x={x:.3f} V, s=1.582 V, out=3.207 V, {verdict}"]
+                            f"x=1.626 V, s=1.582 V, out=3.207 V, inside the rails over the whole run"]
+
+
+@pytest.mark.parametrize("rails, words", [({"x_bottom_v": -0.31}, "node x fell to -0.31 V at 100.0 us"),
+                                          ({"g_top_v": 0.31}, "node g rose 0.31 V above its supply at 100.0 us")])
+def test_transient_check_that_left_the_rails(run_folder, rails, words):
+    copy_rails_case(run_folder)
+    write_rails(run_folder, POINT, 130.0, **rails)
+    found = verify.collect(run_folder)
+    verify.check_rails(found["trip"], None, run_folder, simulate_points=False)
+    missed = verify.judge(found, LIMITS)
+    assert missed[NAME] == [f"failed run: {OUTSIDE}; {verify.RAILS_DECK} at 130 C left the rails too "
+                            f"({words}, outside the rails)"]
 
 
 def garble_rails_log(place):
@@ -469,8 +606,7 @@ def test_transient_check_at_a_normal_point(tmp_path, monkeypatch):
     bench.kit_behaviour(tmp_path / "spiceinit", hs=False)
     verify.run_rails(POINT, 27.0, ROOT / "cells/relay.spice", tmp_path)
     found = verify.read_rails(tmp_path / "rails" / NAME, POINT[3], 27.0)
-    assert "error" not in found
-    assert found["outside"] == []
+    assert set(found) == set(verify.RAILS_NODES)
     for node in verify.RAILS_NODES:
         assert -0.3 <= found[node] <= POINT[3] + 0.3
 
@@ -656,7 +792,8 @@ def test_study_reports_sweep_outside_rails(tmp_path, run_folder):
     write_rails(run_folder, POINT, 130.0)
     (misses, errors), pending, report = study(tmp_path, run_folder, netlist)
     assert errors == [NAME]
-    text = f"{OUTSIDE}; {verify.RAILS_DECK} at 130 C settled at x=1.600 V, s=1.600 V, out=3.200 V, inside the rails"
+    text = (f"{OUTSIDE}; {verify.RAILS_DECK} at 130 C settled at x=1.600 V, s=1.600 V, out=3.200 V, "
+            "inside the rails over the whole run")
     assert misses[NAME] == [f"failed run: {text}"]
     row = next(row for row in pending.read_text().splitlines() if row.startswith(verify.KEY + NAME + " "))
     assert f"miss: failed run: {text}; extracted netlist" in row
@@ -664,7 +801,7 @@ def test_study_reports_sweep_outside_rails(tmp_path, run_folder):
     assert any(line.startswith(NAME) and line.endswith(f"failed run: {text}") for line in lines)
     results = json.loads((run_folder / "results.json").read_text())
     assert "trip_c" not in results["trip"][NAME]
-    assert results["trip"][NAME]["transient"]["outside"] == []
+    assert results["trip"][NAME]["transient"]["x"] == pytest.approx(1.6)
 
 
 def test_study_without_netlist_writes_nothing(tmp_path, run_folder):

@@ -52,6 +52,17 @@ Under the models that signoff loads, the committed fits give R1 257.7 kOhm at ev
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
+Every transient deck (benches/startup.sp, benches/powerup.sp and benches/rails.sp) names gear integration in an `.option method=gear` line. The kit's libs.tech/ngspice models draw res_xhigh_po with a resistance that depends on the voltage across it, and under ngspice's default trapezoidal rule the relay's transient rings and latches a false state. The table below gives a 3 ms run of the start-up deck's fast ramp (20 us to 3.3 V, with its load gate, 1 us output steps) on cells/relay.spice under the kit models at ff, -40 C and typical passives. It was first run as a new user would, and a second run of the same deck for this release gave the same figures.
+
+| Integration | Greatest V(G) | OUT at 3 ms | V(S) at 3 ms |
+|---|---|---|---|
+| trapezoidal (default) | 120.67 V | 3.236 V (reads tripped) | 0.885 V |
+| gear | 1.70 V | 0.052 V (cool) | 0.949 V |
+
+The ringing sets in about 350 us after the ramp, so the start-up rows, read at 220 us, did not see it. `errtrip integration` runs benches/rails.sp (3 ms, step capped at 1 us) on cells/relay.spice at tt, ss and ff and at -40 C, 27 C and 150 C under both libraries, once with each method (doc/reports/integration.txt, 12 s on seven ngspice threads). Only one of the 36 runs leaves the rails: under the kit models at ff and -40 C the trapezoidal rule lifts G 20.83 V above the supply at 952.5 us and leaves OUT at 3.227 V, where gear holds every node inside the rails and OUT at 0.052 V. At the other 17 pairs both methods settle in the same state. The trapezoidal run is kept as tests/cases/ringing, and the rails guard refuses it (tests/test_transient.py). The same test runs the gear deck at ff and -40 C in CI and holds every node inside the rails and OUT below 0.33 V from 220 us to 3 ms.
+
+The rails guard of a transient deck reads, for every node (S, X, Y, D, G, OUT and the load gate's output), its greatest rise above its own supply and its least voltage over the whole run, from the deck's measures. A run in which either lies more than 0.3 V outside the rails is a failed run, never a figure, as in the trip sweeps.
+
 ## 4. Model
 
 Errtrip fits the paper's second-order temperature laws (appendix, equations 11 to 17) from ngspice sweeps of the kit and solves the relay from them. `errtrip fit` sweeps both thick-oxide devices at every length and width that a sizing may use, at tt, ss, ff, sf and fs, from -40 C to 200 C, in weak inversion, triode and saturation and (nfet) at three body biases, and every resistor candidate at several widths in each of the kit's five passive files and at each process corner. The laws go to data/fit/kit.json and data/fit/combined.json, and doc/reports/fits.txt tables them. Each transistor law gives the paper's square law in strong inversion and joins weak inversion, triode and saturation without a seam. Devices gated by the supply (M6) use a second law fitted to gates from 2.4 V to 3.6 V.
@@ -115,11 +126,11 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
 ## 6. Crossings
 
-`errtrip verify` is the crossings study. It runs bench trip's deck on the extracted netlist of a sign-off run, under the kit models, at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C). It runs outside CI, once for each new sizing, after `make signoff`:
+`errtrip verify` is the crossings study. It runs bench trip's deck on the extracted netlist of a sign-off run, under the kit models, at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C). The start-up deck runs 12 ms, and every node of both relays is held inside the rails over the whole run. Besides the rows' readings at 220 us and 11 ms, the study reads the voltage across R1 and the load gate's state at 12 ms, once each supply has been steady for at least 2 ms. The voltage must still meet the start-up row, and the state must be one that the trip sweep at the same process, passives and supply allows at that temperature: cool below the release, tripped above the trip and either between them. It runs outside CI, once for each new sizing, after `make signoff`:
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 1 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss. The run of this sizing in the table below carried X, Y and D, and no point left the rails. Its bench figures equal those of the sizing's first run, which predated the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 3 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss, or that the transient left the rails too. The run of this sizing in the table below carried X, Y and D, and no point left the rails. Its bench figures equal those of the sizing's first run, which predated the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
 The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 9 minutes on six ngspice threads) with the first slice's crossings run.
 
@@ -132,7 +143,7 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 | Trip at tt, 3.3 V, over the passive files | 100.45 C to 130.05 C | 61.7 C to 167.1 C |
 | Trip at sf and fs against tt, typical passives, 3.3 V | +50.0 C and -42.0 C | +38 C and -31 C |
 
-Every point tripped and released inside the sweep, and the core started after both ramps at all 50 start-up points, with at least 0.764 V across R1 (sf, typical passives, 3.0 V, 150 C) against the row's 0.5 V. The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 10 of the 75 points and at most 3.03 C above it (sf, res low and cap high, 3.0 V), where the extracted netlist trips 0.7 C below the schematic. Before the model carried R2's junction leak it overstated the sf points by up to 12.67 C (section 4).
+Every point tripped and released inside the sweep. The start-up points were run again for this release with gear integration and the settled state (`errtrip verify --workers 7` on the same extracted netlist, 2 minutes, which also ran the 75 trip points again and gave the same figures). The core started after both ramps at all 50 points with at least 0.756 V across R1 (sf, high passives, 3.0 V, 150 C, slow ramp) against the row's 0.5 V, no node left the rails, and every ramp settled in a state that its trip sweep allows. At 150 C the sf points with high and with high-and-low passives settled tripped after the fast ramp and cool after the slow one, which their sweeps allow, since 150 C lies between their release and trip. The first run of the study, under the trapezoidal rule, read the voltage across R1 up to 0.068 V apart from the gear run, at points with high resistors and low capacitors at -40 C (ff, slow ramp: 0.877 V against 0.945 V; tt, slow ramp: 1.030 V against 0.988 V). The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 10 of the 75 points and at most 3.03 C above it (sf, res low and cap high, 3.0 V), where the extracted netlist trips 0.7 C below the schematic. Before the model carried R2's junction leak it overstated the sf points by up to 12.67 C (section 4).
 
 `errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 57 s on five ngspice threads in its last run). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.735 C, 0.3 % low and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
 
@@ -146,6 +157,21 @@ Two faults of the specification are [[fault]] entries of signoff/relay.toml, eac
 | m4_shrunk | M4 drawn with 4 of its 10 units | 87.45 C |
 
 Both were caught by the sign-off run of section 3. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw, because 5 units and M3's one would both be odd. An R2 one segment long trips at 103.65 C on its extracted netlist and is caught too. M4 with 8 of its units (108.65 C on its extracted netlist) and with 7 (106.32 C in the model, 104.75 C on the schematic, not drawable) are listed misses.
+
+### Random draw of sizing faults
+
+A random draw, a score and not a gate, scaled one device or resistor of cells/relay.spice by a factor drawn from 0.5, 0.7, 1.4 and 2.0, fourteen times, and judged each mutant at the three CI points under the kit models against the kit rows. Eight were caught (M1 at 0.5, M3 at 0.5 and 0.7, R1 at 0.7, R2 at 2.0 and MS at 0.5). The five distinct survivors below (M2 at 0.5 was drawn twice) are kept as cases, each a patch of the netlist under tests/cases/mutants whose first line names it a deliberate test bug. `errtrip mutants` applies each patch to a copy and runs bench trip's deck at the CI corners and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic, beside the unmutated netlist (doc/reports/mutants.txt, 140 s on five ngspice threads). The table gives the rising and falling trip from that run.
+
+| Mutant | Change | tt | ss | ff |
+|---|---|---|---|---|
+| none | | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+| m2_half | M2 20/2.1 to 10/2.1 um | 115.05 / 91.05 C | 119.45 / 104.45 C | 111.45 / 80.55 C |
+| mt_half | MT 2/1.05 to 1/1.05 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+| mt_wide | MT 2/1.05 to 2.8/1.05 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+| rs_long | RS 16 x 54.4 um to 16 x 76.16 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+| rs_double | RS 16 x 54.4 um to 16 x 108.8 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+
+No specification row fails under any of them, and every one starts and settles in an allowed state at all nine start-up points. Equation 9 has no term in M2, and the start-up no longer feeds the core once it runs, so MT and RS move only the standing current (RS at twice its length lowers the cool-state current at tt from 7.52 uA to 7.16 uA). Each survivor is listed in signoff/pending as relay:*:mutants/NAME with its figures. tests/test_mutants.py holds each committed patch against the netlist, the recorded verdicts and the pending rows, and runs each patched copy at tt in CI against its recorded trip and release.
 
 ## 8. Trip under both libraries
 
@@ -202,16 +228,16 @@ The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py), rails guard and settled state of the transient decks (transient.py), integration method study (integration.py), survivors of the random draw of sizing faults (mutants.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer, over the primitives of errtrip/primitives.py |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict`, and the bench record it is compared with, written by `errtrip benchmark` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop, start-up, power-up and rails decks, the trip_kit and loop_kit commands, the first sizing sweep |
+| benches/ | trip, loop, start-up, power-up and rails decks (the last three with gear integration), the trip_kit and loop_kit commands, the first sizing sweep |
 | layout/ | the Magic Tcl abstract generator (lef.tcl) |
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
-| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist), tests/faults (the planted faults' patches) |
+| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt, integration.txt, mutants.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
+| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist, the recorded trapezoidal run and the survivors' patches and figures, written by `errtrip mutants`), tests/faults (the planted faults' patches) |
