@@ -566,3 +566,25 @@ Two faults were reported against the transient decks and the sizing's fault cove
    * - Q
      - A random draw (a score, not a gate) scaled one device or resistor of cells/relay.spice by 0.5, 0.7, 1.4 or 2.0, fourteen times. Six mutants passed every kit row at the CI corners: M2 at 0.5 (drawn twice), MT at 0.5 and 1.4, and RS at 1.4 and 2.0.
      - Each distinct survivor is a patch under tests/cases/mutants, written and run by `errtrip mutants` (doc/reports/mutants.txt): bench trip's deck at tt, ss, ff and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic. No specification row fails under any of them. M2 at half its width moves the trip by 0.2 C at most and the release by up to 2.0 C, which equation 9 agrees with, since it has no term in M2. MT and RS move neither, because the start-up is off once the core runs. Each survivor stands in signoff/pending as relay:*:mutants/NAME with its figures. No design was weakened for them. tests/test_mutants.py holds the patches against the netlist, the judgement just past the band and the spread goal in either order, a point that did not run, the recorded verdicts against the pending rows, and each patched copy at tt against its recorded trip and release.
+
+18. Findings while speeding up the model
+=========================================
+
+The model cost 2.2 s a point against 3.3 s for bench trip's deck, because a 2 C scan of the sweep solved the whole open-loop curve at every step with fixed-count bisections. Three things were found while making it faster, each with what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - R
+     - The figures taken just below the fold move fast with the fold itself, because the cool point's gain runs to one as the square root of the distance. A first search that found each edge to within 0.01 C of the true boundary, as the earlier one did, moved the fold by 0.003 C and gain_fold by 0.22 % and idd_cool by 0.13 %, against the 0.1 % asked of every figure.
+     - The search keeps its brackets on the lattice on which the earlier bisection ended and returns the same cell middle, so every fold and release of data/predict/relay.json is as before and every other figure within the file's last digit. tests/test_model.py holds the band and both edges of fold() and release() against that bisection on a relay with given edges, at two resolutions.
+   * - S
+     - Solving every tenth point of the S grid and the rest only near sign changes can miss a pair of roots that lies between two coarse points, and near the end of the feasible range the tripped point can sit inside one grid step.
+     - The grid is solved in full, two points to spare, wherever the coarse curve changes sign between feasible points, turns, or leaves the feasible range, and the step that leaves it is split as before. tests/test_model.py holds the roots and gains against those of the whole grid at ten temperatures of tt, ss and ff. In the rounds of the search a coarse point is left out only where the curves at both ends of the bracket keep the loop's error on one side of zero by ten times its move between them and 10 mV.
+   * - T
+     - Timed runs of the same work on this machine moved by up to 40 % from one minute to the next, for the model and the deck alike, so a single pair of runs read a ratio from about 24 to 33.
+     - `errtrip speed` runs both in turn for three rounds and takes the least CPU time of each. The README gives its recorded run and the earlier model's under the same command. Instruction counts under valgrind, which do not move with the machine, were used to compare changes while the model was built; they are not a figure of the project.

@@ -7,7 +7,7 @@ import sys
 import time
 
 from . import attempts, bench, datasheet, figures, fit, kit, mismatch, model, netlist, predict, resistors, signoff_run, size, sizing
-from . import benchmark, integration, lawstudy, mutants, verify, verilog
+from . import benchmark, integration, lawstudy, mutants, speed, verify, verilog
 
 SIZING = "data/size/relay.json"
 CELL = "cells/relay.spice"
@@ -119,6 +119,14 @@ def main(argv=None):
     survivors.add_argument("--report", default=mutants.REPORT)
     survivors.add_argument("--pending", default=verify.PENDING)
 
+    timing = commands.add_parser("speed", help="time the model and bench trip's deck at one point, one thread each")
+    timing.add_argument("--sizing", default=SIZING)
+    timing.add_argument("--fits", default="data/fit")
+    timing.add_argument("--netlist", default=CELL)
+    timing.add_argument("--folder", default="build/speed", help="run folder of the deck")
+    timing.add_argument("--repeats", type=int, default=speed.REPEATS, help="model runs a round, of which the median counts")
+    timing.add_argument("--rounds", type=int, default=speed.ROUNDS, help="rounds of model runs and one deck run")
+
     methods = commands.add_parser("integration", help="run the rails deck under gear and trapezoidal integration")
     methods.add_argument("--folder", default="build/integration", help="run folder, one subfolder a point")
     methods.add_argument("--workers", type=int, default=4)
@@ -214,6 +222,12 @@ def main(argv=None):
             if record[mutants.BASE]["missed"]:
                 print(f"errtrip mutants: the unmutated netlist misses: {'; '.join(record[mutants.BASE]['missed'])}", file=sys.stderr)
                 return 1
+        elif arguments.command == "speed":
+            lines = speed.run(arguments.sizing, arguments.fits, arguments.netlist, arguments.folder, arguments.repeats,
+                              rounds=arguments.rounds)
+            print("\n".join(lines))
+            if lines[-1].endswith("missed"):
+                return 1
         elif arguments.command == "integration":
             results = integration.run(arguments.folder, arguments.workers, report_path=arguments.report)
             failed = [name for name, found in results.items() if "error" in found]
@@ -236,7 +250,7 @@ def main(argv=None):
         else:
             sys.stdout.write(bench.trip(arguments.models))
     except (sizing.SizingError, figures.FigureError, kit.KitError, bench.BenchError, fit.FitError, resistors.FitError,
-            model.ModelError, size.SizeError, benchmark.BenchmarkError, lawstudy.StudyError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, mutants.MutantError, integration.IntegrationError, OSError) as error:
+            model.ModelError, size.SizeError, benchmark.BenchmarkError, lawstudy.StudyError, verify.VerifyError, attempts.AttemptError, datasheet.DatasheetError, verilog.VerilogError, mismatch.MismatchError, mutants.MutantError, integration.IntegrationError, speed.SpeedError, OSError) as error:
         print(f"errtrip: {error}", file=sys.stderr)
         return 1
     return 0

@@ -46,7 +46,7 @@ def _softplus(x):
 
 def _effective(overdrive, n, m, ut):
     """Effective overdrive: the overdrive in strong inversion, exponential below it."""
-    x = np.clip(overdrive / (n * ut), -60.0, 60.0)
+    x = np.minimum(np.maximum(overdrive / (n * ut), -60.0), 60.0)
     return n * ut * _softplus(x) / (1 + m * np.exp(-x))
 
 
@@ -72,6 +72,33 @@ def current(law, w, l, vgs, vds, vsb, temp_c):
     beta = transconductance(law, temp_c) * factor * w / l
     body = beta * effective * drain * (1 - factor * drain / (2 * (effective + 2 * ut)))
     return body * (1 + law["lam"] * vds) / (1 + law["theta"] * effective)
+
+
+def terms(law, w, l, vsb, temp_c):
+    """The terms of current() that follow from vsb and temperature alone, for evaluate().
+
+    Solvers call a law many times at one body bias and temperature, and these
+    terms cost as much as the rest. Each arrays where vsb or temperature does,
+    and a solver takes the part of each that it still needs."""
+    factor = saturation_factor(law, vsb)
+    return (thermal_voltage(temp_c), threshold(law, temp_c, vsb), slope(law, temp_c, vsb), law["m"], factor,
+            transconductance(law, temp_c) * factor * w / l, law["lam"], law["theta"])
+
+
+# number of terms that terms() gives
+TERMS = 8
+
+
+def evaluate(vgs, vds, ut, vt, n, m, factor, beta, lam, theta):
+    """current() from its terms. Each expression is that of current(), in the same order, so the two agree
+    to the last bit."""
+    effective = _effective(np.asarray(vgs, dtype=float) - vt, n, m, ut)
+    vds = np.asarray(vds, dtype=float)
+    edge = (effective + 2 * ut) / factor
+    gap = edge - vds - DELTA
+    drain = edge - 0.5 * (gap + np.sqrt(gap * gap + 4 * DELTA * edge))
+    body = beta * effective * drain * (1 - factor * drain / (2 * (effective + 2 * ut)))
+    return body * (1 + lam * vds) / (1 + theta * effective)
 
 
 def conductances(law, w, l, vgs, vds, vsb, temp_c, step=1e-4):

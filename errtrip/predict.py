@@ -35,6 +35,8 @@ def one(job):
     relay = model.Relay(sizes, data, point["process"], point["res"], point["cap"], point["vdd"])
     try:
         found = model.predict(relay)
+    except model.SolverError:
+        raise
     except model.ModelError as error:
         found = {"fold_c": None, "release_c": None, "hysteresis_c": None, "note": str(error)}
     return {**point, **_rounded(found)}

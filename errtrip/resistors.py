@@ -418,8 +418,8 @@ def leak(entry, length_um, temp_c):
         per_length, head, energy = (float(entry[key]) for key in ("leak_len", "leak_head", "leak_ev"))
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"not a leak law: {error}") from None
-    kelvin, reference = temp_c + KELVIN, LEAK_REFERENCE + KELVIN
-    growth = (kelvin / reference) ** 3 * math.exp(-energy * (1 / kelvin - 1 / reference) / BOLTZMANN_EV)
+    kelvin, reference = numpy.asarray(temp_c, dtype=float) + KELVIN, LEAK_REFERENCE + KELVIN
+    growth = (kelvin / reference) ** 3 * numpy.exp(-energy * (1 / kelvin - 1 / reference) / BOLTZMANN_EV)
     return (per_length * length_um + head) * growth
 
 

@@ -283,20 +283,38 @@ def test_committed_prediction_is_the_model_of_the_committed_sizing(predictions):
 # ----------------------------------------------------------------------------
 
 class Banded(model.Relay):
-    """A relay whose bistable band is given, for the edge search alone."""
+    """A relay whose states are given: cool up to high, tripped from low, and, where cool holds is given, there."""
 
-    def __init__(self, low, high):
-        self.low, self.high = low, high
+    def __init__(self, low, high, cool=None):
+        self.low, self.high, self.cool, self.near, self.asked = low, high, cool, {}, []
 
-    def bistable(self, temp):
-        return self.low <= temp <= self.high
+    def _presence(self, temps, hints=None, states=False, quiet=False):
+        temps = np.asarray(temps, dtype=float)
+        self.asked += list(temps)
+        cool = self.cool(temps) if self.cool else temps <= self.high
+        tripped = temps >= self.low
+        curves = [{"index": np.zeros(0), "temp": temp} for temp in temps]
+        found = [({"gain": 1 - max(self.high - temp, 0.0) ** 0.5} if c else None,
+                  {"gain": 1 - max(temp - self.low, 0.0) ** 0.5} if t else None)
+                 for temp, c, t in zip(temps, cool, tripped)]
+        return (cool, tripped, curves, found) if states else (cool, tripped, curves)
 
 
-@pytest.mark.parametrize("low, high", [(92.3, 114.7), (61.1, 62.5), (-35.0, 199.0)])
-def test_band_edges(low, high):
+def bisected(low, high, below, step):
+    """What halving from low to high down to step gives, with below(t) true on the low side of the edge."""
+    while high - low > step:
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if below(middle) else (low, middle)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("low, high", [(92.3, 114.7), (61.1, 62.5), (-35.0, 199.0), (110.0, 110.004)])
+def test_band_edges_as_the_old_scan_gave_them(low, high):
     release, fold = Banded(low, high).band()
-    assert release == pytest.approx(low, abs=model.RESOLUTION)
-    assert fold == pytest.approx(high, abs=model.RESOLUTION)
+    scan = np.arange(model.SWEEP[0], model.SWEEP[1] + 1, model.FINE_STEP)
+    first, last = scan[scan >= low][0], scan[scan <= high][-1]
+    assert release == bisected(first - model.FINE_STEP, first, lambda temp: temp < low, model.RESOLUTION)
+    assert fold == bisected(last, last + model.FINE_STEP, lambda temp: temp <= high, model.RESOLUTION)
 
 
 def test_band_past_the_sweep_has_no_edge():
@@ -304,9 +322,27 @@ def test_band_past_the_sweep_has_no_edge():
     assert Banded(100.0, 250.0).band()[1] is None
 
 
-def test_no_band_is_an_error():
+@pytest.mark.parametrize("low, high", [(300.0, 310.0), (120.0, 110.0)])
+def test_no_band_is_an_error(low, high):
     with pytest.raises(model.ModelError, match="no bistable band"):
-        Banded(300.0, 310.0).band()
+        Banded(low, high).band()
+
+
+def test_band_with_cool_state_missing_inside_is_scanned_finely():
+    banded = Banded(92.3, 114.7, cool=lambda temps: (temps <= 114.7) & ~((temps > 30.0) & (temps < 50.0)))
+    release, fold = banded.band()
+    assert fold == pytest.approx(114.7, abs=model.RESOLUTION)
+    assert len(banded.asked) > len(np.arange(model.SWEEP[0], model.SWEEP[1] + 1, model.FINE_STEP))
+
+
+@pytest.mark.parametrize("resolution", [0.05, 0.002])
+def test_fold_and_release_on_the_bisection_lattice(resolution):
+    banded = Banded(92.3, 114.7)
+    fold = banded.fold(resolution)
+    assert fold == bisected(model.SWEEP[0], model.SWEEP[1], lambda temp: temp <= 114.7, resolution)
+    release = bisected(model.SWEEP[0], fold + resolution, lambda temp: temp < 92.3, resolution)
+    assert banded.release(resolution, fold + resolution) == pytest.approx(release, abs=1e-9)
+    assert Banded(92.3, 114.7).edges(resolution) == pytest.approx((fold, release), abs=1e-9)
 
 
 class Rooted(model.Relay):
@@ -330,9 +366,149 @@ def test_unstable_points_alone_are_no_state():
     assert Rooted([{"s": 1.4, "gain": 1.5}]).states(100.0) == (None, None)
 
 
-def test_bisection_finds_a_root_from_either_side():
-    roots = model._bisect(lambda v: v - np.array([0.25, 2.75]), np.zeros(2), np.full(2, 3.0))
-    assert roots == pytest.approx([0.25, 2.75], abs=1e-9)
+def bracket(inside, outside):
+    return model._Bracket(inside, outside, 0, ["inside", "outside"], 0.0, 0.5, [], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_closes_on_the_first_test_without_the_state(order):
+    results = [(k, k < 13, f"curve {k}", {"gain": 0.9}) for k in range(11, 16)][::order]
+    found = bracket(10, 20)
+    found.update(results)
+    assert (found.inside, found.outside, found.ends) == (12, 13, ["curve 12", "curve 13"])
+    falling = bracket(20, 10)
+    falling.update([(k, k > 16, f"curve {k}", {"gain": 0.9}) for k in range(11, 19)][::order])
+    assert (falling.inside, falling.outside) == (17, 16)
+
+
+def test_bracket_with_a_state_back_past_a_gap_keeps_the_first_edge():
+    found = bracket(10, 20)
+    found.update([(12, True, "a", {"gain": 0.9}), (14, False, "b", None), (16, True, "c", {"gain": 0.95})])
+    assert (found.inside, found.outside) == (12, 14)
+    assert [temp for temp, _ in found.known] == [6.0]
+
+
+# ----------------------------------------------------------------------------
+# Solver
+# ----------------------------------------------------------------------------
+
+def test_solver_finds_each_root_to_its_tolerance():
+    roots = np.array([0.25, 2.75, 1e-6])
+    found = model.solve(lambda v, root: np.exp(v) - np.exp(root), np.zeros(3), np.full(3, 3.0), (roots,))
+    assert np.abs(found - roots).max() <= model.TOLERANCE
+
+
+def steps_taken(tolerance, count=model.STEPS):
+    """Function calls that solve() takes for one root, and the root."""
+    calls = []
+
+    def function(v):
+        calls.append(v.size)
+        return v ** 3 - 0.1
+    found = model.solve(function, np.zeros(1), np.ones(1), tolerance=tolerance, count=count)
+    return len(calls), found
+
+
+def test_solver_stops_at_its_tolerance():
+    loose, found = steps_taken(1e-3)
+    assert abs(found[0] - 0.1 ** (1 / 3)) <= 1e-3
+    tight, found = steps_taken(1e-12)
+    assert tight > loose and abs(found[0] - 0.1 ** (1 / 3)) <= 1e-12
+
+
+def test_solver_just_past_its_count():
+    calls, _ = steps_taken(1e-12)
+    steps = calls - 2
+    steps_taken(1e-12, count=steps)
+    with pytest.raises(model.SolverError, match=f"no root within 1e-12 after {steps - 1} steps at 1 points"):
+        steps_taken(1e-12, count=steps - 1)
+
+
+def test_solver_without_a_sign_change():
+    with pytest.raises(model.SolverError, match="no sign change between the bracket's ends at 1 of 2 points"):
+        model.solve(lambda v, root: v - root, np.zeros(2), np.full(2, 3.0), (np.array([0.5, 5.0]),))
+    found = model.solve(lambda v, root: v - root, np.zeros(3), np.full(3, 3.0), (np.array([0.5, 5.0, -1.0]),),
+                        outside="clamp")
+    assert found == pytest.approx([0.5, 3.0, 0.0], abs=1e-9)
+
+
+def test_solver_refuses_a_function_that_keeps_its_own_arrays():
+    with pytest.raises(model.SolverError, match="gave 2 values for 1 points"):
+        model.solve(lambda v: v - np.array([0.5, 2.0]), np.zeros(2), np.full(2, 3.0))
+
+
+@pytest.mark.parametrize("where", ["end", "inside"])
+def test_solver_refuses_a_nan(where):
+    def function(v):
+        value = v - 1.0
+        return np.where(v == 0.0, np.nan, value) if where == "end" else np.where((v > 1.4) & (v < 1.6), np.nan, value)
+    with pytest.raises(model.SolverError, match="gave NaN"):
+        model.solve(function, np.zeros(1), np.full(1, 3.0))
+
+
+def test_solver_tries_a_guess_before_the_bracket():
+    calls = []
+
+    def function(v, root):
+        calls.append(v.size)
+        return v - root
+    roots = np.array([0.25, 2.75])
+    guess = (np.array([0.2, 0.0]), np.array([0.3, 0.1]))
+    found = model.solve(function, np.zeros(2), np.full(2, 3.0), (roots,), guess=guess)
+    assert found == pytest.approx(roots, abs=model.TOLERANCE)
+    assert calls[:4] == [2, 2, 1, 1]
+
+
+def test_law_terms_give_the_law_to_the_last_bit():
+    relay_ = relay("kit_tt")
+    rng = np.random.default_rng(1)
+    for name, device in relay_.devices.items():
+        vgs, vds = rng.uniform(-0.5, 3.6, 200), rng.uniform(0, 3.6, 200)
+        vsb, temp = rng.uniform(0, 1.5, 200), rng.uniform(-40, 200, 200)
+        assert np.array_equal(device.current(vgs, vds, vsb, temp), model.current_from(vgs, vds, *device.terms(vsb, temp))), name
+
+
+# ----------------------------------------------------------------------------
+# Curves on part of the grid against the whole grid
+# ----------------------------------------------------------------------------
+
+def whole_grid_roots(relay_, temp):
+    """Roots of the open loop solved on every point of the grid, with the steps that leave the feasible range split."""
+    grid, _ = relay_._grid()
+    row = relay_._solve_rows([temp], [np.arange(len(grid), dtype=float)], grid)[0]
+    splits = model._split_points(row, np.ones(len(row["s"]), dtype=bool))
+    row = relay_._add([temp], [row], [splits], grid)[0]
+    return relay_._roots(row)
+
+
+@pytest.mark.parametrize("name, temps", [("kit_tt", (27.0, 100.0, 115.9, 160.0)), ("kit_ff", (82.0, 112.86, 140.0)),
+                                         ("kit_ss", (-40.0, 104.2, 120.67))])
+def test_curve_on_part_of_the_grid_finds_the_whole_grids_roots(name, temps):
+    relay_ = relay(name)
+    for temp, curve in zip(temps, relay_.curves(temps)):
+        mine, whole = relay_._roots(curve), whole_grid_roots(relay_, temp)
+        assert len(mine) == len(whole), temp
+        for found, expected in zip(mine, whole):
+            assert found["s"] == pytest.approx(expected["s"], abs=1e-9)
+            assert found["gain"] == pytest.approx(expected["gain"], rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# The committed prediction at the CI corners and both ends of the grid
+# ----------------------------------------------------------------------------
+
+COMMITTED = {(point["models"], point["process"], point["res"], point["cap"], point["vdd"]): point
+             for point in json.loads((ROOT / "data/predict/relay.json").read_text())["points"]}
+EDGE_C = 0.05
+
+
+@pytest.mark.parametrize("point", [("tt", "typ", "typ", 3.3), ("ss", "high", "high", 3.0), ("ff", "low", "low", 3.6),
+                                   ("sf", "low", "high", 3.0), ("fs", "high", "low", 3.0)])
+def test_fold_and_release_as_committed(point):
+    found = model.predict(model.Relay(SIZES, FITS["kit"], *point))
+    committed = COMMITTED[("kit", *point)]
+    for figure in ("fold_c", "release_c"):
+        assert found[figure] == pytest.approx(committed[figure], abs=EDGE_C), figure
 
 
 # ----------------------------------------------------------------------------

@@ -104,6 +104,24 @@ Equation 9 lies 3.5 % to 4.2 % above the model's numeric gain, which solves the 
 
 `errtrip benchmark` runs bench trip's deck on the schematic at the 75 points of the crossing grid and bench loop at the three CI corners, under the kit models (122 s on six ngspice threads), and writes data/predict/benchmark.json with the schematic's sha256. doc/reports/predict.txt tables the model against it, largest miss first. In the recorded run the model's trip and release lie within 3 C of the bench at all 75 points: the trips lie 0.66 C to 2.30 C above the bench and the releases 0.81 C to 2.75 C above it, and the largest gap is the release at fs, low resistors, high capacitors, 3.6 V. tests/test_benchmark.py holds every point, and tests/test_model.py runs the bench again at both ends of the grid (sf, low resistors, high capacitors, and fs, high resistors, low capacitors, at 3.0 V) and at the worst skew point of each edge at 3.6 V. The transistor law itself misses fresh points at 90 C by up to -3.9 % against 1 %, and `errtrip lawstudy` shows that the same law form refitted to the relay's gate and temperature range alone still misses by up to -2.9 % (doc/reports/law_study.txt), so that miss stays listed.
 
+### Solver and search
+
+The model solves each node of the open loop (G, X, Y and M3's gate) by Chandrupatla's method, elementwise over arrays, to within 1 nV of its root in at most 60 steps. An element that has closed drops out of the array, and one whose bracket holds no sign change, whose function gives NaN or that is still open after 60 steps stops the model with a SolverError, never a figure. Where MT is on, G lies a few millivolts above VSS and a few secant steps find it. The S grid keeps its 2 mV step, but every tenth point is solved first, and the grid is solved in full, two points to spare, only where that coarse curve changes sign, leaves the feasible range, turns, or crosses a gate voltage that a figure asks for. Points more than 10 mV past the room that R2's drop leaves X are not solved, because no root or gain is read there. tests/test_model.py holds the roots and gains of such curves against those of the whole grid at ten temperatures of tt, ss and ff.
+
+The fold and the release are found from a scan of the sweep at 20 C, solved as one array. Each round then splits both brackets into five, and once a bracket is narrower than 5 C it also tries the cell where the state's (1 - gain)^2 runs out, extrapolated from its last two inside points. Every test temperature of a round is solved as one array, and the curves at the ends of its bracket seed each node's bracket and leave out coarse points where both keep the loop's error far from zero. The brackets lie on the lattice on which the earlier bisection ended (a 2 C step halved down to 0.01 C from -40 C for the band, the sweep halved down to the resolution for fold() and release()), so each edge is the same cell middle as before. Where the scan finds a state missing inside its own range, the band is scanned at 2 C as before. tests/test_model.py holds the band and both edges against that bisection, the fold and release at tt, ss, ff and both ends of the crossing grid against the committed prediction within 0.05 C, and the solver at its tolerance, one step short of its count, without a sign change and with a NaN from its function.
+
+The table below compares the model with the one that it replaces, on one machine, each command on two workers and taskset to two cores. The earlier model's figures come from runs of the commit before this change (`errtrip speed` with the same module copied in, two rounds of one model run), and this model's from runs of this change, the last line from one `errtrip speed` run.
+
+| Run | Earlier model | This model |
+|---|---|---|
+| `errtrip predict --workers 2`, wall time | 4 min 17 s | 10.0 s |
+| `errtrip size --workers 2`, wall time | 16 min 18 s | 2 min 56 s |
+| model.predict at tt, typical passives, 3.3 V, kit set, CPU time | 2.206 s | 0.115 s |
+| bench trip's deck at the same point, CPU time | 3.280 s | 3.601 s |
+| deck over model | 1.5 | 31.4 |
+
+`errtrip speed` times model.predict and the deck on one thread each, in turn, for three rounds of three model runs and one deck run, and takes the least CPU time of each, because a busy machine only adds time to a run. It exits with 1 when the deck costs less than 30 times the model. The machine's speed wandered by up to 40 % between runs of the same work, and seven runs of the command while this change was finished read from 28.6 to 33.1, so the margin over the goal is small. The new model writes data/predict/relay.json with every fold and release as before and every other figure within the file's last digit (one gate voltage moved by 0.0001 V), and the trip sigma stays 3.7348 C. `errtrip size` gives the same sizing as the earlier model does today, byte for byte: the committed devices, with R2 at 2714.0 um against the committed 2705.5 um (0.31 %, because the committed sizing predates the leak law).
+
 ### Mismatch
 
 `errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). Each resistor candidate runs in 6 copies under each of 40 fixed seeds. res_generic_nd__hv (R2) shows no spread under either set, and its cards carry no mismatch term. res_xhigh_po does spread, and every width lies within 5.9 % of its card's own area term (the coefficient over the root of W L mult) under both sets, against a tolerance of three standard errors of a 240-sample sigma (13.7 %). The 0.35 um width at 35 um reads 0.998 % under the kit set and 1.366 % under the combined set, against 0.991 % and 1.326 % from the cards. The stage first ran two copies under 8 seeds and read 0.754 % and 1.126 %, because a 16-sample sigma moves by about 18 % from sampling alone (Errtrip design review, fourth round, finding 25). tests/test_resistor_mismatch.py holds every committed spread against its card.
@@ -228,7 +246,7 @@ The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py), rails guard and settled state of the transient decks (transient.py), integration method study (integration.py), survivors of the random draw of sizing faults (mutants.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py), rails guard and settled state of the transient decks (transient.py), integration method study (integration.py), survivors of the random draw of sizing faults (mutants.py), the model's CPU time against bench trip's deck (speed.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer, over the primitives of errtrip/primitives.py |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict`, and the bench record it is compared with, written by `errtrip benchmark` |
