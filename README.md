@@ -240,6 +240,8 @@ Run the project's tests and the sign-off, as CI does:
 
 A test that needs a tool or a kit file fails with the missing name when it is absent, and never skips.
 
+CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought `errtrip speed` took 11 min 54 s from apt to the last test, 5 min 22 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending.
+
 ## 12. Repository
 
 The folders below hold the flow from sizing to views.
