@@ -482,7 +482,7 @@ The fourth round of the Errtrip design review reported four findings on the rele
      - Covered by
    * - 22
      - Under the combined library every res_xhigh_po width moves 15 % at ss and ff, where the kit's fixed-width cards move 0p35 by 7.8 % and 2p85 by 1.0 %, so no R1 width meets kit_trip_spread and trip_spread together with a measured combined trip. R1 keeps the 0p35 piece and grows as a series-parallel array.
-     - Not built. It belongs to the relay resize, whose sizing report is to give the trip spread under each library for each R1 width and arrangement, with bench checks at ss and ff on the best 2p85 candidate. Until then the tool: rows of signoff/pending (trip_tt, hysteresis, jump, idd_high, interface_hot, goals:trip_spread and stretch/trip_sigma) stand for it.
+     - The relay resize (section 19). Its `errtrip size` run of this commit (doc/reports/size.txt, section 4) gives, for R1 in each fixed width (0p35, 0p69, 1p41, 2p85) as one piece and as 2 x 2 and 3 x 3 arrays, with every other device of the chosen sizing, the model's trip at tt, ss and ff under both sets. The 0p35 arrays keep the kit spread at 7.9 C and leave the combined trip above 200 C at tt and ss; the wider widths bring it inside the sweep but open the kit spread to 16.0 C to 35.1 C and the combined one to 79.0 C or leave a combined trip above the sweep. Bench trip's deck on the best 2p85 candidate's schematic gave 97.15 C and 132.65 C at ss and ff under the kit models and 194.75 C and 119.75 C under the combined library, so no candidate meets both spread goals with a measured combined trip, the release route stays closed and the tool: rows stand with the new sizing's figures. tests/test_size.py holds the route's judgement (test_release_route_needs_both_spreads_with_trips, both spreads just past the goal and a trip above the sweep) and its pick of the chosen devices (test_route_takes_the_chosen_devices_over_a_better_rank). R1 grew as a 3 x 3 array of the same 0p35 piece, and the sign-off run of this commit gives kit_trip_spread 8.0 C.
    * - 23
      - The sink's reference cascode MC0 with its bulk on VSS carries a body effect that RB cannot correct, and the gain at 1 uA reads 1.12 to 1.16 against 0.97 to 1.03.
      - Not built. The sink mirror is the next release's block, and the row sink:* of signoff/pending stands for it.
@@ -588,3 +588,36 @@ The model cost 2.2 s a point against 3.3 s for bench trip's deck, because a 2 C 
    * - T
      - Timed runs of the same work on this machine moved by up to 40 % from one minute to the next, for the model and the deck alike, so a single pair of runs read a ratio from about 24 to 33.
      - `errtrip speed` runs both in turn for three rounds and takes the least CPU time of each. The README gives its recorded run and the earlier model's under the same command. Instruction counts under valgrind, which do not move with the machine, were used to compare changes while the model was built; they are not a figure of the project.
+
+
+19. Findings while resizing for margin
+======================================
+
+The relay was resized for the terms of the Errtrip architecture, section 6.2: a predicted trip sigma of 2.5 C or less, the hysteresis inside its row at the 75 crossings, then the least crossing spread and the least area, with the kit rows at the CI corners as constraints. The search added R1 as an array of one 0p35 piece, M3 and M4 unit counts, the output leg's ratio, a narrower M2 and R2 in res_iso_pw. It chose R1 as 3 x 3 pieces of 34.97 um, M4 as 8 units, M3 one unit and M2 5.5/2.1 um (`errtrip size --workers 5`, doc/reports/size.txt). The cases below were found while it was built, each with what stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - U
+     - The check that three predicted sigmas lie inside the band read ``not low <= a and b <= high``, so it negated only the first comparison and passed a trip of 118 C with a sigma of 2.4 C (125.2 C at three sigmas).
+     - The comparison is bracketed. tests/test_size.py holds a case just past the band edge (test_three_sigmas_past_the_band_edge), a sigma just past its limit and a sigma that the model cannot compute. The committed run started after the fix; every tuned candidate lies within 0.2 C of 115 C, so the earlier runs would not have kept another sizing.
+   * - V
+     - With M2 at 3 um the model found no cool point at -40 C while it computed the start-up budget of one candidate, and the error stopped the whole search after 712 of 1280 candidates.
+     - A model error past the CI corners' own figures is a rejection of that candidate with the error as its reason (test_model_error_past_the_corners_rejects_the_candidate).
+   * - W
+     - A failed ngspice run's message named no cause, because the error pattern's leading blanks reached back over the empty line before the error and the message took that empty line.
+     - bench.error_line() takes the line where the match ends; tests/test_verify_mismatch.py holds three logs.
+   * - X
+     - One of the mismatch study's 40 new seeds (56) printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping, then converged by true gmin stepping, and the study stopped with no report.
+     - A seed whose log holds an ngspice error gives no sample and is a miss of its own, relay:*:mismatch/seed_56 in signoff/pending; every figure of the report names the 79 samples it is over, and the command exits with 1. A seed that did not run, restarts too often or has a garbled sweep still stops the study. Tests hold both the study and the command on a cut-down run.
+   * - Y
+     - On the resized relay the model puts an R2 one segment long at 105.24 C, 0.24 C inside the band, where bench trip's deck on the schematic gives 103.95 C. The row had gone on the matched-unit sizing (104.86 C in the model).
+     - The test stays in as a strict expected failure and the row relay:*:tests/r2_one_segment_long is listed again with both figures. The model reads 1.19 C above the bench at tt on this sizing.
+   * - Z
+     - On the resized relay the model's tripped nodes at 199.9 C lie within 30 mV of the bench, so the listed miss of the sweep's end does not show there. It stems from M2's drain voltage of 30 mV on the sizing before the resize, below the fit's least drain voltage, which the model has not been changed for.
+     - The sizing before the resize is kept as tests/cases/matched_units with its netlist (written by `errtrip netlist`), and the sweep-end test runs on it as a strict expected failure under the same row, relay:*:tests/tripped_nodes_at_sweep_end. The test on the committed sizing holds all four points.
+

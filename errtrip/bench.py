@@ -51,9 +51,18 @@ def simulate(text, folder, name="run", minutes=30):
     (folder / f"{name}.log").write_text(log)
     found = ERROR.search(log)
     if done.returncode != 0 or found:
-        cause = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.start())] if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck}: {cause.strip()[:160]}")
+        cause = error_line(log, found) if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {cause[:160]}")
     return log
+
+
+def error_line(log, found):
+    """The whole line of a log that holds a match of ERROR.
+
+    The pattern's leading blanks may reach back over an empty line, so the line is the one where
+    the match ends."""
+    end = log.find("\n", found.end())
+    return log[log.rfind("\n", 0, found.end()) + 1:end if end >= 0 else len(log)].strip()
 
 
 def kit_behaviour(folder, hs=True):

@@ -139,6 +139,10 @@ def main(argv=None):
     tries.add_argument("--report", default=attempts.REPORT)
     tries.add_argument("--records", default=attempts.RECORDS, help="folder of the one-attempt records")
     tries.add_argument("--folder", help="run folder of the bench runs (default: a new temporary one)")
+    tries.add_argument("--crossings", action="store_true",
+                       help="run the crossing attempts (the committed sizing and the search's two picks) instead")
+    tries.add_argument("--crossing-report", default=attempts.CROSSING_REPORT)
+    tries.add_argument("--workers", type=int, default=4)
 
     sheet = commands.add_parser("datasheet", help="write the relay datasheet and its plots from a sign-off run")
     sheet.add_argument("--run", default="build/signoff/relay", help="folder of a finished sign-off run")
@@ -204,6 +208,10 @@ def main(argv=None):
                   f"{time.monotonic() - started:.0f} s); trip sigma {sigmas['signoff']:.3f} C (sign-off), "
                   f"{sigmas['study']:.3f} C (study), {sigmas['all']:.3f} C (all); "
                   f"{len(misses)} misses listed in {arguments.pending}")
+            if sigmas["failed"]:
+                print(f"errtrip verify: seeds {', '.join(map(str, sigmas['failed']))} gave no sample; each is listed",
+                      file=sys.stderr)
+                return 1
         elif arguments.command == "verify":
             misses, errors = verify.run(arguments.netlist, arguments.folder, arguments.workers, arguments.limits,
                                         arguments.report, arguments.pending, arguments.sizing, not arguments.reuse,
@@ -234,6 +242,10 @@ def main(argv=None):
             print(f"errtrip integration: wrote {arguments.report}; {len(failed)} runs failed")
             if failed:
                 return 1
+        elif arguments.command == "attempts" and arguments.crossings:
+            attempts.crossing_attempts(arguments.sizing, arguments.fits, arguments.limits, arguments.crossing_report,
+                                       arguments.folder, arguments.workers)
+            print(f"errtrip attempts: wrote {arguments.crossing_report}")
         elif arguments.command == "attempts":
             attempts.run(arguments.sizing, arguments.fits, arguments.limits, arguments.report, arguments.folder,
                          arguments.records)

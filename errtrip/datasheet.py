@@ -596,7 +596,8 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
 
         heading("8. Layout"),
         f"Figures in this section come from {described}.\n",
-        f"The relay measures {size} ({area:.0f} um2), and row area allows "
+        f"The relay's abstract (lef/relay.lef) measures {size}, and its layout's bounding box, which row area judges, "
+        f"{area:.0f} um2; row area allows "
         f"{next(r.limit for r in rows if r.name == 'area')} um2. The results of the layout checks are listed in the table below.\n",
         table(["Check", "Item", "Status", "Result"], checks),
         f".. figure:: {picture}\n\n"

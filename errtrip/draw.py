@@ -11,7 +11,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from . import matching, netlist, primitives, sizing, tech
-from .floorplan import DrawError, groups
+from .floorplan import RESISTOR_TEMPLATES, DrawError, groups
 from .tech import gds
 
 SIZING = "data/size/relay.json"
@@ -196,9 +196,7 @@ class Strips:
     first: str
     last: str
     dummies: bool
-
-
-RESISTOR_TEMPLATES = {"sky130_fd_pr__res_xhigh_po_0p35": "xhigh_po", "sky130_fd_pr__res_generic_nd__hv": "nd_hv"}
+    parallel: int = 1
 
 
 def strips(sizes, name, dummies):
@@ -209,7 +207,7 @@ def strips(sizes, name, dummies):
     length = round(size["l"] / size["segments"], 4)
     params = {"length_um": length} if template == "xhigh_po" else {"width_um": size["w"], "length_um": length}
     first, last = next(row[1:] for row in netlist.RESISTORS if row[0] == name)
-    return Strips(name, template, params, size["segments"], first, last, dummies)
+    return Strips(name, template, params, size["segments"], first, last, dummies, size.get("parallel", 1))
 
 
 def cell_of(strip):
@@ -236,22 +234,25 @@ def draw_field(block, arrays, x, y, rail="VSS"):
 
         # a shorter array is centred on the tallest, so that their centroids share one height
         lift = snap_down((height - cell.height) // 2)
-        count = array.segments + (2 if array.dummies else 0)
+        count = array.segments * array.parallel + (2 if array.dummies else 0)
         made = [block.instance(array.template, left + k * cell.width, bottom + lift, **array.params)
                 for k in range(count)]
         left += count * cell.width
-        chain = made[1:-1] if array.dummies else made
+        row = made[1:-1] if array.dummies else made
         if array.dummies:
             dummy_heads += [pin_box(made[0], "A"), pin_box(made[0], "B"), pin_box(made[-1], "A"), pin_box(made[-1], "B")]
 
-        # series links, top and bottom in turn
-        for k in range(len(chain) - 1):
-            head = "B" if k % 2 == 0 else "A"
-            first, second = pin_box(chain[k], head), pin_box(chain[k + 1], head)
-            block.rect("met1", first[0], first[1], second[2], first[3])
-        last_head = "B" if len(chain) % 2 else "A"
-        ends.append((array.first, pin_box(chain[0], "A")))
-        ends.append((array.last, pin_box(chain[-1], last_head)))
+        # strings side by side, each chained in series by links top and bottom in turn; every
+        # string's two ends go to the trunks, which put the strings in parallel
+        for string in range(array.parallel):
+            chain = row[string * array.segments:(string + 1) * array.segments]
+            for k in range(len(chain) - 1):
+                head = "B" if k % 2 == 0 else "A"
+                first, second = pin_box(chain[k], head), pin_box(chain[k + 1], head)
+                block.rect("met1", first[0], first[1], second[2], first[3])
+            last_head = "B" if len(chain) % 2 else "A"
+            ends.append((array.first, pin_box(chain[0], "A")))
+            ends.append((array.last, pin_box(chain[-1], last_head)))
 
     hole_right = left + MARGIN * PITCH
     hole_top = bottom + height + MARGIN * PITCH

@@ -35,6 +35,9 @@ class Group:
     matched: bool = False
 
 
+# resistor models that the layout has a template for
+RESISTOR_TEMPLATES = {"sky130_fd_pr__res_xhigh_po_0p35": "xhigh_po", "sky130_fd_pr__res_generic_nd__hv": "nd_hv"}
+
 KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet"}
 
 # matched groups, and the groups of the start-up and output leg

@@ -488,13 +488,16 @@ class Resistor:
     length: float
     segments: int
     scale: float = 1.0
+    parallel: int = 1
 
     def value(self, temp):
-        return self.scale * self.segments * resistors.resistance(self.entry, self.length / self.segments, temp)
+        """Resistance of the whole array: strings of segments in series, the strings in parallel."""
+        piece = resistors.resistance(self.entry, self.length / self.segments, temp)
+        return self.scale * self.segments * piece / self.parallel
 
     def leak(self, temp):
         """Current lost to the body along the whole resistor, in A."""
-        return self.segments * resistors.leak(self.entry, self.length / self.segments, temp)
+        return self.parallel * self.segments * resistors.leak(self.entry, self.length / self.segments, temp)
 
 
 def resistor_entry(data, model, size, passive, process="tt"):
@@ -552,15 +555,15 @@ class Relay:
                                         self.scales.get(name, 1.0))
         self.r1 = Resistor(resistor_entry(self.data, self.sizes["R1"]["model"], self.sizes["R1"], passive, self.process),
                            self.sizes["R1"]["l"], self.sizes["R1"]["segments"],
-                           self.scales.get("R1", 1.0))
+                           self.scales.get("R1", 1.0), self.sizes["R1"].get("parallel", 1))
         self.r2 = Resistor(resistor_entry(self.data, self.sizes["R2"]["model"], self.sizes["R2"], passive, self.process),
                            self.sizes["R2"]["l"], self.sizes["R2"]["segments"],
-                           self.scales.get("R2", 1.0))
+                           self.scales.get("R2", 1.0), self.sizes["R2"].get("parallel", 1))
         self.rs = None
         if self.switched:
             self.rs = Resistor(resistor_entry(self.data, self.sizes["RS"]["model"], self.sizes["RS"], passive, self.process),
                                self.sizes["RS"]["l"], self.sizes["RS"]["segments"],
-                               self.scales.get("RS", 1.0))
+                               self.scales.get("RS", 1.0), self.sizes["RS"].get("parallel", 1))
 
     # ------------------------------------------------------------------------
     # Branch currents at their nodes

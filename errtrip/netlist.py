@@ -58,12 +58,15 @@ def lines(sizes):
             continue
         size = sizes[name]
         body = BODY.get(size["model"], "VSS")
-        count = size["segments"]
-        nodes = [first, *(f"{name}_{k}" for k in range(1, count)), last]
+        count, strings = size["segments"], size.get("parallel", 1)
         width = f" w={number(size['w'])}" if "w" in size else ""
-        for k in range(count):
-            label = name if count == 1 else f"{name}_{k + 1}"
-            out.append(f"X{label} {nodes[k]} {nodes[k + 1]} {body} {size['model']}{width} l={number(size['l'] / count)}")
+        for string in range(strings):
+            # one string of segments from first to last; strings past the first are named by their number
+            stem = name if strings == 1 else f"{name}_{string + 1}"
+            nodes = [first, *(f"{stem}_{k}" for k in range(1, count)), last]
+            for k in range(count):
+                label = stem if count == 1 else f"{stem}_{k + 1}"
+                out.append(f"X{label} {nodes[k]} {nodes[k + 1]} {body} {size['model']}{width} l={number(size['l'] / count)}")
     return out
 
 

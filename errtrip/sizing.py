@@ -79,6 +79,9 @@ def check(data):
         if entry.get("model") not in models:
             raise SizingError(f"{name}: model must be one of {', '.join(models)}, not {entry.get('model')!r}")
         checked[name] = {"model": entry["model"], "l": _number(entry, "l", name), "segments": _count(entry, "segments", name)}
+        # strings of segments in parallel, each string l long; one string unless the sizing says more
+        if "parallel" in entry:
+            checked[name]["parallel"] = _count(entry, "parallel", name)
         if "w" in entry:
             checked[name]["w"] = _number(entry, "w", name)
     return checked

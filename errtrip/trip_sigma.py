@@ -95,9 +95,10 @@ def from_fit(sizes, data, law, library="kit", point=("tt", "typ", "typ", 3.3), t
             measured = law["resistors"][library][size["model"]]
         except (KeyError, TypeError):
             raise SigmaError(f"{name}: the mismatch fit holds no {size['model']} under the {library} set") from None
-        # an area law over one segment, and independent segments in series
+        # an area law over one segment, and independent segments in series and strings in parallel
         segment = size["l"] / size["segments"]
-        return float(measured["sigma_pct"] * math.sqrt(measured["l_um"] / segment) / math.sqrt(size["segments"]))
+        pieces = size["segments"] * size.get("parallel", 1)
+        return float(measured["sigma_pct"] * math.sqrt(measured["l_um"] / segment) / math.sqrt(pieces))
 
     return predict(sizes, data, unit, resistor, point)
 

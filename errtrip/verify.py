@@ -8,6 +8,7 @@ import math
 import re
 import shutil
 import statistics
+import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -713,7 +714,8 @@ def sizing_label(devices, path):
     for name in ("R1", "R2"):
         entry = devices[name]
         width = f" w {entry['w']:g}" if "w" in entry else ""
-        parts.append(f"{name} {entry['model'].replace('sky130_fd_pr__', '')}{width} l {entry['l']:g} x{entry['segments']}")
+        strings = f" in {entry['parallel']} strings" if entry.get("parallel", 1) > 1 else ""
+        parts.append(f"{name} {entry['model'].replace('sky130_fd_pr__', '')}{width} l {entry['l']:g} x{entry['segments']}{strings}")
     return f"{Path(path).as_posix()}: " + ", ".join(parts)
 
 
@@ -863,15 +865,21 @@ def simulate_mismatch(cell, folder, limits, workers=4):
     jobs = [(seed_name(seed), bench.compose(mismatch_header(seed, limits["vdd"], limits["temp"]), cell, deck,
                                             title=f"trip at tt, mismatch seed {seed}"))
             for seed in MISMATCH_SEEDS]
+    # Every run finishes before the pool reports its first failure; each seed's own log is judged
+    # again by study_samples, so a failed seed is named there and never read as a sample.
     try:
         pool.run(jobs, folder, workers)
     except bench.BenchError as error:
-        raise VerifyError(str(error)) from None
+        print(f"errtrip verify: {error}", file=sys.stderr)
 
 
 def study_samples(folder, vdd):
-    """The study's own samples from a finished run folder; a missing or failed run is an error."""
-    samples = []
+    """The study's own samples from a finished run folder, and the seeds whose run failed.
+
+    A seed whose log holds an ngspice error is a failed run: it is returned with the error and gives
+    no sample. A seed without a folder, deck or log did not run, and a seed that restarts too often or
+    whose sweeps are garbled or give no trip or release is an error; each of those stops the study."""
+    samples, failed = [], {}
     for seed in MISMATCH_SEEDS:
         place = Path(folder) / seed_name(seed)
         if not place.is_dir():
@@ -879,13 +887,19 @@ def study_samples(folder, vdd):
         if deck_seed(place / "run.sp") != seed:
             raise VerifyError(f"{place}/run.sp: not the deck of seed {seed}")
         try:
-            bench.check_restarts((place / "run.log").read_text())
+            log = (place / "run.log").read_text()
         except FileNotFoundError:
             raise VerifyError(f"{place}: no ngspice log; seed {seed} did not run") from None
+        found = bench.ERROR.search(log)
+        if found:
+            failed[seed] = "ngspice: " + bench.error_line(log, found)[:120]
+            continue
+        try:
+            bench.check_restarts(log)
         except bench.BenchError as error:
             raise VerifyError(f"{place}: {error}") from None
         samples.append(sample("verify", seed, sample_figures(place, vdd)))
-    return samples
+    return samples, failed
 
 
 # ----------------------------------------------------------------------------
@@ -920,9 +934,10 @@ def sigma_gap(predicted, measured):
     return gap, abs(gap) <= SIGMA_TOLERANCE + 1e-9
 
 
-def judge_mismatch(samples, limits, predicted, prediction_path=PREDICTION):
-    """Misses of the trip sigma, the hysteresis and the band, by case name."""
-    misses = {}
+def judge_mismatch(samples, limits, predicted, prediction_path=PREDICTION, failed=None):
+    """Misses of the trip sigma, the hysteresis and the band, by case name; each failed seed is a miss of its own."""
+    misses = {f"seed_{seed}": f"verify seed {seed} gave no sample ({cause}), so every figure of the study is over "
+                              f"{len(samples)} samples" for seed, cause in sorted((failed or {}).items())}
     measured = trip_sigma(samples)
     count = len(samples)
     gap, met = sigma_gap(predicted, measured)
@@ -997,6 +1012,11 @@ def mismatch_report(samples, limits, misses, source, predicted):
     ]
     lines += [f"{name:<46}{value:<44}{limit}".rstrip() for name, value, limit in rows]
     lines += ["", f"The prediction is read from {source['prediction']}."]
+    failed = source.get("failed") or {}
+    if failed:
+        lines += ["", f"{len(failed)} of the study's {len(MISMATCH_SEEDS)} seeds gave no sample, so the figures above are "
+                      f"over {len(samples)} samples: " + "; ".join(f"seed {seed}: {cause}" for seed, cause in sorted(failed.items()))
+                  + ". Each is a miss of section 3."]
 
     lines += ["", "2. Samples", "",
               "Temperatures in C. The release is the falling trip of the down sweep.", "",
@@ -1063,15 +1083,17 @@ def run_mismatch(run_folder=signoff_run.RUN, netlist=None, folder=None, workers=
         folder = tempfile.mkdtemp(prefix="errtrip-mismatch-")
     if simulate_points:
         simulate_mismatch(cell, folder, limits, workers)
-    samples = signoff + study_samples(folder, limits["vdd"])
+    own_samples, failed = study_samples(folder, limits["vdd"])
+    samples = signoff + own_samples
 
-    misses = judge_mismatch(samples, limits, predicted, Path(prediction_path).as_posix())
+    misses = judge_mismatch(samples, limits, predicted, Path(prediction_path).as_posix(), failed)
     source = {"netlist": cell.as_posix(), "sha256": digest, "described": described, "run": run.folder.as_posix(),
               "folder": Path(folder).as_posix(), "workers": pool.workers(workers) if simulate_points else None,
               "recorded": run.figure(SIGMA_FIGURE),
-              "prediction": Path(prediction_path).as_posix()}
+              "prediction": Path(prediction_path).as_posix(), "failed": failed}
     Path(report_path).parent.mkdir(parents=True, exist_ok=True)
     Path(report_path).write_text(mismatch_report(samples, limits, misses, source, predicted))
     replace_rows(pending_path, MISMATCH_KEY, mismatch_rows(misses, report_path))
-    sigmas = {"signoff": trip_sigma(signoff), "study": trip_sigma(samples[len(signoff):]), "all": trip_sigma(samples)}
+    sigmas = {"signoff": trip_sigma(signoff), "study": trip_sigma(samples[len(signoff):]), "all": trip_sigma(samples),
+              "failed": sorted(failed)}
     return misses, samples, sigmas, Path(folder)

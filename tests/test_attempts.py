@@ -184,9 +184,11 @@ def test_closest_width_in_either_order(order):
 def attempt_record(kit_trip, combined):
     devices = sizing.load(ROOT / "data/size/relay.json")
     bench_found = {"kit": {"trip_c": kit_trip, "fall_c": kit_trip - 25.0, "hysteresis_c": 25.0}, "combined": combined}
+    corners = {"kit": {name: dict(bench_found["kit"]) for name in ("tt", "ss", "ff")},
+               "combined": {name: dict(combined) for name in ("tt", "ss", "ff")}}
     return {"name": "centred under the kit library", "devices": devices,
             "record": [{"r2_l": devices["R2"]["l"], "model": 116.0, "bench": bench_found}],
-            "slopes": {"kit": -2.78, "combined": -4.41}}
+            "slopes": {"kit": -2.78, "combined": -4.41}, "corners": corners, "rows": attempts.trip_rows(LIMITS_FILE)}
 
 
 def record_table():
@@ -213,3 +215,99 @@ def test_record_just_past_the_band(kit_trip, outside):
     kit_line = next(line for line in text.splitlines() if line.startswith("kit "))
     assert kit_line.split()[-1] == outside
     assert next(line for line in text.splitlines() if line.startswith("combined ")).split()[1] == "error"
+
+
+# ----------------------------------------------------------------------------
+# Rows of a record, and the crossing attempts
+# ----------------------------------------------------------------------------
+
+def test_trip_rows_are_read_from_the_limits():
+    rows = {row[0]: row for row in attempts.trip_rows(LIMITS_FILE)}
+    for name in ("trip_tt", "release", "hysteresis", "jump", "idd_low", "idd_high", "interface_cool", "interface_hot"):
+        assert name in rows, name
+    assert rows["trip_tt"][2:] == (105, 125, ["tt"]) and rows["hysteresis"][2:4] == (3, 35)
+
+
+def test_trip_rows_with_a_garbled_bound_fail(tmp_path):
+    text = LIMITS_FILE.read_text().replace('figure = "trip.jump_v"\nmin    = 1.0', 'figure = "trip.jump_v"\nmin    = "one"')
+    assert text != LIMITS_FILE.read_text()
+    with pytest.raises(AttemptError, match="jump"):
+        attempts.trip_rows(limits_copy(tmp_path, text))
+
+
+def test_trip_rows_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(AttemptError, match="no such limits file"):
+        attempts.trip_rows(tmp_path / "none.toml")
+
+
+ROWS = [("hysteresis", "hysteresis_c", 3, 35, None), ("jump", "jump_v", 1.0, None, None), ("trip_tt", "trip_c", 105, 125, ["tt"])]
+
+
+@pytest.mark.parametrize("value, verdict", [(35.0, "ok"), (35.01, "miss"), (3.0, "ok"), (2.99, "miss")])
+def test_row_table_just_past_each_hysteresis_limit(value, verdict):
+    found = {"kit": {"tt": {"hysteresis_c": value, "jump_v": 2.0, "trip_c": 115.0}}, "combined": {"tt": {"error": "failed"}}}
+    line = next(line for line in attempts.row_table(found, ROWS) if line.startswith("hysteresis"))
+    shown = f"{value:.3f}" if value < 10 else f"{value:.2f}"
+    assert line.split()[-3:-1] == [shown, verdict] and line.split()[-1] == "error"
+
+
+def test_row_table_marks_a_missing_figure_and_a_corner_outside_the_row():
+    found = {"kit": {"tt": {"jump_v": 2.0}, "ss": {"trip_c": 119.0, "jump_v": 0.99}},
+             "combined": {"tt": {}, "ss": {}}}
+    lines = attempts.row_table(found, ROWS)
+    trip = next(line for line in lines if line.startswith("trip_tt")).split()
+    assert trip[-4:] == ["none", "-", "none", "-"]
+    jump = next(line for line in lines if line.startswith("jump")).split()
+    assert jump[4:8] == ["2.000", "ok", "0.990", "miss"]
+
+
+def grid(**points):
+    return {name.replace("_", "-"): value for name, value in points.items()}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_grid_summary_in_either_order(reverse):
+    points = {"tt-typ-typ-3.3": {"trip_c": 115.0, "hysteresis_c": 24.0},
+              "sf-high-high-3.6": {"trip_c": 160.0, "hysteresis_c": 40.0},
+              "fs-high-low-3.6": {"trip_c": 60.0, "hysteresis_c": 2.5}}
+    if reverse:
+        points = dict(reversed(points.items()))
+    found = attempts.grid_summary(points, size.read_limits(LIMITS_FILE))
+    assert (found["least_at"], found["greatest_at"], found["spread"]) == ("fs-high-low-3.6", "sf-high-high-3.6", 100.0)
+    assert found["sf_hysteresis"] == 40.0 and found["outside"] == ["fs-high-low-3.6", "sf-high-high-3.6"]
+    assert (found["hysteresis_least"], found["hysteresis_greatest"]) == (2.5, 40.0)
+
+
+def test_grid_summary_with_a_failed_run_has_no_spread():
+    points = {"tt-typ-typ-3.3": {"trip_c": 115.0, "hysteresis_c": 24.0}, "sf-typ-typ-3.3": {"error": "rails"}}
+    found = attempts.grid_summary(points, size.read_limits(LIMITS_FILE))
+    assert found["spread"] is None and found["errors"] == ["sf-typ-typ-3.3"]
+
+
+def test_grid_summary_with_a_point_above_the_sweep():
+    points = {"tt-typ-typ-3.3": {"trip_c": 115.0, "hysteresis_c": 24.0}, "sf-low-high-3.0": {"trip_c": None}}
+    found = attempts.grid_summary(points, size.read_limits(LIMITS_FILE))
+    assert found["spread"] is None and found["above"] == ["sf-low-high-3.0"] and "sf-low-high-3.0" in found["outside"]
+
+
+def test_grid_summary_of_nothing_fails():
+    with pytest.raises(AttemptError, match="no crossing"):
+        attempts.grid_summary({"tt-typ-typ-3.3": {"error": "failed"}}, size.read_limits(LIMITS_FILE))
+
+
+def test_skew_terms_move_the_thresholds_apart():
+    from errtrip import fit
+    found = attempts.skew_terms(DEVICES, fit.load(ROOT / "data/fit/kit.json"), 115.0)
+    # architecture section 6.1: at 60 C sf lowers M1's threshold by 43 mV and raises M4's by 80 mV
+    assert found["sf"]["M1"] < 0 < found["sf"]["M4"]
+    assert found["fs"]["M1"] > 0 > found["fs"]["M4"]
+    at_60 = attempts.skew_terms(DEVICES, fit.load(ROOT / "data/fit/kit.json"), 60.0)["sf"]
+    assert at_60["M1"] == pytest.approx(-43.0, abs=15.0) and at_60["M4"] == pytest.approx(80.0, abs=25.0)
+
+
+def test_crossing_attempts_need_the_search_picks(tmp_path):
+    sizing_file = tmp_path / "relay.json"
+    sizing_file.write_text((ROOT / "tests/cases/first_slice/relay.json").read_text())
+    with pytest.raises(AttemptError, match="no crossing attempts"):
+        attempts.crossing_attempts(sizing_file, ROOT / "data/fit", LIMITS_FILE, tmp_path / "report.txt", tmp_path)
+    assert not (tmp_path / "report.txt").exists()

@@ -217,7 +217,8 @@ def test_palindrome_order_is_fixed(counts, order):
 
 def test_search_drops_core_nmos_without_a_centroid():
     data = fit.load(ROOT / "data/fit/kit.json")
-    options = dict(r1_widths=("0p35",), r2_widths=(2.0,), m3_shapes=((2.0, 2.1),), m4_units=(10,), r1_values=(200e3,))
+    options = dict(r1_widths=("0p35",), r2_widths=(2.0,), m3_shapes=((2.0, 2.1),), m4_units=(10,), r1_values=(200e3,),
+                   m3_units=(1,), m5_ratios=(0.1,))
     assert size.candidates(data, m1_shapes=((5.5, 20.0),), m2_widths=(5.5,), **options) == []
     assert len(size.candidates(data, m1_shapes=((3.5, 20.0),), m2_widths=(5.5,), **options)) == 1
 
@@ -359,3 +360,20 @@ def test_layout_without_r2(tmp_path):
 def test_missing_sizing(tmp_path):
     with pytest.raises(sizing.SizingError):
         draw.write(tmp_path / "none.json", tmp_path / "relay.gds")
+
+
+@pytest.mark.parametrize("arrangement", [(2, 2), (3, 3)])
+def test_parallel_strings_of_r1_are_drawn_as_the_netlist(tmp_path, sizes, arrangement):
+    """R1 as strings in parallel: every piece drawn once, between its two dummies, beside R2."""
+    series, parallel = arrangement
+    piece = sizes["R1"]["l"] / sizes["R1"]["segments"]
+    devices = changed(sizes, R1={"segments": series, "parallel": parallel, "l": round(series * piece, 2)})
+    path = tmp_path / "relay.json"
+    path.write_text(json.dumps({"devices": devices}))
+    out = draw.write(path, tmp_path / "relay.gds")
+    bodies = matching.resistor_bodies(out)
+    assert len(bodies["R1"]) == series * parallel
+    lengths = {round(box[3] - box[1], 2) for box in bodies["R1"]}
+    assert len(lengths) == 1
+    across, up = matching.resistor_offset(out)
+    assert abs(up) <= STEP and across > 0

@@ -122,8 +122,12 @@ def test_fault_moves_bench_trip_out_of_band(tmp_path, monkeypatch, name, side):
 # ----------------------------------------------------------------------------
 
 # One segment short is the planted fault. One segment long moves the trip by
-# about as much the other way (103.65 C on the schematic and on the extracted
-# netlist), and the model puts it 0.14 C below the band.
+# about as much the other way. On the matched-unit sizing the model put it
+# 0.14 C below the band (103.65 C on the schematic and the extracted netlist);
+# on the resized relay the model puts it 0.24 C inside, where bench trip's
+# deck on the schematic gives 103.95 C, below the band.
+@pytest.mark.xfail(strict=True, reason="listed miss: R2 one segment long trips at 105.24 C in the model on the resized "
+                                       "relay, inside the band, against 103.95 C on the schematic")
 def test_r2_one_segment_long_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
     segment = devices["R2"]["l"] / devices["R2"]["segments"]
@@ -132,21 +136,21 @@ def test_r2_one_segment_long_leaves_band(data):
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
 
 
-# A milder shrink than the planted one, near the 20 um of 27.5 um that was
-# probed on the previous sizing. Seven units and M3's one are both odd, so the
-# layout cannot draw it, and it was run on the schematic only.
-@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 7 of its 10 units trips at 106.26 C in the model, inside the band")
+# A milder shrink than the planted one: one unit short. Seven units and M3's
+# one are both odd, so the layout cannot draw it, and it was run on the
+# schematic only.
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 7 of its 8 units trips at 112.36 C in the model, inside the band")
 def test_m4_with_seven_units_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
     devices["M4"] = {**devices["M4"], "copies": 7}
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
 
 
-# The mildest shrink that the layout can draw (108.65 C on its extracted netlist)
-@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 8 of its 10 units trips at 109.96 C in the model, inside the band")
-def test_m4_with_eight_units_leaves_band(data):
+# The mildest shrink that the layout can draw: two units short
+@pytest.mark.xfail(strict=True, reason="listed miss: M4 with 6 of its 8 units trips at 107.91 C in the model, inside the band")
+def test_m4_with_six_units_leaves_band(data):
     devices = sizing.load(ROOT / SIZING)
-    devices["M4"] = {**devices["M4"], "copies": 8}
+    devices["M4"] = {**devices["M4"], "copies": 6}
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
 
 

@@ -16,6 +16,9 @@ ROOT = Path(__file__).parents[1]
 SIZES = sizing.load(ROOT / "data/size/relay.json")
 FIRST_SLICE = ROOT / "tests/cases/first_slice"
 FIRST_SIZES = sizing.load(FIRST_SLICE / "relay.json")
+# the sizing before the resize for margin (M4 10 units, R1 one piece), kept as a case
+MATCHED = ROOT / "tests/cases/matched_units"
+MATCHED_SIZES = sizing.load(MATCHED / "relay.json")
 FITS = {library: fit.load(ROOT / f"data/fit/{library}.json") for library in ("kit", "combined")}
 
 # corners of the comparison: name, models, process, passives, supply
@@ -75,10 +78,12 @@ def benches(tmp_path_factory):
             jobs.append(("kit_tt_without_stack", bench.compose(header, without_stack(folder), deck)))
         if name == "combined_tt":
             jobs.append(("first_combined_tt", bench.compose(header, FIRST_SLICE / "relay.spice", deck)))
+        if name == "kit_tt":
+            jobs.append(("matched_kit_tt", bench.compose(header, MATCHED / "relay.spice", deck)))
     places = pool.run(jobs, folder, count=2, progress=None)
     found = {}
     for name, place in places.items():
-        vdd = CORNERS[name.replace("_without_stack", "").replace("first_", "")][3]
+        vdd = CORNERS[name.replace("_without_stack", "").replace("first_", "").replace("matched_", "")][3]
         up, down = figures.read(place / "trip_up.txt"), figures.read(place / "trip_down.txt")
         found[name] = {"figures": figures.compute(up, down, vdd),
                        "up": np.loadtxt(place / "nodes_up.txt", skiprows=1),
@@ -114,20 +119,27 @@ def bench_nodes(rows, temp):
     return float(rows[k, 0]), {name: float(rows[k, 2 * number + 1]) for number, name in enumerate(NODES)}
 
 
-# At the end of the sweep M2 and M3 sit in deep triode, M2 with 30 mV across
-# it, below the fit's least drain voltage of 0.1 V.
-SWEEP_END_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at 199.9 C the model's tripped Y is 3.105 V "
-                                                       "against 3.151 V from bench trip's deck at tt, 46 mV apart")
-
-
 @pytest.mark.needs("ngspice", "kit", "combined")
-@pytest.mark.parametrize("state, temp", [("cool", 27.0), ("cool", 80.0), ("tripped", 150.0),
-                                         pytest.param("tripped", 199.9, marks=SWEEP_END_MISS)])
+@pytest.mark.parametrize("state, temp", [("cool", 27.0), ("cool", 80.0), ("tripped", 150.0), ("tripped", 199.9)])
 def test_nodes_against_trip_bench_at_tt(benches, state, temp):
     rows = benches["kit_tt"]["up" if state == "cool" else "down"]
     at, simulated = bench_nodes(rows, temp)
     found = model.node_voltages(relay("kit_tt"), at, state)
     assert found is not None, f"the model has no {state} point at {at:g} C"
+    for name in NODES:
+        assert found[name] == pytest.approx(simulated[name], abs=NODE_TOLERANCE), name
+
+
+# On the sizing before the resize, at the end of the sweep M2 and M3 sit in
+# deep triode, M2 with 30 mV across it, below the fit's least drain voltage of
+# 0.1 V. The resized relay (M2 5.5/2.1 um) keeps more across M2 and passes above.
+@pytest.mark.needs("ngspice", "kit")
+@pytest.mark.xfail(strict=True, reason="listed miss: at 199.9 C the model's tripped Y is 3.105 V against 3.151 V "
+                                       "from bench trip's deck at tt on the sizing before the resize, 46 mV apart")
+def test_nodes_at_the_sweep_end_before_the_resize(benches):
+    at, simulated = bench_nodes(benches["matched_kit_tt"]["down"], 199.9)
+    found = model.node_voltages(relay("kit_tt", sizes=MATCHED_SIZES), at, "tripped")
+    assert found is not None
     for name in NODES:
         assert found[name] == pytest.approx(simulated[name], abs=NODE_TOLERANCE), name
 
@@ -141,7 +153,8 @@ def test_tripped_point_to_the_sweep_end():
 def test_tripped_point_one_grid_step_from_the_curve_end():
     # at ff, high resistors, low capacitors, 3.6 V and 140 C the tripped point
     # lies between the last feasible grid point and the next one
-    ff = model.Relay(SIZES, FITS["kit"], "ff", "high", "low", 3.6)
+    # a case of the sizing before the resize, which set the solver this test holds
+    ff = model.Relay(MATCHED_SIZES, FITS["kit"], "ff", "high", "low", 3.6)
     _, tripped = ff.states(140.0)
     assert tripped is not None and tripped["s"] == pytest.approx(1.716, abs=0.002)
 

@@ -2,6 +2,7 @@
 # test_size.py : relay sizing search, picks, rows and limits
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 import math
 import re
@@ -31,7 +32,8 @@ def data():
 @pytest.fixture(scope="module")
 def candidate(data):
     found = size.candidates(data, r1_widths=("2p85",), r2_widths=(1.0,), m1_shapes=((2.0, 20.0),), m2_widths=(10.0,),
-                            m3_shapes=((2.0, 2.1),), m4_units=(14,), r1_values=(200e3,))
+                            m3_shapes=((2.0, 2.1),), m4_units=(14,), r1_values=(200e3,), m3_units=(1,),
+                            r1_arrays=((1, 1),), m5_ratios=(0.1,))
     assert len(found) == 1
     return found[0]
 
@@ -377,3 +379,213 @@ def test_crossing_tripped_at_sweep_start_is_the_least():
     assert size.extremes(trips)[:2] == ("cold", -math.inf)
     assert size.spread(trips) == (math.inf, False)
     assert size._rounded([-math.inf, math.inf, 1.23456789]) == ["below the sweep", None, 1.23457]
+
+
+# ----------------------------------------------------------------------------
+# Terms of the resize: trip sigma, crossing hysteresis, R1 arrays, release route
+# ----------------------------------------------------------------------------
+
+def test_sigma_limit_is_read_from_the_band():
+    # three sigmas inside the half band of 10 C with 2.5 C to spare
+    assert size.sigma_limit(LIMITS) == pytest.approx(((HIGH - LOW) / 2 - size.SIGMA_SPARE) / 3)
+    assert size.sigma_limit(LIMITS) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("sigma, words", [(2.5, None), (2.51, "above 2.50 C")])
+def test_sigma_just_past_its_limit(sigma, words, monkeypatch):
+    monkeypatch.setattr(size.trip_sigma, "from_fit", lambda *args: {"trip_sigma_c": sigma, "trip_c": 115.0, "devices": []})
+    entry = {}
+    missed = size.sigma_reasons(entry, {}, None, None, LIMITS)
+    assert entry["sigma_c"] == sigma
+    assert (missed == []) if words is None else (words in missed[0])
+
+
+def test_three_sigmas_past_the_band_edge(monkeypatch):
+    # 2.4 C meets the sigma bar, but three of them from a trip at 118 C pass 125 C
+    monkeypatch.setattr(size.trip_sigma, "from_fit", lambda *args: {"trip_sigma_c": 2.4, "trip_c": 118.0, "devices": []})
+    missed = size.sigma_reasons({}, {}, None, None, LIMITS)
+    assert len(missed) == 1 and "leave the band" in missed[0]
+
+
+def test_sigma_that_cannot_be_predicted_is_a_miss(monkeypatch):
+    def fails(*args):
+        raise size.trip_sigma.SigmaError("no trip inside the sweep")
+    monkeypatch.setattr(size.trip_sigma, "from_fit", fails)
+    assert "no predicted trip sigma" in size.sigma_reasons({}, {}, None, None, LIMITS)[0]
+
+
+@pytest.mark.parametrize("value, miss", [
+    (HYSTERESIS_LOW + MARGIN["hysteresis"], 0.0),
+    (HYSTERESIS_LOW + MARGIN["hysteresis"] - 0.1, 0.1),
+    (HYSTERESIS_HIGH - MARGIN["hysteresis"], 0.0),
+    (HYSTERESIS_HIGH - MARGIN["hysteresis"] + 0.1, 0.1),
+    (None, math.inf), (float("nan"), math.inf)])
+def test_hysteresis_miss_just_past_each_edge(value, miss):
+    assert size.hysteresis_miss(value, LIMITS) == pytest.approx(miss, abs=1e-9)
+
+
+def test_hysteresis_miss_without_margin_is_the_specification():
+    assert size.hysteresis_miss(HYSTERESIS_HIGH, LIMITS, 0.0) == 0.0
+    assert size.hysteresis_miss(HYSTERESIS_HIGH + 0.1, LIMITS, 0.0) == pytest.approx(0.1)
+    assert size.hysteresis_miss(HYSTERESIS_LOW - 0.1, LIMITS, 0.0) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_hysteresis_in_either_order(reverse):
+    values = {"ss-low-low-3.0": 5.0, "sf-high-high-3.6": 34.0}
+    values = dict(reversed(values.items())) if reverse else values
+    miss, name, value = size.worst_hysteresis(values, LIMITS)
+    # 34 C is 3 C above 31 C; 5 C is 2 C below 7 C
+    assert (name, value) == ("sf-high-high-3.6", 34.0) and miss == pytest.approx(3.0)
+
+
+def test_worst_hysteresis_names_a_point_without_release():
+    miss, name, _ = size.worst_hysteresis({"tt": 20.0, "sf-low-high-3.0": None}, LIMITS)
+    assert name == "sf-low-high-3.0" and miss == math.inf
+
+
+def test_worst_hysteresis_of_nothing_fails():
+    with pytest.raises(SizeError, match="no hysteresis"):
+        size.worst_hysteresis({}, LIMITS)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rank_puts_hysteresis_miss_before_spread(reverse):
+    scored = [{**entry("narrow", 30.0), "hysteresis_miss": 0.0}, {**entry("wide", 10.0), "hysteresis_miss": 2.0}]
+    assert size.best(scored[::-1] if reverse else scored)["label"] == "narrow"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rank_puts_area_after_spread(reverse):
+    scored = [{**entry("small", 14.0), "area_um2": 9000.0}, {**entry("large", 14.0), "area_um2": 16000.0}]
+    assert size.best(scored[::-1] if reverse else scored)["label"] == "small"
+    scored = [{**entry("small", 15.0), "area_um2": 9000.0}, {**entry("large", 14.0), "area_um2": 16000.0}]
+    assert size.best(scored[::-1] if reverse else scored)["label"] == "large"
+
+
+@pytest.mark.parametrize("arrangement", [(1, 1), (2, 2), (3, 3)])
+def test_r1_array_keeps_value_and_piece(data, arrangement):
+    one = size.r1_array(data, "0p35", 200e3, (1, 1))
+    array = size.r1_array(data, "0p35", 200e3, arrangement)
+    devices = {**size.BASE, "R1": array}
+    assert size.r1_value(devices, data) == pytest.approx(200e3, rel=2e-3)
+    assert array["l"] / array["segments"] == pytest.approx(one["l"], abs=0.01)
+    assert size.r1_arrangement(devices) == arrangement
+    assert ("parallel" in array) is (arrangement[1] > 1)
+
+
+def test_r1_array_cuts_a_long_piece(data):
+    array = size.r1_array(data, "2p85", 250e3, (2, 2))
+    assert array["segments"] % 2 == 0 and array["l"] / array["segments"] <= size.SEGMENT["R1"]
+    assert size.r1_value({**size.BASE, "R1": array}, data) == pytest.approx(250e3, rel=2e-3)
+
+
+def test_model_resistor_of_parallel_strings(data):
+    piece = size.BASE["R1"]
+    relay_one = size.relay({**size.BASE, "R1": {**piece, "l": 35.0, "segments": 1}}, data)
+    relay_array = size.relay({**size.BASE, "R1": {**piece, "l": 70.0, "segments": 2, "parallel": 2}}, data)
+    for temp in (-40.0, 27.0, 150.0):
+        assert relay_array.r1.value(temp) == pytest.approx(relay_one.r1.value(temp), rel=1e-12)
+        assert relay_array.r1.leak(temp) == pytest.approx(4 * relay_one.r1.leak(temp), rel=1e-12)
+
+
+def route_trips(kit_trips, combined_trips):
+    return size._meets_both(dict(zip(("tt", "ss", "ff"), kit_trips)), dict(zip(("tt", "ss", "ff"), combined_trips)), LIMITS)
+
+
+@pytest.mark.parametrize("kit_trips, combined_trips, meets", [
+    ((110.0, 120.0, 130.0), (150.0, 160.0, 170.0), True),
+    ((110.0, 120.0, 130.01), (150.0, 160.0, 170.0), False),
+    ((110.0, 120.0, 130.0), (150.0, 170.01, 160.0), False),
+    ((130.0, 120.0, 110.0), (170.0, 150.0, 160.0), True),
+    ((110.0, 120.0, 130.0), (150.0, None, 170.0), False)])
+def test_release_route_needs_both_spreads_with_trips(kit_trips, combined_trips, meets):
+    assert route_trips(kit_trips, combined_trips) is meets
+
+
+def test_limits_without_the_combined_spread_goal_fail(tmp_path):
+    text = LIMITS_FILE.read_text().replace('figure = "trip_spread"', 'figure = "trip_spread_gone"')
+    limits = tmp_path / "relay.limits.toml"
+    limits.write_text(text)
+    with pytest.raises(SizeError, match="no goal trip_spread"):
+        size.read_limits(limits)
+
+
+def route_entry(width, arrangement, r2_w, kept, objective, kit, combined):
+    devices = {**size.BASE, "R1": {"model": f"sky130_fd_pr__res_xhigh_po_{width}", "l": 35.0 * arrangement[0],
+                                    "segments": arrangement[0], **({"parallel": arrangement[1]} if arrangement[1] > 1 else {})},
+               "R2": {**size.BASE["R2"], "w": r2_w, "l": 1000.0 + objective}}
+    corners = {name: {"fold_c": value} for name, value in zip(("tt", "ss", "ff"), kit)}
+    return {**entry(f"{width} {arrangement} {r2_w}", objective, kept=kept), "devices": devices, "model_kept": kept,
+            "corners": corners, "combined": {name: {"fold_c": value} for name, value in zip(("tt", "ss", "ff"), combined)},
+            "errors": []}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_route_takes_the_chosen_devices_over_a_better_rank(reverse):
+    chosen = route_entry("0p35", (3, 3), 2.0, True, 118.0, (115.0, 120.0, 112.0), (None, None, 198.0))
+    same = route_entry("2p85", (12, 3), 2.0, False, 130.0, (115.0, 108.0, 124.0), (146.0, 133.0, 166.0))
+    better = route_entry("2p85", (12, 3), 5.0, True, 100.0, (115.0, 110.0, 120.0), (150.0, 140.0, 160.0))
+    scored = [chosen, same, better][::-1] if reverse else [chosen, same, better]
+    rows = {row["r1"]: row for row in size.route(scored, LIMITS, chosen)}
+    assert rows["2p85"]["label"] == same["label"]
+    assert rows["2p85"]["kit_spread_c"] == pytest.approx(16.0) and rows["2p85"]["combined_spread_c"] == pytest.approx(33.0)
+    assert rows["0p35"]["combined_spread_c"] is None and not rows["0p35"]["meets_both"]
+
+
+def test_route_without_the_chosen_devices_takes_the_best_kept():
+    chosen = route_entry("0p35", (3, 3), 2.0, True, 118.0, (115.0, 120.0, 112.0), (None, None, 198.0))
+    rejected = route_entry("1p41", (2, 1), 5.0, False, 90.0, (115.0, 110.0, 120.0), (150.0, 140.0, 160.0))
+    kept = route_entry("1p41", (2, 1), 1.0, True, 140.0, (115.0, 111.0, 119.0), (150.0, 141.0, 159.0))
+    for scored in ([chosen, rejected, kept], [kept, rejected, chosen]):
+        rows = {row["r1"]: row for row in size.route(scored, LIMITS, chosen)}
+        assert rows["1p41"]["label"] == kept["label"]
+
+
+def pick_entry(name, objective, sf, ss, area=10000.0):
+    return {**entry(name, objective), "area_um2": area, "sigma_c": 2.0,
+            "screen_hysteresis": {"sf-high-high-3.6": sf, "ss-low-low-3.0": ss}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sf_hysteresis_pick_keeps_the_low_limit(reverse):
+    low = pick_entry("low sf, ss too low", 120.0, 30.0, HYSTERESIS_LOW - 0.1)
+    held = pick_entry("held", 125.0, 36.0, HYSTERESIS_LOW)
+    high = pick_entry("high sf", 110.0, 40.0, 8.0)
+    chosen = pick_entry("chosen", 100.0, 20.0, 10.0)
+    scored = [low, held, high, chosen][::-1] if reverse else [low, held, high, chosen]
+    spread_pick, hysteresis_pick = size.crossing_picks(scored, chosen, LIMITS)
+    assert hysteresis_pick["label"] == "held" and spread_pick["label"] == "high sf"
+    assert size.sf_hysteresis({"screen_hysteresis": {"sf-typ-typ-3.6": None}}) is None
+    assert size.sf_hysteresis({}) is None
+
+
+def test_model_error_past_the_corners_rejects_the_candidate(data, candidate, monkeypatch):
+    def fails(*args):
+        raise model.ModelError("the relay has no cool point at -40 C")
+    monkeypatch.setattr(size, "judge", fails)
+    entry = size.screen((candidate, data, data, LIMITS, 115.0, None))
+    assert not entry["kept"] and entry["reasons"] == ["model: the relay has no cool point at -40 C"]
+
+
+def margin_entry(name, sf, reasons, ss_corner):
+    found = pick_entry(name, 120.0, sf, 4.0)
+    found.update({"kept": False, "devices": copy.deepcopy(size.BASE), "reasons": reasons, "errors": [],
+                  "corners": {"tt": {"hysteresis_c": 20.0}, "ss": {"hysteresis_c": ss_corner}}})
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sf_pick_may_give_up_the_margin_and_nothing_else(reverse):
+    margin = f"ss: hysteresis 5.0 C below 7.0 C ({HYSTERESIS_LOW:g} C and the 4 C margin)"
+    given_up = margin_entry("margin only", 30.0, [margin], 5.0)
+    supply = margin_entry("supply too", 25.0, [margin, "ff: tripped supply 28.0 uA above 27.0 uA (30 uA less the 3 uA margin)"], 5.0)
+    below_row = margin_entry("below the row", 20.0, [margin], HYSTERESIS_LOW - 0.1)
+    kept = pick_entry("kept", 110.0, 36.0, 8.0)
+    chosen = pick_entry("chosen", 100.0, 39.0, 8.0)
+    scored = [given_up, supply, below_row, kept, chosen]
+    scored = scored[::-1] if reverse else scored
+    assert size.margin_only(given_up, LIMITS) and not size.margin_only(supply, LIMITS)
+    assert not size.margin_only(below_row, LIMITS)
+    spread_pick, hysteresis_pick = size.crossing_picks(scored, chosen, LIMITS)
+    assert hysteresis_pick["label"] == "margin only" and spread_pick["label"] == "kept"

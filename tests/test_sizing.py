@@ -53,6 +53,29 @@ def test_stack_chains_drain_to_source():
     assert [line.split()[3] for line in lines] == ["MS_1", "MS_2", "VSS"]
 
 
+def test_parallel_strings_are_repeated_series_chains():
+    sizes = sizing.check(changed("R1", segments=2, parallel=3, l=70.0))
+    lines = [line.split() for line in netlist.lines(sizes) if line.startswith("XR1")]
+    assert len(lines) == 6 and len({line[0] for line in lines}) == 6
+    # every string runs from S to VSS through its own middle node
+    assert [line[1] for line in lines[::2]] == ["S"] * 3 and [line[2] for line in lines[1::2]] == ["VSS"] * 3
+    assert len({line[2] for line in lines[::2]}) == 3
+    assert all(line[1] == first[2] for first, line in zip(lines[::2], lines[1::2]))
+    assert all("l=35" in line[-1] for line in lines) and not any("m=" in word for line in lines for word in line)
+
+
+@pytest.mark.parametrize("value", [0, -1, 1.5, True, "2"])
+def test_bad_parallel_count_is_refused(value):
+    with pytest.raises(SizingError, match="parallel"):
+        sizing.check(changed("R1", parallel=value))
+
+
+def test_one_string_writes_no_parallel_key():
+    data = changed("R1", segments=1, l=35.0)
+    data["devices"]["R1"].pop("parallel", None)
+    assert "parallel" not in sizing.check(data)["R1"]
+
+
 def test_copies_are_repeated_instances():
     lines = [line for line in netlist.lines(sizing.check(changed("M4", copies=3))) if line.startswith("XM4")]
     assert len(lines) == 3 and len(set(line.split()[0] for line in lines)) == 3

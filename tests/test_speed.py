@@ -2,6 +2,7 @@
 # test_speed.py : model against bench trip's deck in CPU time
 # ----------------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import pytest
@@ -46,7 +47,10 @@ def test_goal_just_either_side(monkeypatch, tmp_path, deck, verdict):
 def test_model_timing_gives_the_prediction():
     seconds, found = speed.model_seconds(sizing.load(ROOT / "data/size/relay.json"), fit.load(ROOT / "data/fit/kit.json"),
                                          repeats=1)
-    assert seconds > 0 and found["fold_c"] == pytest.approx(115.91, abs=0.05)
+    committed = json.loads((ROOT / "data/predict/relay.json").read_text())
+    tt = next(point for point in committed["points"] if point["models"] == "kit" and point["process"] == "tt"
+              and point["res"] == "typ" and point["cap"] == "typ" and point["vdd"] == 3.3)
+    assert seconds > 0 and found["fold_c"] == pytest.approx(tt["fold_c"], abs=0.05)
 
 
 @pytest.mark.needs("ngspice", "kit")

@@ -67,6 +67,21 @@ def test_units_divide_the_sigma(sizes, data):
     assert found["M1"]["sigma_pct"] == pytest.approx(1.0)
 
 
+def test_resistor_array_divides_its_sigma(sizes, data):
+    """A 3 x 3 array of the same piece has nine independent pieces, so a third of the piece's sigma."""
+    law = mismatch.load(ROOT / "data/fit/mismatch.json")
+    single = {key: value for key, value in sizes["R1"].items() if key != "parallel"}
+    one = {**sizes, "R1": {**single, "segments": 1, "l": 35.0}}
+    array = {**sizes, "R1": {**sizes["R1"], "segments": 3, "parallel": 3, "l": 105.0}}
+    parts = {}
+    for name, case in (("one", one), ("array", array)):
+        found = trip_sigma.from_fit(case, data, law)
+        parts[name] = {part["device"]: part for part in found["devices"]}["R1"]["sigma_pct"]
+    piece = law["resistors"]["kit"]["sky130_fd_pr__res_xhigh_po_0p35"]["sigma_pct"]
+    assert parts["one"] == pytest.approx(piece, rel=1e-9)
+    assert parts["array"] == pytest.approx(piece / 3, rel=1e-9)
+
+
 @pytest.mark.parametrize("large", ["M1", "M3"])
 def test_shares_ranked_in_either_order(sizes, data, large):
     def unit(name, kind, w, l, vgs, temp):

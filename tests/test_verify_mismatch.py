@@ -320,6 +320,32 @@ def test_seed_without_log(run, seeds, pending, tmp_path):
         study(run, seeds, pending, tmp_path)
 
 
+# an ngspice error that the deck ran through, as seed 56 printed on the resized relay's extracted netlist
+SEED_ERROR = ("Note: Starting dynamic gmin stepping\n\nError: -1.06758e+159, 2 out of range for ^\n"
+              "    in line b.xdut.x76.xsky130_fd_pr__res_xhigh_po_0p35.brbody\n")
+
+
+def test_seed_with_an_ngspice_error_is_a_miss_of_its_own(run, seeds, pending, tmp_path):
+    log = seeds / verify.seed_name(56) / "run.log"
+    log.write_text(log.read_text() + SEED_ERROR)
+    misses, samples, sigmas, _ = study(run, seeds, pending, tmp_path, predicted=expected_sigma())
+    assert sigmas["failed"] == [56] and len(samples) == 2 * SAMPLES - 1
+    assert "seed 56" not in " ".join(verify.label(entry) for entry in samples)
+    assert "out of range" in misses["seed_56"] and f"over {2 * SAMPLES - 1} samples" in misses["seed_56"]
+    assert f"{verify.MISMATCH_KEY}seed_56" in pending.read_text()
+    assert "seed 56: ngspice: Error: -1.06758e+159" in (tmp_path / "mismatch.txt").read_text()
+
+
+def test_cli_exits_with_one_on_a_failed_seed(run, seeds, pending, tmp_path, monkeypatch):
+    log = seeds / verify.seed_name(44) / "run.log"
+    log.write_text(log.read_text() + SEED_ERROR)
+    monkeypatch.chdir(ROOT)
+    code = cli.main(["verify", "--mismatch", "--reuse", "--run", str(run), "--folder", str(seeds), "--limits",
+                     str(LIMITS_FILE), "--report", str(tmp_path / "cli.txt"), "--pending", str(pending), "--prediction",
+                     str(tmp_path / "absent.json")])
+    assert code == 1 and f"{verify.MISMATCH_KEY}seed_44" in pending.read_text()
+
+
 def test_seed_run_of_another_seed(run, seeds, pending, tmp_path):
     deck = seeds / verify.seed_name(50) / "run.sp"
     deck.write_text(deck.read_text().replace("seed=50", "seed=5"))
@@ -419,3 +445,12 @@ def test_missing_pending_list(run, seeds, tmp_path):
     with pytest.raises(VerifyError, match="no pending list"):
         study(run, seeds, tmp_path / "absent", tmp_path)
     assert not (tmp_path / "mismatch.txt").exists()
+
+
+@pytest.mark.parametrize("log, line", [
+    (SEED_ERROR, "Error: -1.06758e+159, 2 out of range for ^"),
+    ("Note: fine\nError: no such vector v(xdut.s)", "Error: no such vector v(xdut.s)"),
+    ("doAnalyses: DC:  Timestep too small;  temp = 200\n", "doAnalyses: DC:  Timestep too small;  temp = 200")])
+def test_error_line_is_the_line_of_the_match(log, line):
+    from errtrip import bench
+    assert bench.error_line(log, bench.ERROR.search(log)) == line

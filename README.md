@@ -23,32 +23,32 @@ The table below lists the devices of data/size/relay.json, which `errtrip size` 
 | Device | Kind | Drain, gate, source (or ends) | W/L in um, or size |
 |---|---|---|---|
 | M1 | nfet_g5v0d10v5 | Y, S, VSS | 3.5/20 |
-| M2 | nfet_g5v0d10v5 | X, Y, S | 20/2.1 |
+| M2 | nfet_g5v0d10v5 | X, Y, S | 5.5/2.1 |
 | M3 | pfet_g5v0d10v5 | Y, X, VDD | 2/2.1 |
-| M4 | pfet_g5v0d10v5 | D, X, VDD | 10 units of 2/1.05 |
-| M5 | pfet_g5v0d10v5 | OUT, X, VDD | 2/1.05 |
+| M4 | pfet_g5v0d10v5 | D, X, VDD | 8 units of 2/1.05 |
+| M5 | pfet_g5v0d10v5 | OUT, X, VDD | 1.6/1.05 |
 | M6 | nfet_g5v0d10v5 | OUT, VDD, VSS | 0.5/20 |
 | MS | nfet_g5v0d10v5 | X, G, VSS | 0.5/20 |
 | MT | nfet_g5v0d10v5 | G, S, VSS | 2/1.05 |
-| R1 | res_xhigh_po_0p35 | S, VSS | 34.97 um, 200 kOhm at 27 C |
-| R2 | res_generic_nd__hv, 2 um | D, X | 2705.5 um in 25 segments |
+| R1 | res_xhigh_po_0p35 | S, VSS | 3 strings in parallel, each 3 pieces of 34.97 um in series, 200 kOhm at 27 C |
+| R2 | res_generic_nd__hv, 2 um | D, X | 2650 um in 25 segments |
 | RS | res_xhigh_po_0p35 | VDD, G | 870.4 um in 16 segments |
 
 ## 3. Trip temperature
 
-The table below gives the rising trip under the kit's libs.tech/ngspice models on the extracted netlist, for this sizing, for the second sizing (M4 one 27.5/1.05 um device, drawn in Magic) and for the first slice. This sizing's figures come from one `signoff run signoff/relay.toml` of this commit (rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_trip_tt_supply of build/signoff/relay/report.json), and the second sizing's from the sign-off run of its own commit. The first slice's figures at 3.3 V come from the sign-off run of its own commit, and those at 3.0 V and 3.6 V from its crossings run, as recorded in the Errtrip architecture, section 1.2.
+The table below gives the rising trip under the kit's libs.tech/ngspice models on the extracted netlist, for this sizing (resized for margin), for the matched-unit sizing before it (M4 10 units, R1 one piece, M2 20/2.1 um), for the second sizing (M4 one 27.5/1.05 um device, drawn in Magic) and for the first slice. This sizing's figures come from one `signoff run signoff/relay.toml` of this commit (rows kit_trip_tt, kit_trip_ss, kit_trip_ff and kit_trip_tt_supply of build/signoff/relay/report.json), and the earlier sizings' from the sign-off runs of their own commits. The first slice's figures at 3.0 V and 3.6 V come from its crossings run, as recorded in the Errtrip architecture, section 1.2.
 
-| Corner | This sizing | Second sizing | First slice |
-|---|---|---|---|
-| tt, 3.3 V | 114.95 C | 116.95 C | 114.75 C |
-| ss, 3.0 V, high passives | 119.25 C | 122.55 C | 117.45 C |
-| ff, 3.6 V, low passives | 111.35 C | 112.45 C | 107.15 C |
-| tt, 3.0 V | 115.55 C | 117.65 C | 130.5 C |
-| tt, 3.6 V | 114.35 C | 116.35 C | 96.9 C |
+| Corner | This sizing | Matched units | Second sizing | First slice |
+|---|---|---|---|---|
+| tt, 3.3 V | 114.95 C | 114.95 C | 116.95 C | 114.75 C |
+| ss, 3.0 V, high passives | 119.35 C | 119.25 C | 122.55 C | 117.45 C |
+| ff, 3.6 V, low passives | 111.35 C | 111.35 C | 112.45 C | 107.15 C |
+| tt, 3.0 V | 115.75 C | 115.55 C | 117.65 C | 130.5 C |
+| tt, 3.6 V | 114.35 C | 114.35 C | 116.35 C | 96.9 C |
 
-The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.2 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 7.9 C, a hysteresis of 16.8 C to 31.9 C, an output step of 2.50 V or more (2.855 V or more in each of the 40 mismatch samples), at most 26.07 uA in the tripped state and a trip sigma of 3.28 C over 40 mismatch seeds at tt. Every open item is listed in signoff/pending.
+The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.4 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 8.0 C, a hysteresis of 8.7 C (ss) to 24.7 C (ff), an output step of 2.39 V or more (2.77 V or more in each of the 40 mismatch samples), at most 24.33 uA in the tripped state and a trip sigma of 2.41 C over 40 mismatch seeds at tt, against 3.28 C on the matched-unit sizing. Every open item is listed in signoff/pending.
 
-Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt or ss, and finds one at 197.35 C at ff. Those rows stand in signoff/pending as tool: rows.
+Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt or ss, and finds one at 199.35 C at ff. Those rows stand in signoff/pending as tool: rows.
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
@@ -73,11 +73,11 @@ The table below gives the trip and release under the kit models. The prediction 
 
 | Corner | Predicted trip | Predicted release | trip_kit trip, extracted | loop_kit fold, extracted | trip_kit release, extracted | Schematic trip | Schematic release |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V | 115.91 C | 91.77 C | 114.95 C | 114.92 C | 89.55 C | 114.95 C | 89.55 C |
-| ss, 3.0 V, high passives | 120.67 C | 104.24 C | 119.25 C | 119.26 C | 102.45 C | 119.25 C | 102.45 C |
-| ff, 3.6 V, low passives | 112.86 C | 82.04 C | 111.35 C | 111.34 C | 79.45 C | 111.35 C | 79.45 C |
+| tt, 3.3 V | 116.14 C | 99.46 C | 114.95 C | 114.98 C | 97.25 C | 114.95 C | 97.25 C |
+| ss, 3.0 V, high passives | 120.91 C | 112.37 C | 119.35 C | 119.34 C | 110.65 C | 119.35 C | 110.65 C |
+| ff, 3.6 V, low passives | 113.00 C | 89.12 C | 111.35 C | 111.38 C | 86.65 C | 111.35 C | 86.65 C |
 
-The same sign-off run gives gain_fold 0.979 to 0.995 and gain_middle 1.35 to 1.37, and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at any CI corner, and bench loop finds none at tt and ss and one at 197.34 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+The same sign-off run gives gain_fold 0.980 to 0.994 and gain_middle 1.26 to 1.32, and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at tt and ss, and bench trip finds none at tt and ss and one at 199.35 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
 
 ### Open-loop gain
 
@@ -98,11 +98,11 @@ errtrip/equations.py codes the paper's equations 1 to 9 (section III): the first
 | model dX/dg | 1.357 | 1.348 | 1.344 |
 | bench loop gain_middle | 1.365 | 1.357 | 1.350 |
 
-Equation 9 lies 3.5 % to 4.2 % above the model's numeric gain, which solves the whole loop, and the model lies 0.4 % to 0.7 % below the bench. gm4 rds4 is only 0.03 to 0.07 at the middle point (0.34 in the paper's example), so R_o4 lies within 4.3 % of R2 and the gain follows gm3/gm1 and R2/R1.
+Equation 9 lies 3.8 % to 4.5 % above the model's numeric gain, which solves the whole loop, and the model lies 0.3 % to 0.6 % below the bench (doc/reports/predict.txt of this commit). gm4 rds4 is only 0.04 to 0.14 at the middle point (0.34 in the paper's example), so R_o4 lies within 8.5 % of R2 and the gain follows gm3/gm1 and R2/R1.
 
 ### Crossings against the bench
 
-`errtrip benchmark` runs bench trip's deck on the schematic at the 75 points of the crossing grid and bench loop at the three CI corners, under the kit models (122 s on six ngspice threads), and writes data/predict/benchmark.json with the schematic's sha256. doc/reports/predict.txt tables the model against it, largest miss first. In the recorded run the model's trip and release lie within 3 C of the bench at all 75 points: the trips lie 0.66 C to 2.30 C above the bench and the releases 0.81 C to 2.75 C above it, and the largest gap is the release at fs, low resistors, high capacitors, 3.6 V. tests/test_benchmark.py holds every point, and tests/test_model.py runs the bench again at both ends of the grid (sf, low resistors, high capacitors, and fs, high resistors, low capacitors, at 3.0 V) and at the worst skew point of each edge at 3.6 V. The transistor law itself misses fresh points at 90 C by up to -3.9 % against 1 %, and `errtrip lawstudy` shows that the same law form refitted to the relay's gate and temperature range alone still misses by up to -2.9 % (doc/reports/law_study.txt), so that miss stays listed.
+`errtrip benchmark` runs bench trip's deck on the schematic at the 75 points of the crossing grid and bench loop at the three CI corners, under the kit models (359 s on three ngspice threads for this sizing), and writes data/predict/benchmark.json with the schematic's sha256. doc/reports/predict.txt tables the model against it, largest miss first. In the recorded run of this sizing the model's trip and release lie within 3 C of the bench at all 75 points: the trips lie 0.96 C to 2.52 C above the bench and the releases 0.89 C to 2.70 C above it, and the largest gap is the release at fs, low resistors, high capacitors, 3.6 V. tests/test_benchmark.py holds every point, and tests/test_model.py runs the bench again at both ends of the grid (sf, low resistors, high capacitors, and fs, high resistors, low capacitors, at 3.0 V) and at the worst skew point of each edge at 3.6 V. The transistor law itself misses fresh points at 90 C by up to -3.9 % against 1 %, and `errtrip lawstudy` shows that the same law form refitted to the relay's gate and temperature range alone still misses by up to -2.9 % (doc/reports/law_study.txt), so that miss stays listed.
 
 ### Solver and search
 
@@ -126,21 +126,23 @@ The table below compares the model with the one that it replaces, on one machine
 
 `errtrip mismatch fit` runs single nfet_g5v0d10v5 and pfet_g5v0d10v5 devices with mismatch on under both model sets at tt and 27 C, 40 fixed seeds a point, over widths of 0.5 um to 40 um, lengths of 0.55 um to 20 um and gate drives from 0.25 V below threshold to 1.5 V above it, and fits the relative current sigma to one law form for each set and kind (data/fit/mismatch.json, doc/reports/mismatch_fit.txt). The combined library moves the threshold by an area law, while the kit's ngspice files move the oxide thickness, voff and nfactor, so the two sets get their own coefficients. The laws lie within 14.3 % (combined pfet) to 21.7 % (kit nfet) rms of their grids, and their worst points lie 48.8 % to 69.3 % off, mostly the 11 % sampling spread of 40 seeds that all drives of one device share. `errtrip mismatch check` compares each set's law with a fresh Monte Carlo of 100 seeds at two points off the grid, and all four lie within the 20 % asked (-18.3 % to +11.1 %, doc/reports/mismatch_check.txt). Each resistor candidate runs in 6 copies under each of 40 fixed seeds. res_generic_nd__hv (R2) shows no spread under either set, and its cards carry no mismatch term. res_xhigh_po does spread, and every width lies within 5.9 % of its card's own area term (the coefficient over the root of W L mult) under both sets, against a tolerance of three standard errors of a 240-sample sigma (13.7 %). The 0.35 um width at 35 um reads 0.998 % under the kit set and 1.366 % under the combined set, against 0.991 % and 1.326 % from the cards. The stage first ran two copies under 8 seeds and read 0.754 % and 1.126 %, because a 16-sample sigma moves by about 18 % from sampling alone (Errtrip design review, fourth round, finding 25). tests/test_resistor_mismatch.py holds every committed spread against its card.
 
-`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: M3's unit reads 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). The prediction in data/predict/relay.json is 3.73 C (5.17 C with the law at 27 C). It was 3.17 C before the resistor refit and 3.77 C before the model carried R2's junction leak. R1 carries 68.5 % of the variance and M3 29.5 % (doc/reports/predict.txt), so R1's own spread and M3's are where the trip sigma would be bought down.
+`errtrip predict` then gives the trip sigma at tt under the kit set. Each device's sensitivity is the trip's move for 1 % more current (or resistance) in all its units, by central differences on the model. Its sigma is the law at its gate voltage just below the trip, over the root of its unit count, and the trip sigma is their root sum of squares. The law is evaluated at the trip temperature, because the weak-inversion spread falls as the die warms: on the matched-unit sizing M3's unit read 4.0 % at the trip against 8.0 % at 27 C, and a fresh 100-unit Monte Carlo of it gives 4.6 % and 8.0 % (tests/test_trip_sigma.py). A resistor of several pieces, in series or in parallel strings, draws each piece independently, so its sigma is the piece's over the root of the piece count. On the resized relay the prediction in data/predict/relay.json is 2.25 C (4.25 C with the law at 27 C); M3 carries 73.6 % of the variance and R1, now nine pieces, 20.4 % (doc/reports/predict.txt of this commit). On the matched-unit sizing it was 3.73 C, with R1 one piece at 68.5 % and M3 at 29.5 %, and before that 3.17 C before the resistor refit and 3.77 C before the model carried R2's junction leak.
 
 ## 5. Sizing
 
-`errtrip size` picks the start-up, R1's width, R2's width and length, the W/L of M1 to M4 and the output leg. With no argument it aims the trip at tt at the middle of the kit_trip_tt band, and it reads every limit from signoff/relay.limits.toml. Its objective is the spread of the predicted trip over the CI corners and the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V). The search runs in three stages, all on the model.
+`errtrip size` picks the start-up, R1's width and arrangement, R2's material, width and length, the W/L and unit counts of M1 to M4 and the output leg. With no argument it aims the trip at tt at the middle of the kit_trip_tt band, and it reads every limit from signoff/relay.limits.toml and the mismatch laws from data/fit/mismatch.json. It judges each candidate in the order of the terms of the Errtrip architecture, section 6.2: the kit rows at every CI corner with a margin, a predicted trip sigma at tt of at most 2.5 C (three sigmas inside the tt band with 2.5 C to spare, read from the band), the hysteresis at the crossings inside 3 C to 35 C, then the least spread of the trip over the CI corners and the crossing grid (tt, ss, ff, sf and fs transistors, the kit's five passive files, 3.0 V, 3.3 V and 3.6 V), then the least area. The search runs in three stages, all on the model.
 
-1. Transistor sets on a 0.35 um R1 and a 2 um R2, each tuned on R2's length for the target trip and scored on the CI corners and eight crossings where the transistor and passive shifts add.
-2. Every pair of a fixed-width res_xhigh_po R1 (0.35 um to 2.85 um) and a res_generic_nd__hv R2 (1 um, 2 um, 5 um) on the four best transistor sets.
-3. The whole crossing grid for the five best.
+1. Transistor sets on R1 as a 3 x 3 array of the 0.35 um piece and a 2 um R2: M1 in four shapes, M2 3 um to 20 um wide, M3 one or two units of 2/2.1 or 2/1.05 um, M4 6 to 12 units of 2/1.05 um (at most one of M3 and M4 with an odd count, so that the row has a centre), R1 of 200 or 250 kOhm and the output leg at 0.07 or 0.1 of M4's width, each tuned on R2's length for the target trip and scored on the CI corners, eight crossings where the transistor and passive shifts add and six where the hysteresis is widest or narrowest.
+2. On the four best sets, R1 in every fixed res_xhigh_po width (0.35 um to 2.85 um) as one piece, 2 x 2 and 3 x 3 pieces of the same value, with R2 in res_generic_nd__hv (1 um, 2 um, 5 um) or res_iso_pw (2.65 um).
+3. The whole crossing grid for the five best, which are then ranked again on it.
 
-A candidate is kept only where the model meets every kit row at every CI corner with a margin, holds the kit trip at tt inside the band at 3.0 V and 3.6 V, releases inside the sweep, keeps the hysteresis at tt, 3.6 V inside the row, keeps the start-up's residual current inside a budget of 1 C of trip (set through the model's sensitivity of the trip to a current drawn from X), keeps MS too weak to hold X down, and fits the area row by estimate. The best finalist is then corrected by runs of bench trip's deck on the schematic at tt, and checked by the same deck at every CI corner and at tt at both supply ends; one that then misses gives way to the next. doc/reports/size.txt records every candidate with its reasons, the residual move of R2/R1 in each passive file and the bench runs.
+A candidate is kept only where the model meets every kit row at every CI corner with a margin, holds the kit trip at tt inside the band at 3.0 V and 3.6 V, releases inside the sweep, keeps the hysteresis at tt, 3.6 V inside the row, keeps the start-up's residual current inside a budget of 1 C of trip (set through the model's sensitivity of the trip to a current drawn from X), keeps MS too weak to hold X down, meets the sigma bar, fits the area row by estimate and can be drawn by the layout generator (which has templates for R1 in res_xhigh_po_0p35 and R2 in res_generic_nd__hv only; a candidate without one is judged and then rejected for that, so that its figures stand in the report). The best finalist is then corrected by runs of bench trip's deck on the schematic at tt, and checked by the same deck at every CI corner and at tt at both supply ends; one that then misses gives way to the next. doc/reports/size.txt records every candidate with the bar it missed, the limit and the margin, the finalists on the whole grid, the residual move of R2/R1 in each passive file, the bench runs, the release route and the crossing attempts.
 
-The kit library's diffusion resistors move with the capacitor corner, and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones. The n and p transistor corners add in the trip, because it weighs M1's threshold against M4's. The crossing spread therefore stays far above the specification's 20 C: 120.1 C (59.05 C to 179.15 C) on the extracted netlist (section 6).
+The run of this commit (`errtrip size --workers 5`, 15 min 32 s on a shared machine, 1468 candidates) chose R1 as three strings of three 34.97 um pieces, M4 as 8 units, M3 one 2/2.1 um unit and M2 5.5/2.1 um. Its predicted trip sigma is 2.25 C, and 28 of the 1468 candidates met every bar of the CI corners and the sigma; 1206 of the others missed the hysteresis margin at ss (below 7 C) or at ff (above 31 C). No candidate kept the hysteresis inside its row at every crossing: the chosen one reads 2.6 C at fs, low passives, 3.0 V to 39.1 C at sf, high passives, 3.6 V in the model, and its crossing spread is 118.4 C. Those are the best figures of the search, and section 6 gives the extracted netlist's. The kit library's diffusion resistors move with the capacitor corner and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones, and the n and p transistor corners add in the trip because it weighs M1's threshold against M4's.
 
-M3 and M4 share one unit width, so that the layout can draw them as one common-centroid row (section 9). M4 is 10, 12 or 14 units of M3's width at 1.05 um, and M3 one unit, and the search drops every candidate that the layout generator's grouping refuses. It chose 10 units of 2 um.
+The release route of the Errtrip architecture, section 3, is in section 4 of the report: for each R1 width and arrangement, with every other device of the chosen sizing, the model's trip at tt, ss and ff under both sets. The 0p35 arrays keep the kit spread at 7.9 C and the combined trip above 200 C at tt and ss; the wider widths bring the combined trip inside the sweep but open the kit spread to 16.0 C to 35.1 C. Bench trip's deck on the best 2p85 candidate's schematic gave 97.15 C and 132.65 C at ss and ff under the kit models and 194.75 C and 119.75 C under the combined library. No candidate meets both spread goals with a trip at every CI corner under both sets, so the route stays closed and the tool: rows stand.
+
+M3 and M4 share one unit width, so that the layout can draw them as one common-centroid row (section 9).
 
 ## 6. Crossings
 
@@ -148,22 +150,23 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 3 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss, or that the transient left the rails too. The run of this sizing in the table below carried X, Y and D, and no point left the rails. Its bench figures equal those of the sizing's first run, which predated the inner nodes. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 3 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss, or that the transient left the rails too. The run of this sizing in the table below carried all of them. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
-The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 b9e7a1bd..., 9 minutes on six ngspice threads) with the first slice's crossings run.
+The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 452ea893..., `errtrip verify --workers 5`, 6 minutes) with the matched-unit sizing's run and the first slice's.
 
-| Figure | This sizing | First slice |
-|---|---|---|
-| Trip spread over the grid | 120.1 C | above 206.6 C |
-| Least trip | 59.05 C (fs, res high and cap low, 3.6 V) | -6.6 C (ff, res high and cap low, 3.6 V) |
-| Greatest trip | 179.15 C (sf, res low and cap high, 3.0 V) | above 200 C at three points |
-| Trip at tt, typical passives, 3.0 V to 3.6 V | 115.55 C to 114.35 C | 130.5 C to 96.9 C |
-| Trip at tt, 3.3 V, over the passive files | 100.45 C to 130.05 C | 61.7 C to 167.1 C |
-| Trip at sf and fs against tt, typical passives, 3.3 V | +50.0 C and -42.0 C | +38 C and -31 C |
+| Figure | This sizing | Matched units | First slice |
+|---|---|---|---|
+| Trip spread over the grid | 117.4 C | 120.1 C | above 206.6 C |
+| Least trip | 60.55 C (fs, res high and cap low, 3.6 V) | 59.05 C (same point) | -6.6 C (ff, res high and cap low, 3.6 V) |
+| Greatest trip | 177.95 C (sf, res low and cap high, 3.0 V) | 179.15 C (same point) | above 200 C at three points |
+| Trip at tt, typical passives, 3.0 V to 3.6 V | 115.75 C to 114.35 C | 115.55 C to 114.35 C | 130.5 C to 96.9 C |
+| Trip at tt, 3.3 V, over the passive files | 100.95 C to 129.55 C | 100.45 C to 130.05 C | 61.7 C to 167.1 C |
+| Trip at sf and fs against tt, typical passives, 3.3 V | +48.7 C and -40.8 C | +50.0 C and -42.0 C | +38 C and -31 C |
+| Points outside the hysteresis row | 5 (3 at sf and 3.6 V above 35 C, 2 at fs and 3.0 V below 3 C) | 10 (sf at 3.3 V and 3.6 V, above 35 C) | - |
 
-Every point tripped and released inside the sweep. The start-up points were run again for this release with gear integration and the settled state (`errtrip verify --workers 7` on the same extracted netlist, 2 minutes, which also ran the 75 trip points again and gave the same figures). The core started after both ramps at all 50 points with at least 0.756 V across R1 (sf, high passives, 3.0 V, 150 C, slow ramp) against the row's 0.5 V, no node left the rails, and every ramp settled in a state that its trip sweep allows. At 150 C the sf points with high and with high-and-low passives settled tripped after the fast ramp and cool after the slow one, which their sweeps allow, since 150 C lies between their release and trip. The first run of the study, under the trapezoidal rule, read the voltage across R1 up to 0.068 V apart from the gear run, at points with high resistors and low capacitors at -40 C (ff, slow ramp: 0.877 V against 0.945 V; tt, slow ramp: 1.030 V against 0.988 V). The misses are the spread, 120.1 C against 20 C, and the hysteresis at 10 of the 15 sf points, every sf point at 3.3 V and 3.6 V (36.2 C to 48.5 C against 35 C). The supply term of the first slice is gone, but sf and fs alone move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 10 of the 75 points and at most 3.03 C above it (sf, res low and cap high, 3.0 V), where the extracted netlist trips 0.7 C below the schematic. Before the model carried R2's junction leak it overstated the sf points by up to 12.67 C (section 4).
+Every point tripped and released inside the sweep, and no sweep left the rails. The core started after both ramps at all 50 start-up points with at least 0.789 V across R1 (sf, high passives, 3.0 V, 150 C, slow ramp) against the row's 0.5 V, no node left the rails, and every ramp settled in a state that its trip sweep allows (at 150 C the sf points with high and with high-and-low passives settled tripped after the fast ramp and cool after the slow one, which their sweeps allow). The misses are the spread, 117.4 C against 20 C, the hysteresis at sf and 3.6 V with typical, high and high-and-low passives (36.5 C to 39.1 C against 35 C) and at fs and 3.0 V with low and low-and-high passives (2.60 C and 2.70 C against 3 C). Fewer M4 units and a narrower M2 lowered the sf hysteresis by about 9 C, and the same change narrows it at fs and 3.0 V, so the row's window from 3 C to 35 C is now missed at both ends; the search found no candidate that holds both (doc/reports/size.txt and doc/reports/crossing_attempts.txt). sf and fs alone still move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 2 of the 75 points and at most 2.62 C above it (sf, res low and cap high, 3.0 V).
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 57 s on five ngspice threads in its last run). The 80 samples give a trip sigma of 3.745 C (3.282 C over sign-off's seeds and 4.155 C over the new ones), against the predicted 3.735 C, 0.3 % low and inside the 25 % asked. Before the resistor refit the prediction was 3.17 C, 15.3 % low. Their hysteresis lies from 22.7 C to 30.6 C, inside 3 C to 35 C. One sample (seed 61) trips at 125.05 C, just above the tt band, and is listed in signoff/pending.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 2 min 38 s on two ngspice threads). On this sizing seed 56 gave no sample: ngspice printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping and then converged, and a log with an ngspice error is a failed run, never a figure. It is listed in signoff/pending as relay:*:mismatch/seed_56, and the study's figures are over the other 79 samples: a trip sigma of 2.196 C (2.414 C over sign-off's seeds and 1.913 C over the 39 new ones that ran), against the predicted 2.255 C, 2.7 % high and inside the 25 % asked. On the matched-unit sizing the 80 samples gave 3.745 C against 3.735 C. The hysteresis lies from 14.90 C to 20.80 C, and every sample trips inside the tt band (110.15 C to 121.25 C), so the listed miss of seed 61 at 125.05 C on the matched-unit sizing is gone.
 
 ## 7. Planted faults
 
@@ -171,10 +174,10 @@ Two faults of the specification are [[fault]] entries of signoff/relay.toml, eac
 
 | Fault | Slip | kit_trip_tt, extracted |
 |---|---|---|
-| r2_missized | R2 drawn with 24 of its 25 segments | 126.75 C |
-| m4_shrunk | M4 drawn with 4 of its 10 units | 87.45 C |
+| r2_missized | R2 drawn with 24 of its 25 segments | 126.55 C |
+| m4_shrunk | M4 drawn with 4 of its 8 units | 93.25 C |
 
-Both were caught by the sign-off run of section 3. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw, because 5 units and M3's one would both be odd. An R2 one segment long trips at 103.65 C on its extracted netlist and is caught too. M4 with 8 of its units (108.65 C on its extracted netlist) and with 7 (106.32 C in the model, 104.75 C on the schematic, not drawable) are listed misses.
+Both were caught by the sign-off run of section 3, and both patches were written again for this sizing. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw beside M3's one unit. An R2 one segment long trips at 103.95 C from bench trip's deck on the schematic, below the band, but at 105.24 C in the model, just inside it, so the model's test of that slip is a listed miss again (it had been met on the matched-unit sizing). M4 with 6 of its units (107.91 C in the model, 106.25 C on the schematic) and with 7 (112.36 C in the model, 110.95 C on the schematic, not drawable) are listed misses.
 
 ### Random draw of sizing faults
 
@@ -193,7 +196,9 @@ No specification row fails under any of them, and every one starts and settles i
 
 ## 8. Trip under both libraries
 
-No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries at tt (doc/reports/trip_attempts.txt, and each attempt on its own under doc/reports/attempts, with its sizing, its trips under both libraries and the analysis): the committed one, centred under the kit library, trips at 114.95 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 115.05 C there and at 8.55 C under the kit library, and the best compromise (a 2.85 um R1) leaves the worse of its two trips 13.8 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by more than 4 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
+No sizing tried meets trip_tt and kit_trip_tt together, because signoff's models drop R1's temperature coefficient. `errtrip attempts` records three sizings with bench trip's deck under both libraries (doc/reports/trip_attempts.txt, and each attempt on its own under doc/reports/attempts, with its sizing, its trips under both libraries at tt, every row that follows from a trip at tt, ss and ff under both libraries, and the analysis). The run of this commit (2 min 22 s) gives: the committed one, centred under the kit library, trips at 114.95 C on its schematic and above 200 C under the combined library. Centred under the combined library it trips at 114.25 C there and at 9.35 C under the kit library, and the best compromise (R1 in 2.85 um pieces) leaves the worse of its two trips 12.9 C outside the band. At 115 C the combined library reads R1 14.3 % to 44.3 % above the kit library across the fixed widths, and the trip moves by 4.0 C to 4.25 C for each 1 % of R2 there, in the model, where both bands together would need at most 1.4 C.
+
+`errtrip attempts --crossings` runs bench trip's deck at the 75 crossings on the schematics of the committed sizing and of the search's two crossing picks (doc/reports/crossing_attempts.txt, 5 min 17 s on five ngspice threads). None meets both the spread goal and the hysteresis row at every crossing. The best for the crossing spread (M1 2/17 um, M2 10/2.1 um, M4 6 units) spreads by 107.5 C and misses the hysteresis at 9 points (up to 43.9 C at sf); the best for the sf hysteresis (M1 1.05/4.2 um, M4 6 units, which gives up the model's hysteresis margin at ss) holds every sf point at 29.2 C or less but falls to 1.6 C at fs, low passives, 3.0 V, and spreads by 127.0 C. In all three, sf and fs alone move the trip by 83.5 C to 99.3 C at typical passives and 3.3 V for about 220 mV to 234 mV of threshold skew (M1's n threshold against M4's p threshold, from the fits), about 0.4 C a mV, so the 20 C goal is out of reach of the sizing, and the hysteresis window closes at both ends together. Each miss stays listed with its best figure.
 
 ## 9. Layout
 
@@ -203,16 +208,16 @@ The groups below are each placed in their own tap ring.
 
 | Group | Row, left to right |
 |---|---|
-| PMOS mirror | dummy, 5 units of M4, M3, 5 units of M4, dummy |
+| PMOS mirror | dummy, 4 units of M4, M3, 4 units of M4, dummy |
 | core NMOS | short dummy, M1, M2, short dummy (widths differ, so not matched) |
 | output PMOS | short dummy, M5, short dummy |
 | NMOS output and start-up | short dummy, M6, MS, MT, short dummy |
-| R2 and R1 | dummy strip, 25 strips of R2, dummy strip, then dummy strip, R1, dummy strip |
+| R2 and R1 | dummy strip, 25 strips of R2, dummy strip, then dummy strip, R1's 3 strings of 3 strips, dummy strip |
 | RS | 16 strips |
 
-A dummy of a matched row has the shape of the unit beside it, and a short dummy has that unit's width and a length of 0.5 um. Every dummy has all its terminals on the group's rail, and both ends of every dummy strip lie on VSS. R1 is centred on the height of R2's array. VDD, VSS and OUT are labelled on met3 in the top cell. `errtrip draw` reads the written GDS back (errtrip/matching.py, a KLayout extraction of the project's own) and refuses a layout in which M3's and M4's centroids lie more than one 0.46 um step apart or a group lacks a dummy at either end. A sizing that the templates cannot draw stops it with an error that names the device.
+A dummy of a matched row has the shape of the unit beside it, and a short dummy has that unit's width and a length of 0.5 um. Every dummy has all its terminals on the group's rail, and both ends of every dummy strip lie on VSS. R1's strings stand side by side, each chained top and bottom in turn, and both ends of every string go to the S and VSS trunks, which put the strings in parallel. R1 is centred on the height of R2's array. VDD, VSS and OUT are labelled on met3 in the top cell. `errtrip draw` reads the written GDS back (errtrip/matching.py, a KLayout extraction of the project's own) and refuses a layout in which M3's and M4's centroids lie more than one 0.46 um step apart or a group lacks a dummy at either end. A sizing that the templates cannot draw stops it with an error that names the device.
 
-The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15510 um2 against the 20000 um2 of the area row, with a kit_trip_sigma of 3.28 C over 40 mismatch samples against 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
+The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15090 um2 against the 20000 um2 of the area row (15510 um2 on the matched-unit sizing), with a kit_trip_sigma of 2.41 C over 40 mismatch samples against 3.28 C on the matched-unit sizing, 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
 
 ## 10. Views
 
@@ -259,5 +264,5 @@ The folders below hold the flow from sizing to views.
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
-| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt, integration.txt, mutants.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
-| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist, the recorded trapezoidal run and the survivors' patches and figures, written by `errtrip mutants`), tests/faults (the planted faults' patches) |
+| doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt, crossing_attempts.txt, integration.txt, mutants.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
+| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist, the matched-unit sizing before the resize with its netlist, the recorded trapezoidal run and the survivors' patches and figures, written by `errtrip mutants`), tests/faults (the planted faults' patches) |
