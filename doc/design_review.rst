@@ -620,4 +620,7 @@ The relay was resized for the terms of the Errtrip architecture, section 6.2: a 
    * - Z
      - On the resized relay the model's tripped nodes at 199.9 C lie within 30 mV of the bench, so the listed miss of the sweep's end does not show there. It stems from M2's drain voltage of 30 mV on the sizing before the resize, below the fit's least drain voltage, which the model has not been changed for.
      - The sizing before the resize is kept as tests/cases/matched_units with its netlist (written by `errtrip netlist`), and the sweep-end test runs on it as a strict expected failure under the same row, relay:*:tests/tripped_nodes_at_sweep_end. The test on the committed sizing holds all four points.
+   * - AA
+     - On the resized relay the mutant m2_half fails kit_interface_hot at ss (0.2017 against 0.9), and two of its start-up runs leave the rails. `errtrip mutants` still wrote it a row of signoff/pending, because it gave every mutant of the draw a row, and its row began "miss:" as if the product missed something.
+     - A mutant that a finished run shows failing a specification row is caught and has no row; a failed run catches nothing, so a mutant whose only misses are failed runs keeps a row that says its runs did not finish. tests/test_mutants.py holds the three kinds (test_only_a_finished_run_failing_a_row_catches_a_mutant) and the committed rows.
 

@@ -224,9 +224,10 @@ def main(argv=None):
             started = time.monotonic()
             record = mutants.run(arguments.folder, arguments.workers, report_path=arguments.report,
                                  pending_path=arguments.pending)
-            caught = [name for name in mutants.SURVIVORS if record[name]["missed"]]
+            caught = [name for name in mutants.SURVIVORS if mutants.caught_by(record[name])]
             print(f"errtrip mutants: wrote {arguments.report} ({time.monotonic() - started:.0f} s on {arguments.workers} "
-                  f"threads); {len(caught)} of {len(mutants.SURVIVORS)} mutants miss a row, and each is listed in {arguments.pending}")
+                  f"threads); {len(caught)} of {len(mutants.SURVIVORS)} mutants fail a specification row, and each of "
+                  f"the others is listed in {arguments.pending}")
             if record[mutants.BASE]["missed"]:
                 print(f"errtrip mutants: the unmutated netlist misses: {'; '.join(record[mutants.BASE]['missed'])}", file=sys.stderr)
                 return 1

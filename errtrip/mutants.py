@@ -246,14 +246,26 @@ def summary(found, trips, other=None):
     return text + " at tt at " + " and ".join(f"{float(name[3:]):g} V" for name in ends)
 
 
+def caught_by(entry):
+    """The specification rows that a mutant fails, leaving out runs that failed or did not run.
+
+    A failed run is no figure, so it never catches a mutant; a row that a finished run fails does."""
+    return [text for text in entry["missed"] if "failed run" not in text and "did not run" not in text]
+
+
 def pending_rows(record, trips):
+    """A row for each mutant that no specification row catches: a survivor, or one whose runs failed.
+
+    A mutant that a finished run shows failing a row is caught by the specification, and has no row."""
     rows = []
     width = max(len(KEY + name) for name in SURVIVORS) + 2
     for name, (device, factor) in SURVIVORS.items():
         entry = record[name]
         figures_text = f"trip/release {summary(entry['found'], trips, record[BASE]['found'])}"
+        if caught_by(entry):
+            continue
         if entry["missed"]:
-            reason = f"miss: {'; '.join(entry['missed'])}; {figures_text}"
+            reason = f"miss: the runs of {device} scaled by {factor:g} did not finish: {'; '.join(entry['missed'])}; {figures_text}"
         else:
             reason = (f"survivor: {device} scaled by {factor:g} fails no specification row: {figures_text}, and both "
                       f"ramps settle in an allowed state at all {len(entry['found']['startup'])} start-up points")
@@ -298,6 +310,8 @@ def report(record, trips, starts, limits):
     for name, entry in record.items():
         if name == BASE:
             verdict = "; ".join(entry["missed"]) or "no row fails"
+        elif caught_by(entry):
+            verdict = "caught: " + "; ".join(entry["missed"])
         else:
             verdict = "; ".join(entry["missed"]) or "survivor: no specification row fails"
         lines.append(f"{name:<12}{verdict}")

@@ -70,7 +70,10 @@ def test_patch_applies_to_a_copy(tmp_path, name):
 
 def test_patch_that_does_not_apply(tmp_path):
     require("patch")
-    text = (CASES / "m2_half.patch").read_text().replace("w=20 l=2.1", "w=21 l=2.1", 1)
+    original = (CASES / "m2_half.patch").read_text()
+    removed = next(line for line in original.splitlines() if line.startswith("-XM2"))
+    text = original.replace(removed, re.sub(r"w=\S+", "w=99", removed), 1)
+    assert text != original
     with pytest.raises(MutantError, match="does not apply"):
         mutants.apply(text, tmp_path, CELL)
 
@@ -180,7 +183,30 @@ def test_every_survivor_is_a_pending_row():
     rows = mutants.pending_rows(RECORD, TRIPS)
     pending = (ROOT / "signoff/pending").read_text().splitlines()
     assert [line for line in pending if line.startswith(mutants.KEY)] == rows
-    assert len(rows) == len(mutants.SURVIVORS)
+    caught = [name for name in mutants.SURVIVORS if mutants.caught_by(RECORD[name])]
+    assert len(rows) == len(mutants.SURVIVORS) - len(caught)
+
+
+def entry_with(*missed):
+    return {"missed": list(missed), "found": RECORD[mutants.BASE]["found"]}
+
+
+@pytest.mark.parametrize("missed, caught", [
+    ((), False),
+    (("tt-at27: failed run: fast ramp: node y rose 0.3598 V above its supply at 76.7 us, outside the rails",), False),
+    (("tt-3.0: did not run: ngspice failed",), False),
+    (("ss: kit_interface_hot 0.2017 against at least 0.9 (trip 119.75 C, release 114.45 C)",
+      "tt-at27: failed run: fast ramp: node y rose 0.3598 V above its supply at 76.7 us, outside the rails"), True)])
+def test_only_a_finished_run_failing_a_row_catches_a_mutant(missed, caught, monkeypatch):
+    record = {name: entry_with() for name in (mutants.BASE, *mutants.SURVIVORS)}
+    first = next(iter(mutants.SURVIVORS))
+    record[first] = entry_with(*missed)
+    assert bool(mutants.caught_by(record[first])) is caught
+    rows = mutants.pending_rows(record, TRIPS)
+    named = [row for row in rows if row.startswith(mutants.KEY + first + " ")]
+    assert (named == []) is caught
+    if missed and not caught:
+        assert "did not finish" in named[0]
 
 
 @pytest.mark.needs("ngspice", "kit")

@@ -181,18 +181,18 @@ Both were caught by the sign-off run of section 3, and both patches were written
 
 ### Random draw of sizing faults
 
-A random draw, a score and not a gate, scaled one device or resistor of cells/relay.spice by a factor drawn from 0.5, 0.7, 1.4 and 2.0, fourteen times, and judged each mutant at the three CI points under the kit models against the kit rows. Eight were caught (M1 at 0.5, M3 at 0.5 and 0.7, R1 at 0.7, R2 at 2.0 and MS at 0.5). The five distinct survivors below (M2 at 0.5 was drawn twice) are kept as cases, each a patch of the netlist under tests/cases/mutants whose first line names it a deliberate test bug. `errtrip mutants` applies each patch to a copy and runs bench trip's deck at the CI corners and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic, beside the unmutated netlist (doc/reports/mutants.txt, 140 s on five ngspice threads). The table gives the rising and falling trip from that run.
+A random draw, a score and not a gate, scaled one device or resistor of cells/relay.spice by a factor drawn from 0.5, 0.7, 1.4 and 2.0, fourteen times, and judged each mutant at the three CI points under the kit models against the kit rows. Eight were caught (M1 at 0.5, M3 at 0.5 and 0.7, R1 at 0.7, R2 at 2.0 and MS at 0.5). The five distinct survivors below (M2 at 0.5 was drawn twice) are kept as cases, each a patch of the netlist under tests/cases/mutants whose first line names it a deliberate test bug. `errtrip mutants` applies each patch to a copy and runs bench trip's deck at the CI corners and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic, beside the unmutated netlist. The patches were written again for the resized relay, and the table gives the rising and falling trip from its run (doc/reports/mutants.txt, 1659 s on three ngspice threads, most of it in one start-up run of m2_half).
 
 | Mutant | Change | tt | ss | ff |
 |---|---|---|---|---|
-| none | | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
-| m2_half | M2 20/2.1 to 10/2.1 um | 115.05 / 91.05 C | 119.45 / 104.45 C | 111.45 / 80.55 C |
-| mt_half | MT 2/1.05 to 1/1.05 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
-| mt_wide | MT 2/1.05 to 2.8/1.05 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
-| rs_long | RS 16 x 54.4 um to 16 x 76.16 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
-| rs_double | RS 16 x 54.4 um to 16 x 108.8 um | 114.95 / 89.55 C | 119.25 / 102.45 C | 111.35 / 79.45 C |
+| none | | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
+| m2_half | M2 5.5/2.1 to 2.75/2.1 um | 115.25 / 100.15 C | 119.75 / 114.45 C | 111.55 / 88.75 C |
+| mt_half | MT 2/1.05 to 1/1.05 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
+| mt_wide | MT 2/1.05 to 2.8/1.05 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
+| rs_long | RS 16 x 54.4 um to 16 x 76.16 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
+| rs_double | RS 16 x 54.4 um to 16 x 108.8 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
 
-No specification row fails under any of them, and every one starts and settles in an allowed state at all nine start-up points. Equation 9 has no term in M2, and the start-up no longer feeds the core once it runs, so MT and RS move only the standing current (RS at twice its length lowers the cool-state current at tt from 7.52 uA to 7.16 uA). Each survivor is listed in signoff/pending as relay:*:mutants/NAME with its figures. tests/test_mutants.py holds each committed patch against the netlist, the recorded verdicts and the pending rows, and runs each patched copy at tt in CI against its recorded trip and release.
+On the resized relay m2_half is caught: at ss kit_interface_hot reads 0.2017 against 0.9, because in the tripped state the load inverter's output stays at 0.80 of the supply instead of falling to VSS, and two of its start-up runs (tt and ss at 27 C, fast ramp) lift Y 0.36 V above the supply, which the rails guard refuses as failed runs. A failed run catches nothing, so the row that a finished run fails is what counts, and m2_half has no pending row. The other four still fail no specification row, and each starts and settles in an allowed state at all nine start-up points. The start-up no longer feeds the core once it runs, so MT and RS move only the standing current (RS at twice its length lowers the cool-state current at tt from 7.88 uA to 7.52 uA). Each survivor is listed in signoff/pending as relay:*:mutants/NAME with its figures. tests/test_mutants.py holds each committed patch against the netlist, the recorded verdicts and the pending rows, that only a finished run failing a row catches a mutant, and runs each patched copy at tt in CI against its recorded trip and release.
 
 ## 8. Trip under both libraries
 
