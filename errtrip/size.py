@@ -756,7 +756,7 @@ def pairs(leaders, data):
 
 
 def sf_hysteresis(entry):
-    """Greatest hysteresis of an entry's sf points, and whether every point it judged keeps the low limit; None without."""
+    """Greatest hysteresis of an entry's screened sf points; None without them or where one has no release."""
     values = entry.get("screen_hysteresis") or {}
     sf = [value for name, value in values.items() if name.startswith("sf-")]
     if not sf or any(value is None for value in sf):

@@ -140,7 +140,7 @@ A candidate is kept only where the model meets every kit row at every CI corner 
 
 The run of this commit (`errtrip size --workers 5`, 15 min 32 s on a shared machine, 1468 candidates) chose R1 as three strings of three 34.97 um pieces, M4 as 8 units, M3 one 2/2.1 um unit and M2 5.5/2.1 um. Its predicted trip sigma is 2.25 C, and 28 of the 1468 candidates met every bar of the CI corners and the sigma; 1206 of the others missed the hysteresis margin at ss (below 7 C) or at ff (above 31 C). No candidate kept the hysteresis inside its row at every crossing: the chosen one reads 2.6 C at fs, low passives, 3.0 V to 39.1 C at sf, high passives, 3.6 V in the model, and its crossing spread is 118.4 C. Those are the best figures of the search, and section 6 gives the extracted netlist's. The kit library's diffusion resistors move with the capacitor corner and the fixed-width poly ones do not, so the chosen pair leaves R2/R1 moving by 1.8 % in the same-sense files and 5.9 % in the mixed ones, and the n and p transistor corners add in the trip because it weighs M1's threshold against M4's.
 
-The release route of the Errtrip architecture, section 3, is in section 4 of the report: for each R1 width and arrangement, with every other device of the chosen sizing, the model's trip at tt, ss and ff under both sets. The 0p35 arrays keep the kit spread at 7.9 C and the combined trip above 200 C at tt and ss; the wider widths bring the combined trip inside the sweep but open the kit spread to 16.0 C to 35.1 C. Bench trip's deck on the best 2p85 candidate's schematic gave 97.15 C and 132.65 C at ss and ff under the kit models and 194.75 C and 119.75 C under the combined library. No candidate meets both spread goals with a trip at every CI corner under both sets, so the route stays closed and the tool: rows stand.
+The release route of the Errtrip architecture, section 3, is in section 4 of the report: for each R1 width and arrangement, with every other device of the chosen sizing, the model's trip at tt, ss and ff under both sets. The 0p35 arrays keep the kit spread at 7.9 C and the combined trip above 200 C at tt and ss; the wider widths bring the combined trip at tt inside the sweep (0p69 still leaves ss above it) but open the kit spread to 16.0 C to 35.1 C, and 2p85, the only width with all three combined trips inside, spreads by 79.0 C under the combined library. Bench trip's deck on the best 2p85 candidate's schematic gave 97.15 C and 132.65 C at ss and ff under the kit models and 194.75 C and 119.75 C under the combined library, where the model gave 98.9 C, 134.0 C, 197.3 C and 118.3 C, so the model's route table lies within 2.6 C of the bench there. No candidate meets both spread goals with a trip at every CI corner under both sets, so the route stays closed and the tool: rows stand.
 
 M3 and M4 share one unit width, so that the layout can draw them as one common-centroid row (section 9).
 
@@ -245,7 +245,7 @@ Run the project's tests and the sign-off, as CI does:
 
 A test that needs a tool or a kit file fails with the missing name when it is absent, and never skips.
 
-CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought `errtrip speed` took 11 min 54 s from apt to the last test, 5 min 22 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending.
+CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought the resized relay's views (4c5399d) took 23 min 4 s from apt to the last test, 9 min 53 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending and the regenerated views equal to the committed ones. The same run on the commit that brought `errtrip speed` took 11 min 54 s, 5 min 22 s of it in the tests. Bench trip's deck costs the same on both sizings (6.6 s and 6.8 s of ngspice CPU at tt, one run of each side by side on this machine), so the deck itself does not explain the gap. The two CI runs were taken at different hours on this shared machine, whose speed moved by up to 40 % between runs, and the tests this change added (a bench run on the sizing before the resize, two layout draws) were not timed apart, so the gap is not split between them.
 
 ## 12. Repository
 
