@@ -245,7 +245,7 @@ Run the project's tests and the sign-off, as CI does:
 
 A test that needs a tool or a kit file fails with the missing name when it is absent, and never skips.
 
-CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought the resized relay's views (4c5399d) took 23 min 4 s from apt to the last test, 9 min 53 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending and the regenerated views equal to the committed ones. The same run on the commit that brought `errtrip speed` took 11 min 54 s, 5 min 22 s of it in the tests. Bench trip's deck costs the same on both sizings (6.6 s and 6.8 s of ngspice CPU at tt, one run of each side by side on this machine), so the deck itself does not explain the gap. The two CI runs were taken at different hours on this shared machine, whose speed moved by up to 40 % between runs, and the tests this change added (a bench run on the sizing before the resize, two layout draws) were not timed apart, so the gap is not split between them.
+CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought the resized relay's views (4c5399d) took 23 min 4 s from apt to the last test, 9 min 53 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending and the regenerated views equal to the committed ones. The same run on the commit that brought `errtrip speed` took 11 min 54 s, 5 min 22 s of it in the tests. Run side by side on this machine, one of each at tt under the kit models, bench trip's deck costs about the same on both sizings (6.8 s of ngspice CPU against 6.6 s) and bench loop's deck 1.29 times as much (131.5 s against 102.0 s), and the two tests that run bench loop's deck take most of the test time (128.6 s and 120.2 s in `pytest --durations` on two other cores). The two CI runs were taken at different hours on this shared machine, whose speed moved by up to 40 % between runs, so the rest of the gap is not split further.
 
 ## 12. Repository
 
