@@ -77,7 +77,7 @@ The table below gives the trip and release under the kit models. The prediction 
 | ss, 3.0 V, high passives | 120.91 C | 112.37 C | 119.35 C | 119.34 C | 110.65 C | 119.35 C | 110.65 C |
 | ff, 3.6 V, low passives | 113.00 C | 89.12 C | 111.35 C | 111.38 C | 86.65 C | 111.35 C | 86.65 C |
 
-The same sign-off run gives gain_fold 0.980 to 0.994 and gain_middle 1.26 to 1.32, and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at tt and ss, and bench trip finds none at tt and ss and one at 199.35 C at ff. The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
+The same sign-off run gives gain_fold 0.980 to 0.994 and gain_middle 1.26 to 1.32, and the loop fold lies 0.03 C from the trip at tt. Under the combined library the model finds no fold below 200 C at tt and ss and one at 198.83 C at ff, and bench loop finds none at tt and ss and one at 199.3 C at ff (bench trip: 199.35 C). The extracted trip equals the schematic's at all three corners, because every unit is drawn as one finger of the schematic's width (section 9). Note that the combined library moves the diffusion resistors with the transistor process corner (a 1 x 108.75 um res_generic_nd__hv by -4.2 % at ss and +4.6 % at ff in the fits), which the kit library does not. The misses of the model's own checks are listed in signoff/pending.
 
 ### Open-loop gain
 
