@@ -153,6 +153,13 @@ def cut(text, cell=CELL, gate=GATE):
     if not fingers:
         raise LoopError(f"{cell}: no {PFET} with its gate on X between Y and VDD (M3)")
 
+    copy = rewired(lines, circuit, fingers, gate)
+    check_cut(copy, cell, gate)
+    return copy, [finger.name for finger in fingers]
+
+
+def rewired(lines, circuit, fingers, gate, extra=()):
+    """The netlist with every finger's gate on the new port gate, and the ports in extra added after it."""
     edited = {element.first: element for element in fingers}
     skipped = {k for element in fingers for k in range(element.first + 1, element.last + 1)}
     skipped |= set(range(circuit.start + 1, circuit.last + 1))
@@ -160,37 +167,43 @@ def cut(text, cell=CELL, gate=GATE):
     for k, line in enumerate(lines):
         if k == circuit.start:
             count = 2 + len(circuit.ports)
-            copy.append(" ".join(circuit.words[:count] + [gate] + circuit.words[count:]))
+            copy.append(" ".join(circuit.words[:count] + [gate, *extra] + circuit.words[count:]))
         elif k in edited:
             finger = edited[k]
             finger.nodes[1] = gate
             copy.append(finger.line())
         elif k not in skipped:
             copy.append(line)
-    copy = "\n".join(copy) + "\n"
-    check_cut(copy, cell, gate)
-    return copy, [finger.name for finger in fingers]
+    return "\n".join(copy) + "\n"
+
+
+def dc_path(text, cell, net, gate):
+    """The elements on the new gate where a cut copy still joins net to it other than through
+    capacitors, or None where it does not."""
+    circuit = subcircuit(text.splitlines(), cell)
+    parent = {}
+
+    def root(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for element in circuit.elements:
+        nets = [name.lower() for name in element.joined()]
+        for name in nets[1:]:
+            parent[root(name)] = root(nets[0])
+    if root(net.lower()) != root(gate.lower()):
+        return None
+    return [_describe(element) for element in circuit.elements
+            if gate.lower() in (name.lower() for name in element.joined())]
 
 
 def check_cut(text, cell=CELL, gate=GATE):
     """Refuse a cut copy in which X still reaches the new gate other than through capacitors."""
-    circuit = subcircuit(text.splitlines(), cell)
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for element in circuit.elements:
-        nets = [net.lower() for net in element.joined()]
-        for net in nets[1:]:
-            parent[root(net)] = root(nets[0])
-    if root("x") == root(gate.lower()):
-        touching = [_describe(element) for element in circuit.elements
-                    if gate.lower() in (net.lower() for net in element.joined())]
+    touching = dc_path(text, cell, "x", gate)
+    if touching is not None:
         raise LoopError(f"{cell}: the cut copy still has a DC path from X to {gate} (through {', '.join(touching) or 'another element'})")
 
 
