@@ -330,6 +330,11 @@ def draw(sizes, kit="sky130A"):
     outer = place(by_name["leg_p"], x, 0)
     right, top = max(right, outer[2]), max(top, outer[3])
 
+    # The compensation capacitor fills the corner above the output leg.
+    if "comp_n" in by_name:
+        outer = place(by_name["comp_n"], x, outer[3] + WELL_GAP * PITCH)
+        right, top = max(right, outer[2]), max(top, outer[3])
+
     y = top + WELL_GAP * PITCH
     for name in ("start_n", "core_p", "core_n"):
         group = by_name[name]

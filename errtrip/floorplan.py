@@ -42,7 +42,7 @@ KINDS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5":
 
 # matched groups, and the groups of the start-up and output leg
 CORE = (("core_p", ("M3", "M4"), True), ("core_n", ("M1", "M2"), False))
-APART = (("leg_p", ("M5",)), ("start_n", ("M6", "MS", "MT")))
+APART = (("leg_p", ("M5",)), ("start_n", ("M6", "MS", "MT")), ("comp_n", ("MC",)))
 
 
 def device_units(sizes, name):
@@ -51,7 +51,7 @@ def device_units(sizes, name):
     if size["stack"] > 1:
         raise DrawError(f"{name}: a stack of {size['stack']} devices has no template")
     drain, gate, source, _ = next(row[1:] for row in netlist.TRANSISTORS if row[0] == name)
-    kind = KINDS[sizing.DEVICES[name]]
+    kind = KINDS[sizing.MOS[name]]
     return [Unit(name, kind, size["w"], size["l"], drain, gate, source) for _ in range(size["copies"])]
 
 
@@ -95,6 +95,8 @@ def groups(sizes):
         found.append(Group(name, kinds.pop(), bulk, [dummy(row[0], bulk), *row, dummy(row[-1], bulk)], matched=True))
     for name, members in APART:
         units = [unit for member in members if member in sizes for unit in device_units(sizes, member)]
+        if not units:
+            continue
         kind = units[0].kind
         bulk = "VDD" if kind == "pfet" else "VSS"
         found.append(Group(name, kind, bulk, [dummy(units[0], bulk, True), *units, dummy(units[-1], bulk, True)]))

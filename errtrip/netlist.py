@@ -18,6 +18,7 @@ TRANSISTORS = (
     ("M6", "OUT", "VDD", "VSS", "VSS"),
     ("MS", "X", "G", "VSS", "VSS"),
     ("MT", "G", "S", "VSS", "VSS"),
+    ("MC", "VSS", "Y", "VSS", "VSS"),
 )
 
 # first end, last end
@@ -44,7 +45,7 @@ def lines(sizes):
         if name == "MS" and not sizing.switched(sizes):
             gate = "VDD"
         size = sizes[name]
-        shape = f"{sizing.DEVICES[name]} w={number(size['w'])} l={number(size['l'])}"
+        shape = f"{sizing.MOS[name]} w={number(size['w'])} l={number(size['l'])}"
         for copy in range(size["copies"]):
             label = name if size["copies"] == 1 else f"{name}_{copy + 1}"
             out.append(f"X{label} {drain} {gate} {source} {bulk} {shape}")

@@ -95,6 +95,26 @@ R2_START = 1000.0
 RESIDUAL_BUDGET_C = 1.0
 TEST_CURRENT = 20e-9
 
+# MC, four MOS capacitor units from Y to VSS, is a fixed part. It carries no
+# DC current, so the search and its bench corrections run without it and it
+# joins the sizing that is written. With MC in the bench netlist a failed
+# dynamic gmin step at tt and 3.0 V printed res_xhigh_po's overflow error on
+# a finalist, which refused it.
+COMPENSATION = {"MC": {"w": 12.0, "l": 3.0, "copies": 4}}
+
+
+def compensated(devices):
+    """The devices with MC after MT, in the order of the sizing file."""
+    out = {}
+    for name, entry in devices.items():
+        if name in COMPENSATION:
+            continue
+        out[name] = entry
+        if name == "MT":
+            out.update(copy.deepcopy(COMPENSATION))
+    return out
+
+
 BASE = {
     "M1": {"w": 1.05, "l": 20.0},
     "M2": {"w": 10.0, "l": 2.1},
@@ -998,7 +1018,7 @@ def run(target=None, limits_path=LIMITS, fits=FITS, out=OUT, report=REPORT, work
         "command": "errtrip size" + ("" if target == 0.5 * (low + high) else f" --target {target:g}"),
         "source": f"errtrip size from {Path(fits).as_posix()}/kit.json, mismatch.json and {Path(limits_path).as_posix()}",
         "target_c": target,
-        "devices": devices,
+        "devices": compensated(devices),
         "predicted": {name: _rounded(value) for name, value in final["corners"].items()},
         "predicted_supply_ends": {f"{vdd:g}": _rounded(value) for vdd, value in final["supply"].items()},
         "predicted_combined": {name: _rounded(value) for name, value in final["combined"].items()},

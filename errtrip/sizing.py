@@ -16,9 +16,18 @@ DEVICES = {
     "MT": "sky130_fd_pr__nfet_g5v0d10v5",
 }
 
+# MOS capacitors, which carry no DC current and so stay out of the DC model
+CAPACITORS = {
+    "MC": "sky130_fd_pr__nfet_g5v0d10v5",
+}
+MOS = {**DEVICES, **CAPACITORS}
+
 # The first slice started the core with a stack gated by VDD and had no
 # sense device or pull-up. Later sizings switch the start-up off through MT.
 OPTIONAL = ("MT", "RS")
+
+# Sizings before the loop compensation have no MC.
+COMPENSATION = "MC"
 R1_MODELS = tuple(f"sky130_fd_pr__res_xhigh_po_{width}" for width in ("0p35", "0p69", "1p41", "2p85", "5p73"))
 R2_MODELS = ("sky130_fd_pr__res_generic_nd__hv", "sky130_fd_pr__res_iso_pw")
 RS_MODELS = R1_MODELS
@@ -55,14 +64,14 @@ def check(data):
     missing = [name for name in (*DEVICES, *RESISTORS) if name not in devices and name not in OPTIONAL]
     if missing:
         raise SizingError(f"sizing lacks {', '.join(missing)}")
-    unknown = [name for name in devices if name not in (*DEVICES, *RESISTORS)]
+    unknown = [name for name in devices if name not in (*MOS, *RESISTORS)]
     if unknown:
         raise SizingError(f"sizing names unknown devices {', '.join(unknown)}")
     present = [name for name in OPTIONAL if name in devices]
     if present and len(present) != len(OPTIONAL):
         raise SizingError(f"a switched start-up needs {' and '.join(OPTIONAL)} together, not {present[0]} alone")
     checked = {}
-    for name in DEVICES:
+    for name in MOS:
         if name not in devices:
             continue
         entry = devices[name]

@@ -76,8 +76,8 @@ def test_every_transistor_of_the_sizing_is_drawn_once_a_copy(built, sizes):
     transistors, rings = matching.extract(built)
     active = [item for group in matching.ringed(transistors, rings) for item in group
               if not item.on(matching.rail(group))]
-    expected = sum(sizes[name]["copies"] for name in sizing.DEVICES
-                   if sizing.DEVICES[name] in floorplan.KINDS and name in sizes)
+    expected = sum(sizes[name]["copies"] for name in sizing.MOS
+                   if sizing.MOS[name] in floorplan.KINDS and name in sizes)
     assert len(active) == expected
 
 

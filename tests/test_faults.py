@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from tools import require
 
-from errtrip import draw, fit, model, size, sizing
+from errtrip import draw, fit, model, netlist, size, sizing
 
 ROOT = Path(__file__).parents[1]
 SIZING = "data/size/relay.json"
@@ -22,6 +22,10 @@ BAND = (BAND_ROW["min"], BAND_ROW["max"])
 
 # side of the band that each fault leaves the trip on
 FAULTS = {"r2_missized": "above", "m4_shrunk": "below"}
+
+# faults that leave every DC figure alone, by the row that must fail
+LOOP_FAULTS = {"mc_missing": "spec:kit_phase_margin"}
+EVERY_FAULT = [*FAULTS, *LOOP_FAULTS]
 
 
 @pytest.fixture(scope="module")
@@ -56,20 +60,20 @@ def placed(trip):
 
 def test_every_fault_names_an_existing_patch():
     entries = SIGNOFF["fault"]
-    assert sorted(entry["name"] for entry in entries) == sorted(FAULTS)
+    assert sorted(entry["name"] for entry in entries) == sorted(EVERY_FAULT)
     for entry in entries:
         assert (ROOT / entry["patch"]).is_file()
         assert Path(entry["patch"]).stem == entry["name"]
-        assert entry["fails"] == "spec:kit_trip_tt"
+        assert entry["fails"] == LOOP_FAULTS.get(entry["name"], "spec:kit_trip_tt")
 
 
-@pytest.mark.parametrize("name", FAULTS)
+@pytest.mark.parametrize("name", EVERY_FAULT)
 def test_patch_is_marked_deliberate(name):
     head = (ROOT / f"tests/faults/{name}.patch").read_text().splitlines()[:3]
     assert any("deliberate test bug" in line.lower() for line in head)
 
 
-@pytest.mark.parametrize("name", FAULTS)
+@pytest.mark.parametrize("name", EVERY_FAULT)
 def test_patch_applies_cleanly_to_a_copy(tmp_path, name):
     target, output = patched(tmp_path, name)
     assert "offset" not in output and "fuzz" not in output
@@ -78,7 +82,7 @@ def test_patch_applies_cleanly_to_a_copy(tmp_path, name):
     sizing.load(target)
 
 
-@pytest.mark.parametrize("name", FAULTS)
+@pytest.mark.parametrize("name", EVERY_FAULT)
 def test_project_sizing_is_untouched(tmp_path, name):
     before = (ROOT / SIZING).read_bytes()
     patched(tmp_path, name)
@@ -154,7 +158,24 @@ def test_m4_with_six_units_leaves_band(data):
     assert placed(model.Relay(devices, data).fold(0.05)) != "inside"
 
 
-@pytest.mark.parametrize("name", FAULTS)
+@pytest.mark.parametrize("name", EVERY_FAULT)
 def test_faulted_sizing_can_be_drawn(tmp_path, name):
     target, _ = patched(tmp_path, name)
     draw.groups(sizing.load(target))
+
+
+# ----------------------------------------------------------------------------
+# Loop faults
+# ----------------------------------------------------------------------------
+
+def test_missing_mc_gives_the_relay_before_the_repair(tmp_path):
+    target, _ = patched(tmp_path, "mc_missing")
+    written = netlist.text(sizing.load(target), SIZING)
+    assert "XMC" not in written and "XMC_1" in (ROOT / "cells/relay.spice").read_text()
+    assert written == (ROOT / "tests/cases/uncompensated/relay.spice").read_text()
+
+
+def test_missing_mc_leaves_the_model_trip(tmp_path, data):
+    target, _ = patched(tmp_path, "mc_missing")
+    faulted = model.Relay(sizing.load(target), data).fold(0.05)
+    assert faulted == model.Relay(sizing.load(ROOT / SIZING), data).fold(0.05)

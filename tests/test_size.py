@@ -589,3 +589,20 @@ def test_sf_pick_may_give_up_the_margin_and_nothing_else(reverse):
     assert not size.margin_only(below_row, LIMITS)
     spread_pick, hysteresis_pick = size.crossing_picks(scored, chosen, LIMITS)
     assert hysteresis_pick["label"] == "margin only" and spread_pick["label"] == "kept"
+
+
+# ----------------------------------------------------------------------------
+# Compensation
+# ----------------------------------------------------------------------------
+
+def test_written_devices_hold_mc_after_mt():
+    devices = size.compensated(copy.deepcopy(size.BASE))
+    names = list(devices)
+    assert names[names.index("MT") + 1] == "MC"
+    assert devices["MC"] == size.COMPENSATION["MC"]
+    assert "MC" not in size.BASE
+
+
+def test_compensated_devices_keep_one_mc():
+    devices = size.compensated(size.compensated(copy.deepcopy(size.BASE)))
+    assert list(devices).count("MC") == 1
