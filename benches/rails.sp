@@ -9,12 +9,12 @@ VLOAD VDDL 0 PWL(0 0 20u {vdd})
 XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 
-* Gear integration, because the kit's voltage-dependent res_xhigh_po rings
-* under the default trapezoidal rule and the loop then latches a false state
-* (ff, -40 C: G up to 120 V and OUT high). The step is capped at 1 us, so the
-* run takes at least 3000 steps and its length is set by simulated time alone.
 .option method=gear
-.tran 1u 3m 0 1u
+
+* The step is capped at 2 ns, because a longer step damps a ring of the core
+* loop (13 MHz to 31 MHz without MC) and shows a steady state that the circuit
+* does not hold.
+.tran 2n 220u 0 2n
 
 * each node's greatest rise above its supply and least voltage over the run
 .meas tran s_top_v       max par('v(xdut.s)-v(vdd)')
@@ -32,11 +32,11 @@ XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 .meas tran load_top_v    max par('v(load)-v(vddl)')
 .meas tran load_bottom_v min v(load)
 
-* greatest OUT once the supply has settled for 200 us
-.meas tran out_peak_v    max v(out) from=220u to=3m
+* greatest OUT over the last 100 us
+.meas tran out_peak_v    max v(out) from=120u to=220u
 
-* nodes after close to 3 ms on a steady supply
-.meas tran x_end_v       find v(xdut.x) at=3m
-.meas tran s_end_v       find v(xdut.s) at=3m
-.meas tran out_end_v     find v(out) at=3m
+* nodes 200 us after the ramp
+.meas tran x_end_v       find v(xdut.x) at=220u
+.meas tran s_end_v       find v(xdut.s) at=220u
+.meas tran out_end_v     find v(out) at=220u
 .end

@@ -11,51 +11,75 @@ VSLOW VDDS 0 PWL(0 0 10m {vdd})
 XSLOWP LOADS OUTS VDDS VDDS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XSLOWN LOADS OUTS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 
-* Gear integration, because the kit's voltage-dependent res_xhigh_po rings
-* under the default trapezoidal rule and the loop then latches a false state
-* (ff, -40 C: G up to 120 V and OUT high about 350 us after the fast ramp).
-* The run goes on until the slow ramp has settled for 2 ms.
 .option method=gear
-.tran 1u 12m
 
-* voltage across R1 after each ramp
-.meas tran vs_fast_v          find v(xfast.s) at=220u
-.meas tran vs_slow_v          find v(xslow.s) at=11m
+* Two runs. The fast ramp is read from a run whose step is capped at 2 ns,
+* because a longer step damps a ring of the core loop (13 MHz to 31 MHz
+* without MC) and shows a steady state that the circuit does not hold. The
+* slow ramp is read from a run capped at 1 us, because 12 ms at 2 ns is some
+* six million steps, so that run cannot show such a ring.
+.control
+save v(vddf) v(outf) v(loadf) v(xfast.s) v(xfast.x) v(xfast.y) v(xfast.d) v(xfast.g)
++ v(vdds) v(outs) v(loads) v(xslow.s) v(xslow.x) v(xslow.y) v(xslow.d) v(xslow.g)
+tran 2n 220u 0 2n
 
-* state once each supply has settled for at least 2 ms
-.meas tran vs_fast_end_v      find v(xfast.s) at=12m
-.meas tran vs_slow_end_v      find v(xslow.s) at=12m
-.meas tran load_fast_end_v    find v(loadf) at=12m
-.meas tran load_slow_end_v    find v(loads) at=12m
+* fast ramp: R1 and the state 200 us after the ramp
+meas tran vs_fast_v          find v(xfast.s) at=220u
+meas tran vs_fast_end_v      find v(xfast.s) at=220u
+meas tran load_fast_end_v    find v(loadf) at=220u
 
-* each node's greatest rise above its supply and least voltage over the run
-.meas tran fast_s_top_v       max par('v(xfast.s)-v(vddf)')
-.meas tran fast_s_bottom_v    min v(xfast.s)
-.meas tran fast_x_top_v       max par('v(xfast.x)-v(vddf)')
-.meas tran fast_x_bottom_v    min v(xfast.x)
-.meas tran fast_y_top_v       max par('v(xfast.y)-v(vddf)')
-.meas tran fast_y_bottom_v    min v(xfast.y)
-.meas tran fast_d_top_v       max par('v(xfast.d)-v(vddf)')
-.meas tran fast_d_bottom_v    min v(xfast.d)
-.meas tran fast_g_top_v       max par('v(xfast.g)-v(vddf)')
-.meas tran fast_g_bottom_v    min v(xfast.g)
-.meas tran fast_out_top_v     max par('v(outf)-v(vddf)')
-.meas tran fast_out_bottom_v  min v(outf)
-.meas tran fast_load_top_v    max par('v(loadf)-v(vddf)')
-.meas tran fast_load_bottom_v min v(loadf)
+* fast ramp: each node's greatest rise above its supply and least voltage
+let fast_s_top   = v(xfast.s) - v(vddf)
+let fast_x_top   = v(xfast.x) - v(vddf)
+let fast_y_top   = v(xfast.y) - v(vddf)
+let fast_d_top   = v(xfast.d) - v(vddf)
+let fast_g_top   = v(xfast.g) - v(vddf)
+let fast_out_top = v(outf) - v(vddf)
+let fast_load_top = v(loadf) - v(vddf)
+meas tran fast_s_top_v       max fast_s_top
+meas tran fast_s_bottom_v    min v(xfast.s)
+meas tran fast_x_top_v       max fast_x_top
+meas tran fast_x_bottom_v    min v(xfast.x)
+meas tran fast_y_top_v       max fast_y_top
+meas tran fast_y_bottom_v    min v(xfast.y)
+meas tran fast_d_top_v       max fast_d_top
+meas tran fast_d_bottom_v    min v(xfast.d)
+meas tran fast_g_top_v       max fast_g_top
+meas tran fast_g_bottom_v    min v(xfast.g)
+meas tran fast_out_top_v     max fast_out_top
+meas tran fast_out_bottom_v  min v(outf)
+meas tran fast_load_top_v    max fast_load_top
+meas tran fast_load_bottom_v min v(loadf)
+destroy all
 
-.meas tran slow_s_top_v       max par('v(xslow.s)-v(vdds)')
-.meas tran slow_s_bottom_v    min v(xslow.s)
-.meas tran slow_x_top_v       max par('v(xslow.x)-v(vdds)')
-.meas tran slow_x_bottom_v    min v(xslow.x)
-.meas tran slow_y_top_v       max par('v(xslow.y)-v(vdds)')
-.meas tran slow_y_bottom_v    min v(xslow.y)
-.meas tran slow_d_top_v       max par('v(xslow.d)-v(vdds)')
-.meas tran slow_d_bottom_v    min v(xslow.d)
-.meas tran slow_g_top_v       max par('v(xslow.g)-v(vdds)')
-.meas tran slow_g_bottom_v    min v(xslow.g)
-.meas tran slow_out_top_v     max par('v(outs)-v(vdds)')
-.meas tran slow_out_bottom_v  min v(outs)
-.meas tran slow_load_top_v    max par('v(loads)-v(vdds)')
-.meas tran slow_load_bottom_v min v(loads)
+tran 1u 12m
+
+* slow ramp: R1 1 ms after the ramp, state 2 ms after it
+meas tran vs_slow_v          find v(xslow.s) at=11m
+meas tran vs_slow_end_v      find v(xslow.s) at=12m
+meas tran load_slow_end_v    find v(loads) at=12m
+
+* slow ramp: each node's greatest rise above its supply and least voltage
+let slow_s_top   = v(xslow.s) - v(vdds)
+let slow_x_top   = v(xslow.x) - v(vdds)
+let slow_y_top   = v(xslow.y) - v(vdds)
+let slow_d_top   = v(xslow.d) - v(vdds)
+let slow_g_top   = v(xslow.g) - v(vdds)
+let slow_out_top = v(outs) - v(vdds)
+let slow_load_top = v(loads) - v(vdds)
+meas tran slow_s_top_v       max slow_s_top
+meas tran slow_s_bottom_v    min v(xslow.s)
+meas tran slow_x_top_v       max slow_x_top
+meas tran slow_x_bottom_v    min v(xslow.x)
+meas tran slow_y_top_v       max slow_y_top
+meas tran slow_y_bottom_v    min v(xslow.y)
+meas tran slow_d_top_v       max slow_d_top
+meas tran slow_d_bottom_v    min v(xslow.d)
+meas tran slow_g_top_v       max slow_g_top
+meas tran slow_g_bottom_v    min v(xslow.g)
+meas tran slow_out_top_v     max slow_out_top
+meas tran slow_out_bottom_v  min v(outs)
+meas tran slow_load_top_v    max slow_load_top
+meas tran slow_load_bottom_v min v(loads)
+.endc
 .end

@@ -296,7 +296,7 @@ def report(record, trips, starts, limits):
         lines.append(f"{name:<12}" + "".join(f"{_current_text(entry['found']['trip'][point]):>16}" for point in trips))
     lines += ["", "2. Start-up points", "",
               "Voltage across R1 in V, 200 us after a 20 us ramp and 1 ms after a 10 ms ramp, and the state of each",
-              f"ramp at {verify.SETTLED_MS} ms.", "",
+              f"ramp at {verify.SETTLED_AT['fast']} and {verify.SETTLED_AT['slow']}.", "",
               f"{'Variant':<12}{'Point':<14}{'fast':>8}{'slow':>8}{'fast state':>12}{'slow state':>12}"]
     for name, entry in record.items():
         for point, found in entry["found"]["startup"].items():

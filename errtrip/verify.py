@@ -52,7 +52,8 @@ SETTLED_ROWS = {"fast": "startup_fast", "slow": "startup_slow"}
 STATE_ROWS = ("kit_interface_cool", "kit_interface_hot")
 
 # time at which the start-up deck reads the settled state, in ms
-SETTLED_MS = 12
+# time of each ramp's settled state, from the start of the run
+SETTLED_AT = {"fast": "220 us", "slow": "12 ms"}
 
 # nodes that the rails deck prints once the supply has settled, by the value it prints
 RAILS_NODES = {"x": "x_end_v", "s": "s_end_v", "out": "out_end_v"}
@@ -435,7 +436,7 @@ def startup_misses(found, rows, trip=None, temp=None, vdd=None):
         if name not in found:
             missed.append(f"no {name}")
         elif found[name] < low:
-            missed.append(f"{name} {_figure(found[name])} V against at least {low:g} V, {SETTLED_MS} ms after the start")
+            missed.append(f"{name} {_figure(found[name])} V against at least {low:g} V, {SETTLED_AT[ramp]} after the start")
     if trip is None or "error" in trip:
         missed.append("settled state not judged: the trip point at the same supply did not run")
         return missed
@@ -443,7 +444,7 @@ def startup_misses(found, rows, trip=None, temp=None, vdd=None):
     for ramp, settled in settled_states(found, rows, vdd).items():
         if settled is None:
             load = found[transient.SETTLED[ramp][1]]
-            missed.append(f"{ramp} ramp settled in neither state (load gate at {load:.3f} V at {SETTLED_MS} ms)")
+            missed.append(f"{ramp} ramp settled in neither state (load gate at {load:.3f} V at {SETTLED_AT[ramp]})")
         elif settled not in allowed:
             missed.append(f"{ramp} ramp settled {settled} at {temp:g} C, where the trip sweep allows "
                           f"{' or '.join(sorted(allowed))} ({allowed_text(trip)})")
@@ -630,11 +631,11 @@ def report(results, limits, misses, source, predicted=None):
     states = {startup_name(point): _states(starts.get(startup_name(point), {}), limits["rows"], point[3])
               for point in startup_points()}
     lines += ["", "3. Start-up points", "",
-              "Voltage across R1 in V, 200 us after a 20 us ramp (fast) and 1 ms after a 10 ms ramp (slow), then both",
-              f"at {SETTLED_MS} ms, once each supply has been steady for at least 2 ms, with the state that the load gate",
-              "reads there. The deck runs with gear integration, and every node is held inside the rails over the",
-              "whole run. The state must be one that the trip sweep at the same process, passives and supply allows",
-              "at the point's temperature.", "",
+              "Voltage across R1 in V, 200 us after a 20 us ramp (fast) and 1 ms after a 10 ms ramp (slow), then the",
+              "fast ramp's again at the same time and the slow ramp's 2 ms after its ramp, with the state that the load",
+              "gate reads there. The fast ramp is run with the step capped at 2 ns and the slow ramp at 1 us, both with",
+              "gear integration, and every node is held inside the rails over the whole run. The state must be one that",
+              "the trip sweep at the same process, passives and supply allows at the point's temperature.", "",
               f"{'Point':<34}{'fast':>8}{'slow':>8}{'fast end':>10}{'slow end':>10}{'fast state':>12}{'slow state':>12}  verdict"]
     lines += _points(starts, misses, 34, lambda name, found: (
         f"{_number(found.get('vs_fast_v'), 3):>8}{_number(found.get('vs_slow_v'), 3):>8}"

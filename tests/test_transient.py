@@ -155,12 +155,73 @@ def test_states_that_a_sweep_allows(temp, trip, allowed):
 # Integration method
 # ----------------------------------------------------------------------------
 
+TRAN = re.compile(r"^\s*\.?tran\s+(.*)$", re.M | re.I)
+
+# longest step that resolves the core loop's ring, in s
+STEP_CAP = 2e-9
+
+
+def transient_decks():
+    return [path for path in sorted((ROOT / "benches").glob("*.sp")) if TRAN.search(path.read_text())]
+
+
+def tran_lines():
+    return [(path.name, match.group(0).strip()) for path in transient_decks() for match in TRAN.finditer(path.read_text())]
+
+
+def step_cap(line):
+    """The fourth number of a tran line, the step cap, in s; None where the line has none."""
+    words = [word for word in line.split()[1:] if word.lower() != "uic"]
+    return ngspice_number(words[3]) if len(words) >= 4 else None
+
+
+def ngspice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", text.lower())
+    if not found:
+        raise ValueError(f"{text} is not an ngspice number")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
 def test_every_transient_deck_names_gear():
-    decks = [path for path in sorted((ROOT / "benches").glob("*.sp"))
-             if re.search(r"^\s*\.tran\b", path.read_text(), re.M | re.I)]
+    decks = transient_decks()
     assert {path.name for path in decks} >= {"startup.sp", "powerup.sp", "rails.sp"}
     for path in decks:
         assert re.findall(r"^\s*\.option\s+method\s*=\s*(\w+)", path.read_text(), re.M | re.I) == ["gear"], path.name
+
+
+@pytest.mark.parametrize("text, value", [("2n", 2e-9), ("1u", 1e-6), ("12m", 12e-3), ("3.5e-9", 3.5e-9), ("1meg", 1e6)])
+def test_ngspice_number(text, value):
+    assert ngspice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "2x", "n2", "1e"])
+def test_garbled_ngspice_number(text):
+    with pytest.raises(ValueError):
+        ngspice_number(text)
+
+
+@pytest.mark.parametrize("line, cap", [(".tran 2n 220u 0 2n", 2e-9), ("tran 2n 220u 0 2.1n", 2.1e-9),
+                                       (".tran 1u 3m", None), ("tran 1u 12m 0 1u uic", 1e-6)])
+def test_step_cap_of_a_tran_line(line, cap):
+    assert step_cap(line) == (None if cap is None else pytest.approx(cap))
+
+
+SLOW_RAMP = "tran 1u 12m"
+
+
+@pytest.mark.parametrize("deck, line", [
+    pytest.param(deck, line, marks=pytest.mark.xfail(strict=True, reason="listed miss: the slow ramp of the start-up "
+                 "deck is run with its step capped at 1 us, because 12 ms at 2 ns is some six million steps"))
+    if line.startswith(SLOW_RAMP) else (deck, line)
+    for deck, line in tran_lines()])
+def test_every_tran_line_resolves_the_loop(deck, line):
+    cap = step_cap(line)
+    assert cap is not None and cap <= STEP_CAP, f"{deck}: {line}"
+
+
+def test_step_cap_just_past_the_limit_fails():
+    assert not step_cap("tran 2n 220u 0 2.001n") <= STEP_CAP
 
 
 @pytest.mark.needs("ngspice", "kit")

@@ -463,7 +463,7 @@ def test_settled_voltage_just_below_its_row(ramp, row):
     assert startup_judged(found) == []
     found[f"vs_{ramp}_end_v"] = bound - PAST
     assert startup_judged(found) == [f"vs_{ramp}_end_v {bound - PAST:.4f} V against at least {bound:g} V, "
-                                     f"{verify.SETTLED_MS} ms after the start"]
+                                     f"{verify.SETTLED_AT[ramp]} after the start"]
 
 
 @pytest.mark.parametrize("point, load, allowed", [(START_POINT, 0.0, "cool"), (HOT_POINT, HOT_POINT[3], "tripped")])
