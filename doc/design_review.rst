@@ -624,3 +624,54 @@ The relay was resized for the terms of the Errtrip architecture, section 6.2: a 
      - On the resized relay the mutant m2_half fails kit_interface_hot at ss (0.2017 against 0.9), and two of its start-up runs leave the rails. `errtrip mutants` still wrote it a row of signoff/pending, because it gave every mutant of the draw a row, and its row began "miss:" as if the product missed something.
      - A mutant that a finished run shows failing a specification row is caught and has no row; a failed run catches nothing, so a mutant whose only misses are failed runs keeps a row that says its runs did not finish. tests/test_mutants.py holds the three kinds (test_only_a_finished_run_failing_a_row_catches_a_mutant) and the committed rows.
 
+
+20. Loop stability
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What was seen
+     - What stands for it
+   * - AB
+     - The cool state oscillated at every CI corner (margin -30.5 to -9.2 degrees), and 1 us transient steps hid it.
+     - MC on Y, the stability rows, fault mc_missing, and 2 ns steps except the slow ramp's.
+
+The plan change for the fault (plan changes, sections 9 to 11) was reviewed before the bench was finished by a reviewer who was given only the specification, the Errtrip architecture and that change, and who worked the cases below through it. Its runs were its own (a stand-in relay with the paper's sizes and ideal resistors, and MC alone), not the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - Case
+     - What the review found
+     - What stands for it
+   * - AC
+     - A seed from the sweep can land on the middle point of the bistable band (return ratio about -15 at DC, phase near 180 degrees), whose unity crossing reads +88.5 or -88.5 degrees by its wrap, or on the tripped point, which has no crossing.
+     - The bench refuses an operating point whose S, X or Y lies more than 20 mV from the sweep's cool point, a return ratio whose phase at 1 kHz lies more than 90 degrees from 0, and a table with no unity crossing. tests/test_stability.py holds each (test_operating_point_off_the_cool_branch_fails, test_middle_point_is_no_measurement, the crossing tests).
+   * - AD
+     - The kick was not sized. The first bench kicked 1 uA for 100 ns (0.1 pC, about 0.23 V on Y with MC), which near the trip can carry a good relay over the middle point.
+     - The kick is 10 nA for 100 ns (1 fC, about 2 mV on Y with MC and 25 mV without). The relay without MC still rings past the ripple row (test_uncompensated_relay_rings). A kick in both directions and a supply step were not added.
+   * - AE
+     - A row holding OUT at a tenth of VDD is stricter than the locked interface row, because OUT may sit some hundred mV up in a good cool state (0.27 V at ss, 3.0 V, 5 C below the trip).
+     - The row reads the load gate's least output over VDD against 0.9, as interface_cool does (kit_cool_load and cool_load; test_load_gate_just_past_the_limit).
+   * - AF
+     - The rails deck cut to 200 us after its ramp no longer looks at 350 us, where the trapezoidal run of tests/cases/ringing left the rails.
+     - That onset belonged to the 1 us step. At 2 ns the 220 us deck on the extracted netlist without MC put OUT at 2.61 V between 120 us and 220 us (ff, -40 C, typical passives, 3.3 V, kit models, a run of this change outside CI), so the deck shows the ring. The power-up deck is run at 2 ns in CI by tests/test_verilog.py.
+   * - AG
+     - The plan said that the slow ramp's end state is run by the stability bench, which is false at ff, where the start-up runs at 150 C and the relay ends tripped.
+     - The plan now says that the bench covers the cool branch only. The tripped state's return ratio stayed at 0.1 or less with no unity crossing in the exploration runs of this change (tt, ss and ff at 100 C to 112 C), and no row holds it.
+   * - AH
+     - The plan named Y and S having capacitances of the same order as the cause, which cannot hold alone, because Y sees megohms and S about 1/gm of M2 in parallel with R1. The reviewer's stand-in relay with the paper's sizes had 82 degrees without MC.
+     - The plan now states the cause as measured (Y's pole not dominant enough for a DC return ratio of 40 to 155) and says that no run named the further poles one by one.
+   * - AI
+     - MC is fixed while the search moves gm1, M3 and M4's units and R1's array, and no model predicts the margin.
+     - Not built. A new sizing is judged by the stability rows of its sign-off run, which the plan now says. A unit test of the margin finder on known tables stands (tests/test_stability.py), and the double injection is held against g1 g2 Zc (Za || Zb), the return ratio that the element values of a loop of two transconductors give (test_double_injection_against_the_toy_loop).
+   * - AJ
+     - A fault that removes MC from the schematic alone fails LVS, and one in the layout alone changes nothing that the rows read.
+     - The patch removes MC from the sizing, and the build redraws the netlist and the layout (tests/faults/mc_missing.patch, fails spec:kit_phase_margin). tests/test_faults.py holds its netlist equal to the relay before the repair.
+   * - AK
+     - Five degrees below a combined trip near 199 C puts the top point far past the rated 150 C.
+     - The top point is the lesser of 5 C below the trip and 150 C (test_a_late_trip_stops_at_the_rated_top, test_a_trip_just_above_the_rated_top_stays_inside).

@@ -59,3 +59,24 @@ A matched group is one row of units whose order is a palindrome, so the centroid
 =======================
 
 The committed sizing is replaced by one from the changed search, with R2's length tuned for the middle of the tt band as before. The start-up is the switched one (RS, MS and MT) of the second sizing, not the stack of section 4. Everything that names the old devices is made again from it: the prediction, the netlist, the layout and its LEF, the picture, the sign-off run, the crossings study on the new extracted netlist, the three trip attempts of `errtrip attempts`, the figures of the tool: rows and the listed misses of signoff/pending, and both planted faults. m4_shrunk becomes M4 with the largest count of units at or below half of n4 that the layout can draw. r2_missized keeps R2's new segment length and drops one segment. A sizing that the layout cannot draw stops the layout generator with a clear error that names the device. The Verilog model and the datasheet are not built yet, and both stand in signoff/pending.
+
+======================================
+Relay plan, changes for loop stability
+======================================
+
+The cool equilibrium of the relay was not stable. The local Wilson loop from Y through M2's gate to S and through M1 back to Y has a DC return ratio of 40 to 155 in the cool state, and Y's pole was not dominant enough to bring the return ratio below one before the further poles (at S, which carries M1's 3.5/20 um gate behind M2's source, and beyond) had turned its phase past -180 degrees. No run of this change named those further poles one by one. Its phase margin, broken at M2's gate by double injection on the extracted netlist under the kit models, was -18.7 degrees at tt and 27 C (unity gain at 19.3 MHz), -30.5 degrees at ff, 3.6 V and -40 C and -15.0 degrees at ss, 3.0 V and -40 C. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which OUT pulses towards the supply while the die is cool. The transient decks capped the step at 1 us and showed a steady state. The plan changes in the three places below, in sections 1, 5 and 7 of the Errtrip architecture.
+
+9. Compensation capacitor on Y
+==============================
+
+MC is a MOS capacitor from Y to VSS: four nfet_g5v0d10v5 units of 12/3 um with their gates on Y and their drains, sources and bulks on VSS, 0.429 pF in inversion from the card's oxide of 11.6 nm (0.426 pF in ngspice at 2.2 V, 0.20 pF at 0 V). Y sits 2.1 V to 2.5 V above VSS in the cool state at every CI corner and higher in the tripped state, so the channel is always inverted when the core runs. MC makes Y the dominant pole of the loop. On the extracted netlist under the kit models the phase margin is then 78 to 80 degrees at tt, ss and ff at -40 C and 27 C and at tt at 3.0 V and 3.6 V, with unity gain near 0.6 MHz. MC draws no DC current, so the DC model, the trip, the release and every other DC row are unchanged, and the sizing carries MC as a fixed part. The search has no model of the loop's phase margin, so a new sizing is judged by the stability rows of its sign-off run, not by the search. The layout draws MC as its own NMOS group in its own ring, in the corner above the output leg, which leaves the block's outline and area as they were.
+
+10. Stability bench
+===================
+
+Bench stability (signoff's models) and bench stability_kit (the kit's ngspice library) cut a copy of the netlist at M2's gate, as bench loop cuts one at M3's gate, and add Y as a port. Each sweeps the temperature up from -40 C on the cool branch, finds the trip, and at -40 C, 27 C and 5 C below the trip (never above 150 C, which is also the point where no trip lies below 200 C) seeds the cool operating point from the sweep. An operating point whose S, X or Y lies more than 20 mV from the sweep's, or whose return ratio is not near 0 degrees at 1 kHz (the middle point of the bistable band has about -15), is no measurement. There the bench reads the return ratio by Middlebrook's double injection (voltage and current) from 1 kHz to 10 GHz and runs a 20 us transient with the step capped at 2 ns, kicked at 1 us by 10 nA for 100 ns into Y (about 2 mV on Y with MC, far less than the gap to the middle point). The figures are the least phase margin over every unity crossing, S's peak-to-peak swing and the load gate's least output over VDD in the second half of the transient. Rows of the project's own hold the margin at 60 degrees or more, the swing at 50 mV or less and the load gate at 0.9 of VDD or more (as the interface rows judge it) at every CI corner, and the margin at tt at 3.0 V and 3.6 V as well. The bench covers the cool branch only. The tripped state has a return ratio of 0.1 or less with no unity crossing, which no row holds. A third planted fault removes MC from the sizing, so that the netlist and the layout lose it together, and must fail kit_phase_margin.
+
+11. Transient step
+==================
+
+Every transient run that a project deck makes caps its step at 2 ns, which resolves the uncompensated ring (13 MHz to 31 MHz) with at least 16 steps a period. The start-up deck runs in two parts, a 220 us run at 2 ns from which the fast ramp is read and a 12 ms run at 1 us from which the slow ramp is read, because 12 ms at 2 ns is about six million steps, each of which solves both of the deck's relays. The slow ramp's run is therefore a listed miss of the step rule. At tt and ss its relay ends in the cool state at the corner's supply and temperature, which the stability bench runs, and at ff (150 C) it ends tripped, which no stability row holds. The rails deck runs 200 us after its 20 us ramp in place of 3 ms. On the relay without MC it shows the ring within that time (OUT at 2.61 V from 120 us to 220 us at ff, -40 C, typical passives, 3.3 V, extracted netlist, kit models). The power-up deck keeps its 40 us.

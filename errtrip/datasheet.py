@@ -24,6 +24,10 @@ OUT = "doc"
 GENERATOR = "'errtrip datasheet' (errtrip/datasheet.py)"
 
 KIT_PREFIX = "kit_"
+
+# stability rows of the project's own, in the order of their table columns
+STABILITY_ROWS = (("kit_phase_margin", "{:.1f}"), ("phase_margin", "{:.1f}"), ("kit_cool_ripple", "{:.4f}"),
+                  ("kit_cool_load", "{:.4f}"))
 TRIP_FIGURE = "trip_kit.trip_c"
 SUPPLY = (3.0, 3.6)
 
@@ -490,6 +494,19 @@ def corner_lines(run, corners, rows):
     return lines
 
 
+def stability_lines(run, corners):
+    """Phase margin, ripple and load gate of the cool branch at each corner."""
+    lines = []
+    for corner in corners:
+        name = corner["name"]
+        try:
+            cells = [form.format(run.value(row, name)) for row, form in STABILITY_ROWS]
+        except RunError as error:
+            raise DatasheetError(f"{error}; the stability benches did not run at {name}") from None
+        lines.append([name, f"{corner['vdd']:.1f}", *cells])
+    return lines
+
+
 def document(run, described, commit, corners, rows, crossings, sigma_row, trips, pending, picture, netlist_sha):
     sample_count = len(trips)
     area = run.figure("relay.area_um2")
@@ -512,7 +529,8 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         "A self-biased Wilson and simple-mirror core weighs an NTC poly resistor R1 (res_xhigh_po) against "
         "a PTC diffusion resistor R2 (res_generic_nd__hv), and its mirror node drives an output stage that "
         "switches OUT from rail to rail. The relay has no comparator, and its start-up switches itself off "
-        "once the core runs.\n",
+        "once the core runs. A MOS capacitor on the core's node Y (MC) makes that node the dominant pole of "
+        "the core loop, so the cool state is stable.\n",
         "OUT is low while the die is cool. It is asserted when the die passes the trip temperature and "
         "returns low once the die cools below the release temperature, so the relay holds a hysteresis "
         "between the two.\n",
@@ -543,7 +561,7 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         "parentheses, and its values or the reason it has none are given in the last column. The start-up "
         "rows have no kit bench and give the combined library's figures, and the area is that of the drawn "
         "layout. A row that no run judged gives its reason in place of a value, and the full reasons are "
-        "listed in section 9.\n",
+        "listed in section 10.\n",
         table(["Row", "Models", "Limit", "Unit", "Least", "Typical (tt)", "Greatest", "Combined library"],
               spec_lines(run, rows)),
 
@@ -564,7 +582,18 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         f"   Figure 2. Supply current against temperature, rising and falling, at {names} under the kit "
         f"models (bench trip_kit, {caption_run}). Data in plots/supply_current.csv.\n",
 
-        heading("6. Mismatch"),
+        heading("6. Loop stability"),
+        f"Figures in this section come from {described}.\n",
+        "The core loop (Y, M2, S, M1) is broken at M2's gate on the cool branch at -40 C, 27 C and 5 C below "
+        "the trip (at most 150 C), and its return ratio is read by voltage and current injection. The same "
+        "points are then kicked by 1 fC into Y and run for 20 us with the step capped at 2 ns. The table below "
+        "gives the least phase margin over those points under the kit models and under the combined library, "
+        "S's greatest peak-to-peak swing and the load gate's least output over VDD in the second half of the "
+        "run under the kit models (rows kit_phase_margin, phase_margin, kit_cool_ripple and kit_cool_load).\n",
+        table(["Corner", "Supply (V)", "Phase margin, kit (deg)", "Phase margin, combined (deg)",
+               "S swing (mV)", "Load gate (of VDD)"], stability_lines(run, corners)),
+
+        heading("7. Mismatch"),
         f"Figures in this section come from {described}.\n",
         f"Row {sigma_row.name} draws {sample_count} mismatch samples at tt with fixed seeds. Their rising "
         f"trips, computed from each sample's sweeps as bench trip_kit computes them, run from "
@@ -574,7 +603,7 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         f"   Figure 3. Rising trip of the {sample_count} mismatch samples at tt under the kit models, "
         f"in 1 C bins (bench trip_kit, {caption_run}). Data in plots/mismatch_trip.csv.\n",
 
-        heading("7. Crossings"),
+        heading("8. Crossings"),
         f"Figures in this section come from doc/reports/crossings.txt, written by errtrip verify on "
         f"{crossings.netlist} (sha256 {crossings.sha}). "
         + (f"That netlist is the extracted netlist of the run of section 4.\n" if netlist_sha is not None
@@ -594,7 +623,7 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         f"   Figure 4. Rising trip over the crossing grid, one panel a supply (doc/reports/crossings.txt, "
         f"netlist sha256 {crossings.sha}). Data in plots/crossing_trip.csv.\n",
 
-        heading("8. Layout"),
+        heading("9. Layout"),
         f"Figures in this section come from {described}.\n",
         f"The relay's abstract (lef/relay.lef) measures {size}, and its layout's bounding box, which row area judges, "
         f"{area:.0f} um2; row area allows "
@@ -603,7 +632,7 @@ def document(run, described, commit, corners, rows, crossings, sigma_row, trips,
         f".. figure:: {picture}\n\n"
         "   Figure 5. Layout of the relay, drawn from the built GDS by make picture.\n",
 
-        heading("9. Open items"),
+        heading("10. Open items"),
         "The rows below are open in the sign-off's pending list, each with its reason.\n",
         "".join(f"``{key}``\n    {reason}\n\n" for key, reason in pending).rstrip("\n") + "\n",
     ]

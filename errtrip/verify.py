@@ -710,8 +710,9 @@ def run(netlist=NETLIST, folder=None, workers=4, limits_path=LIMITS, report_path
 
 
 def sizing_label(devices, path):
-    parts = [f"{name} {devices[name]['w']:g}/{devices[name]['l']:g}" for name in ("M1", "M2", "M3", "M4", "M5", "MS", "MT")
-             if name in devices]
+    parts = [f"{name} {devices[name]['w']:g}/{devices[name]['l']:g}"
+             + (f" x{devices[name]['copies']}" if devices[name].get("copies", 1) > 1 else "")
+             for name in ("M1", "M2", "M3", "M4", "M5", "MS", "MT", "MC") if name in devices]
     for name in ("R1", "R2"):
         entry = devices[name]
         width = f" w {entry['w']:g}" if "w" in entry else ""

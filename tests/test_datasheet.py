@@ -94,7 +94,7 @@ def test_cut_down_run_writes_datasheet_and_plots(run, tmp_path):
     for name in ("out_temperature", "supply_current", "mismatch_trip", "crossing_trip"):
         assert f"plots/{name}.png" in text
         assert 0 < (out / "plots" / f"{name}.png").stat().st_size < PNG_LIMIT
-    assert text.count("Figures in this section come from `signoff run signoff/relay.toml`") == 4
+    assert text.count("Figures in this section come from `signoff run signoff/relay.toml`") == 5
     assert "sha256 0123456789abcdef" in text
     assert str(tmp_path) not in text
 
@@ -142,7 +142,7 @@ def test_regenerated_text_files_are_equal(run, tmp_path):
 
 def test_every_pending_row_is_listed(run, tmp_path):
     generate(run, tmp_path / "doc")
-    open_items = (tmp_path / "doc" / "relay.rst").read_text().split("9. Open items", 1)[1]
+    open_items = (tmp_path / "doc" / "relay.rst").read_text().split("10. Open items", 1)[1]
 
     for line in (CASES / "pending").read_text().splitlines():
         key, reason = line.split(None, 1)
@@ -348,3 +348,22 @@ def test_datasheet_of_the_signoff_run(tmp_path):
     for name in ("out_temperature", "supply_current", "mismatch_trip", "crossing_trip"):
         assert (out / "plots" / f"{name}.png").stat().st_size < PNG_LIMIT
     assert len((out / "plots" / "crossing_trip.csv").read_text().splitlines()) == 76
+
+
+# ----------------------------------------------------------------------------
+# Loop stability
+# ----------------------------------------------------------------------------
+
+def test_stability_table_reads_each_corner(run, tmp_path):
+    datasheet.generate(run, tmp_path / "doc", LIMITS_FILE, CASES / "crossings.txt", CASES / "pending", root=ROOT)
+    text = (tmp_path / "doc" / "relay.rst").read_text().split("6. Loop stability", 1)[1].split("7. Mismatch", 1)[0]
+    assert re.search(r"^ss\s+3\.0\s+76\.6\s+78\.0\s+0\.0003\s+1\.0000\s*$", text, re.M)
+    assert re.search(r"^ff\s+3\.6\s+79\.1\s+80\.2\s+0\.0001\s+1\.0000\s*$", text, re.M)
+
+
+@pytest.mark.parametrize("row", ["kit_phase_margin", "kit_cool_load"])
+def test_run_without_a_stability_row_fails(run, tmp_path, row):
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith(row + ",")))
+    with pytest.raises(DatasheetError, match="stability benches did not run"):
+        datasheet.generate(run, tmp_path / "doc", LIMITS_FILE, CASES / "crossings.txt", CASES / "pending", root=ROOT)

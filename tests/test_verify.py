@@ -809,3 +809,12 @@ def test_study_without_netlist_writes_nothing(tmp_path, run_folder):
         study(tmp_path, run_folder, tmp_path / "absent.spice")
     assert (tmp_path / "pending").read_text().count("crossings/old") == 1
     assert not (tmp_path / "crossings.txt").exists()
+
+
+def test_sizing_label_names_units_and_mc():
+    devices = {"M1": {"w": 3.5, "l": 20.0}, "M4": {"w": 2.0, "l": 1.05, "copies": 8},
+               "MC": {"w": 12.0, "l": 3.0, "copies": 4},
+               "R1": {"model": "sky130_fd_pr__res_xhigh_po_0p35", "l": 104.91, "segments": 3, "parallel": 3},
+               "R2": {"model": "sky130_fd_pr__res_generic_nd__hv", "w": 2.0, "l": 2650.0, "segments": 25}}
+    label = verify.sizing_label(devices, "data/size/relay.json")
+    assert label.startswith("data/size/relay.json: M1 3.5/20, M4 2/1.05 x8, MC 12/3 x4, R1 res_xhigh_po_0p35 l 104.91 x3")

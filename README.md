@@ -18,6 +18,8 @@ M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mi
 
 The start-up switches itself off once the core runs. RS, a 0.35 um res_xhigh_po pull-up of about 5 MOhm at 27 C, holds node G at VDD while the core is dead, and MS (0.5/20 um) on G then pulls X down and starts the core. Once the voltage across R1 (node S) rises, the sense device MT (gate on S) pulls G to within 30 mV of VSS and MS is off. The start-up's standing current is the pull-up's 0.5 uA to 0.9 uA (the model at the CI corners from -40 C to 150 C), which flows from VDD to VSS through MT and never reaches X.
 
+MC, a MOS capacitor of four 12/3 um nfet_g5v0d10v5 units from Y to VSS (about 0.43 pF with its channel inverted), makes Y the dominant pole of the local Wilson loop (Y, M2, S, M1, Y). Without it that loop has a DC return ratio of 40 to 155 in the cool state and two poles of the same order at Y and S, so the cool state rings at 13 MHz to 31 MHz and grows into a relaxation cycle in which OUT pulses high. MC carries no DC current, and every DC row of the sign-off run reads as it did before MC (the only DC change is in the fourth digit of the supply current of the falling sweep at ff, by 1 nA).
+
 The table below lists the devices of data/size/relay.json, which `errtrip size` wrote.
 
 | Device | Kind | Drain, gate, source (or ends) | W/L in um, or size |
@@ -30,6 +32,7 @@ The table below lists the devices of data/size/relay.json, which `errtrip size` 
 | M6 | nfet_g5v0d10v5 | OUT, VDD, VSS | 0.5/20 |
 | MS | nfet_g5v0d10v5 | X, G, VSS | 0.5/20 |
 | MT | nfet_g5v0d10v5 | G, S, VSS | 2/1.05 |
+| MC | nfet_g5v0d10v5 | VSS, Y, VSS | 4 units of 12/3 |
 | R1 | res_xhigh_po_0p35 | S, VSS | 3 strings in parallel, each 3 pieces of 34.97 um in series, 200 kOhm at 27 C |
 | R2 | res_generic_nd__hv, 2 um | D, X | 2650 um in 25 segments |
 | RS | res_xhigh_po_0p35 | VDD, G | 870.4 um in 16 segments |
@@ -46,20 +49,30 @@ The table below gives the rising trip under the kit's libs.tech/ngspice models o
 | tt, 3.0 V | 115.75 C | 115.55 C | 117.65 C | 130.5 C |
 | tt, 3.6 V | 114.35 C | 114.35 C | 116.35 C | 96.9 C |
 
-The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.4 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 8.0 C, a hysteresis of 8.7 C (ss) to 24.7 C (ff), an output step of 2.39 V or more (2.77 V or more in each of the 40 mismatch samples), at most 24.33 uA in the tripped state and a trip sigma of 2.41 C over 40 mismatch seeds at tt, against 3.28 C on the matched-unit sizing. Every open item is listed in signoff/pending.
+The first slice's start-up stack drew a current that followed the supply, so its trip moved by 56 C per volt. The switched start-up leaves the core to trip by itself, and the trip at tt moves by 1.4 C between 3.0 V and 3.6 V. The same run gives a kit_trip_spread of 8.0 C, a hysteresis of 8.7 C (ss) to 24.7 C (ff), an output step of 2.39 V or more (2.77 V or more in each of the 40 mismatch samples), at most 24.33 uA in the tripped state and a trip sigma of 2.30 C over 40 mismatch seeds at tt, against 3.28 C on the matched-unit sizing. The sigma was 2.41 C before MC was added. MC changes no DC figure, but its units draw mismatch values of their own, so each seed's draw of the other devices is not the one it was. Every open item is listed in signoff/pending.
 
 Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt or ss, and finds one at 199.35 C at ff. Those rows stand in signoff/pending as tool: rows.
 
 Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
 
-Every transient deck (benches/startup.sp, benches/powerup.sp and benches/rails.sp) names gear integration in an `.option method=gear` line. The kit's libs.tech/ngspice models draw res_xhigh_po with a resistance that depends on the voltage across it, and under ngspice's default trapezoidal rule the relay's transient rings and latches a false state. The table below gives a 3 ms run of the start-up deck's fast ramp (20 us to 3.3 V, with its load gate, 1 us output steps) on cells/relay.spice under the kit models at ff, -40 C and typical passives. It was first run as a new user would, and a second run of the same deck for this release gave the same figures.
+### Cool-state stability
 
-| Integration | Greatest V(G) | OUT at 3 ms | V(S) at 3 ms |
-|---|---|---|---|
-| trapezoidal (default) | 120.67 V | 3.236 V (reads tripped) | 0.885 V |
-| gear | 1.70 V | 0.052 V (cool) | 0.949 V |
+Before MC the cool state of the relay was not stable. With the loop broken at M2's gate by voltage and current injection, the return ratio of the extracted netlist under the kit models had a phase margin of -18.7 degrees at tt, 3.3 V and 27 C (unity gain at 19.3 MHz), -30.5 degrees at ff, 3.6 V and -40 C and -15.0 degrees at ss, 3.0 V and -40 C. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which S swings by more than 1 V and OUT pulses towards the supply. Every transient deck then capped its step at 1 us, which damped the ring numerically and showed a steady state, and under the trapezoidal rule the same coarse step carried it outside the rails (tests/cases/ringing). The earlier account of that run, which put the ringing down to the trapezoidal rule and to R1's voltage-dependent model, was wrong.
 
-The ringing sets in about 350 us after the ramp, so the start-up rows, read at 220 us, did not see it. `errtrip integration` runs benches/rails.sp (3 ms, step capped at 1 us) on cells/relay.spice at tt, ss and ff and at -40 C, 27 C and 150 C under both libraries, once with each method (doc/reports/integration.txt, 12 s on seven ngspice threads). Only one of the 36 runs leaves the rails: under the kit models at ff and -40 C the trapezoidal rule lifts G 20.83 V above the supply at 952.5 us and leaves OUT at 3.227 V, where gear holds every node inside the rails and OUT at 0.052 V. At the other 17 pairs both methods settle in the same state. The trapezoidal run is kept as tests/cases/ringing, and the rails guard refuses it (tests/test_transient.py). The same test runs the gear deck at ff and -40 C in CI and holds every node inside the rails and OUT below 0.33 V from 220 us to 3 ms.
+Bench stability (signoff's models) and bench stability_kit (the kit models) break the loop at M2's gate on the cool branch at -40 C, 27 C and 5 C below the trip (at most 150 C), read the return ratio by double injection from 1 kHz to 10 GHz and run a kicked 20 us transient there with the step capped at 2 ns. The table below gives their figures from the sign-off run of this commit, the least of the three temperatures.
+
+| Corner | Phase margin, kit models | Phase margin, combined library | S swing, kit models | Load gate, kit models |
+|---|---|---|---|---|
+| tt, 3.3 V | 78.4 degrees | 79.9 degrees | below 0.1 mV | 0.99999 of VDD |
+| ss, 3.0 V, high passives | 77.4 degrees | 79.4 degrees | below 0.1 mV | 0.99999 of VDD |
+| ff, 3.6 V, low passives | 79.4 degrees | 80.3 degrees | below 0.1 mV | 0.99998 of VDD |
+| tt, 3.0 V and 3.6 V | 78.4 degrees | not run | not run | not run |
+
+Unity gain lies near 0.6 MHz, and the rows hold the margin at 60 degrees or more, the swing at 50 mV or less and the load gate at 0.9 of VDD or more.
+
+On the relay without MC (tests/cases/uncompensated) the same bench gives a negative margin and an S swing above 50 mV in CI (tests/test_stability.py), and the planted fault mc_missing must fail kit_phase_margin in sign-off.
+
+Every transient run of a project deck (benches/startup.sp, benches/powerup.sp, benches/rails.sp and benches/stability.sp) names gear integration and caps its step at 2 ns, which gives the uncompensated ring at least 16 steps a period, with one exception. The start-up deck reads the fast ramp from a 220 us run at 2 ns, and the slow ramp from a 12 ms run at 1 us, because that run at 2 ns would take about six million steps of both relays of the deck. That run is a listed miss, relay:*:tests/slow_ramp_step. With the step resolved, both methods give the same result. `errtrip integration` runs benches/rails.sp (20 us ramp, 220 us, 2 ns) on cells/relay.spice at tt, ss and ff and at -40 C, 27 C and 150 C under both libraries, once with gear and once with the trapezoidal rule (doc/reports/integration.txt, 16 min on two ngspice threads), and every one of the 18 pairs settles in the same state inside the rails. tests/test_transient.py holds the step cap of every tran line and runs the rails deck at ff and -40 C in CI, with OUT below 0.33 V over the last 100 us.
 
 The rails guard of a transient deck reads, for every node (S, X, Y, D, G, OUT and the load gate's output), its greatest rise above its own supply and its least voltage over the whole run, from the deck's measures. A run in which either lies more than 0.3 V outside the rails is a failed run, never a figure, as in the trip sweeps.
 
@@ -146,13 +159,13 @@ M3 and M4 share one unit width, so that the layout can draw them as one common-c
 
 ## 6. Crossings
 
-`errtrip verify` is the crossings study. It runs bench trip's deck on the extracted netlist of a sign-off run, under the kit models, at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C). The start-up deck runs 12 ms, and every node of both relays is held inside the rails over the whole run. Besides the rows' readings at 220 us and 11 ms, the study reads the voltage across R1 and the load gate's state at 12 ms, once each supply has been steady for at least 2 ms. The voltage must still meet the start-up row, and the state must be one that the trip sweep at the same process, passives and supply allows at that temperature: cool below the release, tripped above the trip and either between them. It runs outside CI, once for each new sizing, after `make signoff`:
+`errtrip verify` is the crossings study. It runs bench trip's deck on the extracted netlist of a sign-off run, under the kit models, at every point of the crossing grid (75 runs), and the start-up deck at 50 points (every transistor corner and passive file at 3.6 V and -40 C, and at 3.0 V and 150 C). The start-up deck reads the fast ramp from a 220 us run with the step capped at 2 ns and the slow ramp from a 12 ms run capped at 1 us, and every node of both relays is held inside the rails over each run. Besides the rows' readings at 220 us and 11 ms, the study reads the voltage across R1 and the load gate's state at 220 us after the fast ramp and at 12 ms after the slow one. The voltage must still meet the start-up row, and the state must be one that the trip sweep at the same process, passives and supply allows at that temperature: cool below the release, tripped above the trip and either between them. It runs outside CI, once for each new sizing, after `make signoff`:
 
     errtrip verify --workers 6
 
-It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 3 ms at the temperature of the first bad point, and reports where the nodes settle beside the miss, or that the transient left the rails too. The run of this sizing in the table below carried all of them. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
+It writes doc/reports/crossings.txt with every point's figures, and replaces the crossing rows of signoff/pending with the points that miss a row, do not trip or do not release inside the sweep, and with the spread when it misses the 20 C goal. The trip sweeps carry S, X, Y, D, OUT and the load gate's output, and a sweep with any of them more than 0.3 V outside the rails is a failed run that gives no figure. The study runs such a point again with benches/rails.sp, a 20 us supply ramp held for 200 us with the step capped at 2 ns at the temperature of the first bad point, and reports where the nodes settle beside the miss, or that the transient left the rails too. The run of this sizing in the table below carried all of them. signoff takes a project's row only under one of its check names, so the rows are keyed relay:*:crossings/CASE.
 
-The table below compares the run on this sizing's extracted netlist (build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 452ea893..., `errtrip verify --workers 5`, 6 minutes) with the matched-unit sizing's run and the first slice's.
+The table below compares the run on this sizing's extracted netlist with MC (a copy of build/signoff/relay/netlists/relay.spice of the sign-off run of section 3, sha256 72e9d040..., `errtrip verify --workers 3`, 43 min 49 s, most of it in the start-up runs at 2 ns) with the matched-unit sizing's run and the first slice's. Every trip and release equals that of the run on the netlist before MC to the sweep's 0.1 C, and so does every start-up figure.
 
 | Figure | This sizing | Matched units | First slice |
 |---|---|---|---|
@@ -166,18 +179,19 @@ The table below compares the run on this sizing's extracted netlist (build/signo
 
 Every point tripped and released inside the sweep, and no sweep left the rails. The core started after both ramps at all 50 start-up points with at least 0.789 V across R1 (sf, high passives, 3.0 V, 150 C, slow ramp) against the row's 0.5 V, no node left the rails, and every ramp settled in a state that its trip sweep allows (at 150 C the sf points with high and with high-and-low passives settled tripped after the fast ramp and cool after the slow one, which their sweeps allow). The misses are the spread, 117.4 C against 20 C, the hysteresis at sf and 3.6 V with typical, high and high-and-low passives (36.5 C to 39.1 C against 35 C) and at fs and 3.0 V with low and low-and-high passives (2.60 C and 2.70 C against 3 C). Fewer M4 units and a narrower M2 lowered the sf hysteresis by about 9 C, and the same change narrows it at fs and 3.0 V, so the row's window from 3 C to 35 C is now missed at both ends; the search found no candidate that holds both (doc/reports/size.txt and doc/reports/crossing_attempts.txt). sf and fs alone still move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 2 of the 75 points and at most 2.62 C above it (sf, res low and cap high, 3.0 V).
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 2 min 38 s on two ngspice threads). On this sizing seed 56 gave no sample: ngspice printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping and then converged, and a log with an ngspice error is a failed run, never a figure. It is listed in signoff/pending as relay:*:mismatch/seed_56, and the study's figures are over the other 79 samples: a trip sigma of 2.196 C (2.414 C over sign-off's seeds and 1.913 C over the 39 new ones that ran), against the predicted 2.255 C, 2.7 % high and inside the 25 % asked. On the matched-unit sizing the 80 samples gave 3.745 C against 3.735 C. The hysteresis lies from 14.90 C to 20.80 C, and every sample trips inside the tt band (110.15 C to 121.25 C), so the listed miss of seed 61 at 125.05 C on the matched-unit sizing is gone.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 3 min 51 s on one ngspice thread). All 80 samples ran, and they give a trip sigma of 2.234 C (2.305 C over sign-off's seeds and 2.189 C over the 40 new ones) against the predicted 2.255 C, 0.9 % high and inside the 25 % asked. The hysteresis lies from 13.60 C to 21.60 C, and every sample trips inside the tt band (109.15 C to 120.55 C). Before MC was added, seed 56 gave no sample, because ngspice printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping, and a log with an ngspice error is a failed run, never a figure. MC's units draw mismatch values of their own, so every seed now draws other values for the rest of the relay, and seed 56 runs. On the matched-unit sizing the 80 samples gave 3.745 C against 3.735 C.
 
 ## 7. Planted faults
 
-Two faults of the specification are [[fault]] entries of signoff/relay.toml, each a patch to data/size/relay.json under tests/faults. signoff applies each to a copy of the project, redraws the netlist and the layout with `make netlist layout`, and must see kit_trip_tt fail on the new extracted netlist.
+Three faults are [[fault]] entries of signoff/relay.toml, each a patch to data/size/relay.json under tests/faults. signoff applies each to a copy of the project and redraws the netlist and the layout with `make netlist layout`. The two faults of the specification must make kit_trip_tt fail on the new extracted netlist, and mc_missing, which leaves MC out, must make kit_phase_margin fail.
 
-| Fault | Slip | kit_trip_tt, extracted |
-|---|---|---|
-| r2_missized | R2 drawn with 24 of its 25 segments | 126.55 C |
-| m4_shrunk | M4 drawn with 4 of its 8 units | 93.25 C |
+| Fault | Slip | Row that must fail | Figure, extracted |
+|---|---|---|---|
+| r2_missized | R2 drawn with 24 of its 25 segments | kit_trip_tt | 126.55 C |
+| m4_shrunk | M4 drawn with 4 of its 8 units | kit_trip_tt | 93.25 C |
+| mc_missing | MC left out | kit_phase_margin | -30.46 degrees (ff) |
 
-Both were caught by the sign-off run of section 3, and both patches were written again for this sizing. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw beside M3's one unit. An R2 one segment long trips at 103.95 C from bench trip's deck on the schematic, below the band, but at 105.24 C in the model, just inside it, so the model's test of that slip is a listed miss again (it had been met on the matched-unit sizing). M4 with 6 of its units (107.91 C in the model, 106.25 C on the schematic) and with 7 (112.36 C in the model, 110.95 C on the schematic, not drawable) are listed misses.
+All three were caught by the sign-off run of section 3, and the first two patches were written again for this sizing. m4_shrunk takes the largest count at or below half of M4's units that the layout can draw beside M3's one unit. An R2 one segment long trips at 103.95 C from bench trip's deck on the schematic, below the band, but at 105.24 C in the model, just inside it, so the model's test of that slip is a listed miss again (it had been met on the matched-unit sizing). M4 with 6 of its units (107.91 C in the model, 106.25 C on the schematic) and with 7 (112.36 C in the model, 110.95 C on the schematic, not drawable) are listed misses.
 
 ### Random draw of sizing faults
 
@@ -217,7 +231,7 @@ The groups below are each placed in their own tap ring.
 
 A dummy of a matched row has the shape of the unit beside it, and a short dummy has that unit's width and a length of 0.5 um. Every dummy has all its terminals on the group's rail, and both ends of every dummy strip lie on VSS. R1's strings stand side by side, each chained top and bottom in turn, and both ends of every string go to the S and VSS trunks, which put the strings in parallel. R1 is centred on the height of R2's array. VDD, VSS and OUT are labelled on met3 in the top cell. `errtrip draw` reads the written GDS back (errtrip/matching.py, a KLayout extraction of the project's own) and refuses a layout in which M3's and M4's centroids lie more than one 0.46 um step apart or a group lacks a dummy at either end. A sizing that the templates cannot draw stops it with an error that names the device.
 
-The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15090 um2 against the 20000 um2 of the area row (15510 um2 on the matched-unit sizing), with a kit_trip_sigma of 2.41 C over 40 mismatch samples against 3.28 C on the matched-unit sizing, 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
+The sign-off run of section 3 passes drc, lvs and pex on this layout and measures 15090 um2 against the 20000 um2 of the area row (15510 um2 on the matched-unit sizing), with a kit_trip_sigma of 2.30 C over 40 mismatch samples against 3.28 C on the matched-unit sizing, 3.44 C on the second sizing's Magic layout and 2.46 C on the first slice's. doc/reports/layout.txt gives the figures read back from the layout, and doc/relay_layout.png (`make picture`, drawn from the built GDS by klayout) shows it.
 
 ## 10. Views
 
@@ -253,16 +267,16 @@ The folders below hold the flow from sizing to views.
 
 | Path | Contents |
 |---|---|
-| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py), rails guard and settled state of the transient decks (transient.py), integration method study (integration.py), survivors of the random draw of sizing faults (mutants.py), the model's CPU time against bench trip's deck (speed.py) |
+| errtrip/ | the Python package: sizing file, netlist writer, kit library headers, trip and loop figures, fits, laws, DC model, the paper's equations 1 to 9 (equations.py), prediction, bench runs that the model is held against (benchmark.py), law refits on narrower windows (lawstudy.py), sizing search, crossings study, trip attempts, layout groups (floorplan.py), layout generator (draw.py), primitive devices (primitives.py), matching read-back (matching.py), layout picture (picture.py), sign-off run reader (signoff_run.py), Verilog views (verilog.py), datasheet (datasheet.py), mismatch laws (mismatch.py), predicted trip sigma (trip_sigma.py), rails guard and settled state of the transient decks (transient.py), stability bench at M2's gate (stability.py), integration method study (integration.py), survivors of the random draw of sizing faults (mutants.py), the model's CPU time against bench trip's deck (speed.py) |
 | errtrip/tech/ | the laygo2 technology: templates, grids and the GDS writer, over the primitives of errtrip/primitives.py |
 | data/fit/ | committed fits under both libraries, written by `errtrip fit`, and the mismatch laws, written by `errtrip mismatch fit` |
 | data/predict/ | committed prediction of the committed sizing, written by `errtrip predict`, and the bench record it is compared with, written by `errtrip benchmark` |
 | data/size/ | committed sizing, written by `errtrip size` |
 | cells/ | relay.spice, written by `errtrip netlist` |
-| benches/ | trip, loop, start-up, power-up and rails decks (the last three with gear integration), the trip_kit and loop_kit commands, the first sizing sweep |
+| benches/ | trip, loop, start-up, power-up, rails and stability decks (every transient one with gear integration), the trip_kit, loop_kit and stability_kit commands, the first sizing sweep |
 | layout/ | the Magic Tcl abstract generator (lef.tcl) |
 | verilog/ | the behavioural model relay.v and the blackbox relay_bb.v, written by `errtrip verilog`, and the testbench tb_relay.v |
 | lef/ | committed abstract, written by `make lef` (layout/lef.tcl) and held equal to the built one by signoff |
 | signoff/ | relay.toml, the locked relay.limits.toml, pending |
 | doc/ | the datasheet relay.rst and its plots under doc/plots (written by `errtrip datasheet`), design review, plan changes, the layout picture relay_layout.png (generated by `make picture`), reports (doc/reports/fits.txt, predict.txt, law_study.txt, size.txt, crossings.txt, mismatch.txt, mismatch_fit.txt, mismatch_check.txt, trip_attempts.txt, crossing_attempts.txt, integration.txt, mutants.txt and the one-attempt records under doc/reports/attempts are generated, layout.txt is written from the runs it names) |
-| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist, the matched-unit sizing before the resize with its netlist, the recorded trapezoidal run and the survivors' patches and figures, written by `errtrip mutants`), tests/faults (the planted faults' patches) |
+| tests/ | tests, tests/cases (inputs the project writes, among them the first slice's sizing and netlist, the matched-unit sizing before the resize with its netlist, the relay before MC with its sizing (uncompensated), the recorded trapezoidal run and the survivors' patches and figures, written by `errtrip mutants`), tests/faults (the planted faults' patches) |
