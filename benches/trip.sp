@@ -9,6 +9,13 @@ VLOAD VDDL 0 {vdd}
 XLOADP LOAD OUT VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XLOADN LOAD OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
 
+* Up to 500 Newton iterations for an operating point, in place of 100. With
+* MC on the schematic at tt and 3.0 V the first point went through a failed
+* dynamic gmin step that printed res_xhigh_po's overflow error, which voids
+* the run; with 500 it does not, and the 75 crossing points of the schematic
+* give the figures that they gave before MC.
+.option itl1=500
+
 * The up sweep starts from the cool state and the down sweep from the tripped
 * one, so each keeps its own branch through the bistable band. The step is
 * 0.1 C throughout, which keeps the jump between two points. Note that ngspice

@@ -53,7 +53,7 @@ The first slice's start-up stack drew a current that followed the supply, so its
 
 Under the models that signoff loads, the committed fits give R1 257.7 kOhm at every temperature, where those of the kit models give 222.5 kOhm at -40 C and 172.3 kOhm at 150 C, so bench trip finds no trip below 200 C at tt or ss, and finds one at 199.35 C at ff. Those rows stand in signoff/pending as tool: rows.
 
-Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it.
+Both trip benches run ngspice without its hs compatibility mode, because that mode restarts the operating point at many steps of a temperature sweep and loses the branch. tests/test_simulation.py holds the relay's operating points equal with and without it. The trip deck allows 500 Newton iterations for an operating point in place of ngspice's 100. With MC on the schematic at tt and 3.0 V, the first point of the sweep went through a failed dynamic gmin step that printed res_xhigh_po's overflow error ("Error: -8.90771e+236, 2 out of range for ^"), and a log with an ngspice error is a failed run. With 500 iterations that point runs, and `errtrip benchmark` on the schematic with MC gives every figure of its 75 points and 3 loop corners exactly as the record made before MC (data/predict/benchmark.json, 99 s on seven threads).
 
 ### Cool-state stability
 
@@ -179,7 +179,7 @@ The table below compares the run on this sizing's extracted netlist with MC (a c
 
 Every point tripped and released inside the sweep, and no sweep left the rails. The core started after both ramps at all 50 start-up points with at least 0.789 V across R1 (sf, high passives, 3.0 V, 150 C, slow ramp) against the row's 0.5 V, no node left the rails, and every ramp settled in a state that its trip sweep allows (at 150 C the sf points with high and with high-and-low passives settled tripped after the fast ramp and cool after the slow one, which their sweeps allow). The misses are the spread, 117.4 C against 20 C, the hysteresis at sf and 3.6 V with typical, high and high-and-low passives (36.5 C to 39.1 C against 35 C) and at fs and 3.0 V with low and low-and-high passives (2.60 C and 2.70 C against 3 C). Fewer M4 units and a narrower M2 lowered the sf hysteresis by about 9 C, and the same change narrows it at fs and 3.0 V, so the row's window from 3 C to 35 C is now missed at both ends; the search found no candidate that holds both (doc/reports/size.txt and doc/reports/crossing_attempts.txt). sf and fs alone still move the trip by more than the goal, because the trip weighs M1's n threshold against M4's p threshold. The report sets the model's trip beside each point. It lies within 1 C of the bench at 2 of the 75 points and at most 2.62 C above it (sf, res low and cap high, 3.0 V).
 
-`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 3 min 51 s on one ngspice thread). All 80 samples ran, and they give a trip sigma of 2.234 C (2.305 C over sign-off's seeds and 2.189 C over the 40 new ones) against the predicted 2.255 C, 0.9 % high and inside the 25 % asked. The hysteresis lies from 13.60 C to 21.60 C, and every sample trips inside the tt band (109.15 C to 120.55 C). Before MC was added, seed 56 gave no sample, because ngspice printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping, and a log with an ngspice error is a failed run, never a figure. MC's units draw mismatch values of their own, so every seed now draws other values for the rest of the relay, and seed 56 runs. On the matched-unit sizing the 80 samples gave 3.745 C against 3.735 C.
+`errtrip verify --mismatch` runs bench trip's deck under the kit models on the same extracted netlist at tt for 40 fixed seeds (41 to 80) beside sign-off's 40 samples of kit_trip_sigma, which it reads from the sign-off run without simulating them again (doc/reports/mismatch.txt, 1 min 9 s on three ngspice threads). All 80 samples ran, and they give a trip sigma of 2.234 C (2.305 C over sign-off's seeds and 2.189 C over the 40 new ones) against the predicted 2.255 C, 0.9 % high and inside the 25 % asked. The hysteresis lies from 13.60 C to 21.60 C, and every sample trips inside the tt band (109.15 C to 120.55 C). Before MC was added, seed 56 gave no sample, because ngspice printed "Error: -1.06758e+159, 2 out of range for ^" in res_xhigh_po's body during dynamic gmin stepping, and a log with an ngspice error is a failed run, never a figure. MC's units draw mismatch values of their own, so every seed now draws other values for the rest of the relay, and seed 56 runs. On the matched-unit sizing the 80 samples gave 3.745 C against 3.735 C.
 
 ## 7. Planted faults
 
@@ -195,7 +195,7 @@ All three were caught by the sign-off run of section 3, and the first two patche
 
 ### Random draw of sizing faults
 
-A random draw, a score and not a gate, scaled one device or resistor of cells/relay.spice by a factor drawn from 0.5, 0.7, 1.4 and 2.0, fourteen times, and judged each mutant at the three CI points under the kit models against the kit rows. Eight were caught (M1 at 0.5, M3 at 0.5 and 0.7, R1 at 0.7, R2 at 2.0 and MS at 0.5). The five distinct survivors below (M2 at 0.5 was drawn twice) are kept as cases, each a patch of the netlist under tests/cases/mutants whose first line names it a deliberate test bug. `errtrip mutants` applies each patch to a copy and runs bench trip's deck at the CI corners and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic, beside the unmutated netlist. The patches were written again for the resized relay, and the table gives the rising and falling trip from its run (doc/reports/mutants.txt, 1659 s on three ngspice threads, most of it in one start-up run of m2_half).
+A random draw, a score and not a gate, scaled one device or resistor of cells/relay.spice by a factor drawn from 0.5, 0.7, 1.4 and 2.0, fourteen times, and judged each mutant at the three CI points under the kit models against the kit rows. Eight were caught (M1 at 0.5, M3 at 0.5 and 0.7, R1 at 0.7, R2 at 2.0 and MS at 0.5). The five distinct survivors below (M2 at 0.5 was drawn twice) are kept as cases, each a patch of the netlist under tests/cases/mutants whose first line names it a deliberate test bug. `errtrip mutants` applies each patch to a copy and runs bench trip's deck at the CI corners and at tt at 3.0 V and 3.6 V, and the start-up deck at every CI corner at -40 C, 27 C and 150 C, under the kit models on the schematic, beside the unmutated netlist. The patches were written again for the relay with MC, and the table gives the rising and falling trip from its run (doc/reports/mutants.txt, 1049 s on seven ngspice threads, most of it in the start-up runs at 2 ns).
 
 | Mutant | Change | tt | ss | ff |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ A random draw, a score and not a gate, scaled one device or resistor of cells/re
 | rs_long | RS 16 x 54.4 um to 16 x 76.16 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
 | rs_double | RS 16 x 54.4 um to 16 x 108.8 um | 114.95 / 97.25 C | 119.35 / 110.65 C | 111.35 / 86.65 C |
 
-On the resized relay m2_half is caught: at ss kit_interface_hot reads 0.2017 against 0.9, because in the tripped state the load inverter's output stays at 0.80 of the supply instead of falling to VSS, and two of its start-up runs (tt and ss at 27 C, fast ramp) lift Y 0.36 V above the supply, which the rails guard refuses as failed runs. A failed run catches nothing, so the row that a finished run fails is what counts, and m2_half has no pending row. The other four still fail no specification row, and each starts and settles in an allowed state at all nine start-up points. The start-up no longer feeds the core once it runs, so MT and RS move only the standing current (RS at twice its length lowers the cool-state current at tt from 7.88 uA to 7.52 uA). Each survivor is listed in signoff/pending as relay:*:mutants/NAME with its figures. tests/test_mutants.py holds each committed patch against the netlist, the recorded verdicts and the pending rows, that only a finished run failing a row catches a mutant, and runs each patched copy at tt in CI against its recorded trip and release.
+m2_half is caught: at ss kit_interface_hot reads 0.2017 against 0.9, because in the tripped state the load inverter's output stays at 0.80 of the supply instead of falling to VSS, so m2_half has no pending row. Before MC two of its start-up runs (tt and ss at 27 C, fast ramp, 1 us steps) lifted Y 0.36 V above the supply, which the rails guard refused as failed runs; with MC and the fast ramp at 2 ns both settle cool inside the rails. The other four still fail no specification row, and each starts and settles in an allowed state at all nine start-up points. The start-up no longer feeds the core once it runs, so MT and RS move only the standing current (RS at twice its length lowers the cool-state current at tt from 7.88 uA to 7.52 uA). Each survivor is listed in signoff/pending as relay:*:mutants/NAME with its figures. tests/test_mutants.py holds each committed patch against the netlist, the recorded verdicts and the pending rows, that only a finished run failing a row catches a mutant, and runs each patched copy at tt in CI against its recorded trip and release.
 
 ## 8. Trip under both libraries
 
