@@ -64,7 +64,7 @@ The committed sizing is replaced by one from the changed search, with R2's lengt
 Relay plan, changes for loop stability
 ======================================
 
-The cool equilibrium of the relay was not stable. The local Wilson loop from Y through M2's gate to S and through M1 back to Y has a DC return ratio of 40 to 155 in the cool state, and Y's pole was not dominant enough to bring the return ratio below one before the further poles (at S, which carries M1's 3.5/20 um gate behind M2's source, and beyond) had turned its phase past -180 degrees. No run of this change named those further poles one by one. Its phase margin, broken at M2's gate by double injection on the extracted netlist under the kit models, was -18.7 degrees at tt and 27 C (unity gain at 19.3 MHz), -30.5 degrees at ff, 3.6 V and -40 C and -15.0 degrees at ss, 3.0 V and -40 C. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which OUT pulses towards the supply while the die is cool. The transient decks capped the step at 1 us and showed a steady state. The plan changes in the three places below, in sections 1, 5 and 7 of the Errtrip architecture.
+The cool equilibrium of the relay was not stable. The local Wilson loop from Y through M2's gate to S and through M1 back to Y has a DC return ratio of 40 to 155 in the cool state, and Y's pole was not dominant enough to bring the return ratio below one before the further poles (at S, which carries M1's 3.5/20 um gate behind M2's source, and beyond) had turned its phase past -180 degrees. No run of this change named those further poles one by one. Its phase margin, broken at M2's gate by double injection on the extracted netlist under the kit models in runs of this change at one temperature each, was -18.7 degrees at tt and 27 C (unity gain at 19.3 MHz), -30.5 degrees at ff, 3.6 V and -40 C and -15.0 degrees at ss, 3.0 V and -40 C. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which OUT pulses towards the supply while the die is cool. The transient decks capped the step at 1 us and showed a steady state. The plan changes in the three places below, in sections 1, 5 and 7 of the Errtrip architecture.
 
 9. Compensation capacitor on Y
 ==============================

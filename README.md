@@ -18,7 +18,7 @@ M1 to M4, R1 and R2 form the self-biased core of the paper. M5, a PMOS on the mi
 
 The start-up switches itself off once the core runs. RS, a 0.35 um res_xhigh_po pull-up of about 5 MOhm at 27 C, holds node G at VDD while the core is dead, and MS (0.5/20 um) on G then pulls X down and starts the core. Once the voltage across R1 (node S) rises, the sense device MT (gate on S) pulls G to within 30 mV of VSS and MS is off. The start-up's standing current is the pull-up's 0.5 uA to 0.9 uA (the model at the CI corners from -40 C to 150 C), which flows from VDD to VSS through MT and never reaches X.
 
-MC, a MOS capacitor of four 12/3 um nfet_g5v0d10v5 units from Y to VSS (about 0.43 pF with its channel inverted), makes Y the dominant pole of the local Wilson loop (Y, M2, S, M1, Y). Without it that loop has a DC return ratio of 40 to 155 in the cool state and two poles of the same order at Y and S, so the cool state rings at 13 MHz to 31 MHz and grows into a relaxation cycle in which OUT pulses high. MC carries no DC current, and every DC row of the sign-off run reads as it did before MC (the only DC change is in the fourth digit of the supply current of the falling sweep at ff, by 1 nA).
+MC, a MOS capacitor of four 12/3 um nfet_g5v0d10v5 units from Y to VSS (about 0.43 pF with its channel inverted), makes Y the dominant pole of the local Wilson loop (Y, M2, S, M1, Y). Without it that loop has a DC return ratio of 40 to 155 in the cool state, and Y's pole is not dominant enough to bring it below one before the further poles (at S and beyond) have turned its phase past -180 degrees, so the cool state rings at 13 MHz to 31 MHz and grows into a relaxation cycle in which OUT pulses high. MC carries no DC current, and every DC row of the sign-off run reads as it did before MC (the only DC change is in the fourth digit of the supply current of the falling sweep at ff, by 1 nA).
 
 The table below lists the devices of data/size/relay.json, which `errtrip size` wrote.
 
@@ -57,7 +57,7 @@ Both trip benches run ngspice without its hs compatibility mode, because that mo
 
 ### Cool-state stability
 
-Before MC the cool state of the relay was not stable. With the loop broken at M2's gate by voltage and current injection, the return ratio of the extracted netlist under the kit models had a phase margin of -18.7 degrees at tt, 3.3 V and 27 C (unity gain at 19.3 MHz), -30.5 degrees at ff, 3.6 V and -40 C and -15.0 degrees at ss, 3.0 V and -40 C. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which S swings by more than 1 V and OUT pulses towards the supply. Every transient deck then capped its step at 1 us, which damped the ring numerically and showed a steady state, and under the trapezoidal rule the same coarse step carried it outside the rails (tests/cases/ringing). The earlier account of that run, which put the ringing down to the trapezoidal rule and to R1's voltage-dependent model, was wrong.
+Before MC the cool state of the relay was not stable. The planted fault mc_missing of the sign-off run of this commit is that relay, drawn and extracted, and bench stability_kit gives it a least phase margin of -23.4 degrees at tt, -15.0 degrees at ss and -30.5 degrees at ff, with S swinging 1.0 V to 1.8 V peak to peak in the second half of its transient. A transient with the step capped at 2 ns grows the ring into a relaxation cycle of about 1 us, in which S swings by more than 1 V and OUT pulses towards the supply. Every transient deck then capped its step at 1 us, which damped the ring numerically and showed a steady state, and under the trapezoidal rule the same coarse step carried it outside the rails (tests/cases/ringing). The earlier account of that run, which put the ringing down to the trapezoidal rule and to R1's voltage-dependent model, was wrong.
 
 Bench stability (signoff's models) and bench stability_kit (the kit models) break the loop at M2's gate on the cool branch at -40 C, 27 C and 5 C below the trip (at most 150 C), read the return ratio by double injection from 1 kHz to 10 GHz and run a kicked 20 us transient there with the step capped at 2 ns. The table below gives their figures from the sign-off run of this commit, the least of the three temperatures.
 
