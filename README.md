@@ -259,7 +259,7 @@ Run the project's tests and the sign-off, as CI does:
 
 A test that needs a tool or a kit file fails with the missing name when it is absent, and never skips.
 
-CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought the resized relay's views (4c5399d) took 23 min 4 s from apt to the last test, 9 min 53 s of it in the tests before the sign-off, and ended in SIGNOFF OPEN with every open item listed in signoff/pending and the regenerated views equal to the committed ones. The same run on the commit that brought `errtrip speed` took 11 min 54 s, 5 min 22 s of it in the tests. Run side by side on this machine, one of each at tt under the kit models, bench trip's deck costs about the same on both sizings (6.8 s of ngspice CPU against 6.6 s) and bench loop's deck 1.29 times as much (131.5 s against 102.0 s), and the two tests that run bench loop's deck take most of the test time (128.6 s and 120.2 s in `pytest --durations` on two other cores). The two CI runs were taken at different hours on this shared machine, whose speed moved by up to 40 % between runs, so the rest of the gap is not split further.
+CI runs `bash .ci/run` in a fresh clone with CI=true and an empty HOME. On two cores (`taskset -c 0,1`) that run of the commit that brought the trip deck's Newton iterations and the studies of the relay with MC (79779fc) took 24 min 39 s from apt to the last test, 9 min 29 s of it in the tests before the sign-off (1424 passed, 20 expected failures, each a listed miss), and 12 min 6 s in the sign-off's spec check, which now holds the stability benches and the start-up deck's run at 2 ns. It ended in SIGNOFF OPEN with every open item listed in signoff/pending and the regenerated views equal to the committed ones. The same run of the resized relay before MC (4c5399d) took 23 min 4 s. On one core the start-up deck at tt under signoff's models takes 134 s of CPU, and bench stability_kit about 25 s a corner.
 
 ## 12. Repository
 
