@@ -687,7 +687,7 @@ While MC was carried through the flow, two more cases were found.
      - What stands for it
    * - AL
      - With MC on the schematic, bench trip's deck at tt and 3.0 V printed res_xhigh_po's overflow error ("Error: -8.90771e+236, 2 out of range for ^") in a failed dynamic gmin step of its first operating point, then converged by true gmin stepping. The project counts such a log as a failed run, so `errtrip benchmark` lost that point, `errtrip mutants` lost the unmutated relay's point, and `errtrip size` refused its first finalist. Without MC the same deck printed no error. The extracted netlist in sign-off ran clean.
-     - The trip deck allows 500 Newton iterations (``.option itl1=500``), which changes no device. With it the 75 points and 3 loop corners of `errtrip benchmark` on the schematic with MC equal the record made before MC in every figure, and sign-off's figures and the datasheet are unchanged. `errtrip size` also runs its bench corrections without MC, which carries no DC current. The error check itself is unchanged.
+     - The trip deck allows 500 Newton iterations (``.option itl1=500``), which changes no device. With it the 75 points and 3 loop corners of `errtrip benchmark` on the schematic with MC equal the record made before MC in every figure, and sign-off's figures and the datasheet are unchanged. `errtrip size` also runs its bench corrections without MC, which carries no DC current. The stability bench's sweep deck takes the same option, after which its figures at tt on the extracted netlist printed exactly as in sign-off. The error check itself is unchanged.
    * - AM
      - On the relay before MC two start-up runs of the mutant m2_half (tt and ss at 27 C, fast ramp) lifted Y 0.36 V above the supply at 1 us steps, which the rails guard refused.
      - With MC and the fast ramp at 2 ns both runs settle cool inside the rails (doc/reports/mutants.txt). m2_half stays caught by kit_interface_hot at ss.

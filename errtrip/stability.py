@@ -280,15 +280,23 @@ def compute(header, netlist_path, folder, vdd, deck_path=DECK, sweep_path=SWEEP)
     chosen, found = points(*read_sweep(folder / "sweep" / "stability_sweep.txt"))
 
     each = {point.label: evaluate(header, netlist_path, folder, point, vdd, deck_path) for point in chosen}
-    worst = min(each.values(), key=lambda item: item["pm_deg"])
-    found.update({
-        "phase_margin_deg": worst["pm_deg"],
-        "unity_mhz":        worst["unity_mhz"],
+    found.update(worst(each))
+    return found
+
+
+def worst(each):
+    """The bench's figures over its evaluation points: the worst of each, and every point's own."""
+    if not each:
+        raise StabilityError("no evaluation point")
+    least = min(each.values(), key=lambda item: item["pm_deg"])
+    found = {
+        "phase_margin_deg": least["pm_deg"],
+        "unity_mhz":        least["unity_mhz"],
         "return_ratio_dc":  min(item["ratio_dc"] for item in each.values()),
         "s_ripple_mv":      max(item["ripple_mv"] for item in each.values()),
         "out_high_frac":    max(item["out_frac"] for item in each.values()),
         "load_low_frac":    min(item["load_frac"] for item in each.values()),
-    })
+    }
     for label, item in each.items():
         found.update({f"{label}_{name}": value for name, value in item.items()})
     return found

@@ -332,6 +332,27 @@ def test_two_jumps_fail():
         stability.points(temps, nodes)
 
 
+def point_figures(margin, ripple, load):
+    return {"pm_deg": margin, "unity_mhz": margin / 100, "ratio_dc": 40 + margin, "ripple_mv": ripple,
+            "out_frac": 1 - load, "load_frac": load}
+
+
+@pytest.mark.parametrize("order", [("cold", "top"), ("top", "cold")])
+def test_worst_over_the_points_in_either_order(order):
+    figures = {"cold": point_figures(78.0, 0.2, 0.95), "top": point_figures(61.0, 30.0, 0.99)}
+    found = stability.worst({label: figures[label] for label in order})
+    assert (found["phase_margin_deg"], found["unity_mhz"]) == (61.0, 0.61)
+    assert found["return_ratio_dc"] == 101.0
+    assert found["s_ripple_mv"] == 30.0
+    assert found["load_low_frac"] == 0.95 and found["out_high_frac"] == pytest.approx(0.05)
+    assert found["cold_pm_deg"] == 78.0 and found["top_ripple_mv"] == 30.0
+
+
+def test_no_point_fails():
+    with pytest.raises(StabilityError, match="no evaluation point"):
+        stability.worst({})
+
+
 # ----------------------------------------------------------------------------
 # Bench runs
 # ----------------------------------------------------------------------------
